@@ -1,4 +1,5 @@
 * fres_core DC review: X error, r_x, section-to-replica ratios, headroom, standing currents
+.include benches/fres_block.inc
 .param vdd=3.3 vcm=1.25
 .csparam vdd={vdd}
 .csparam vcm={vcm}
@@ -19,13 +20,13 @@ vnw nw 0 {vcm}
 vrq rpq 0 {vcm+0.05}
 vrm rpm 0 {vcm-0.05}
 iibf ibf 0 10u
-xdut ra rb vcn vcp vcnb vcpb nw rpq rpm ibf en vdd 0 fres_core
+xdut ra rb vcn vcp vcnb vcpb nw rpq rpm ibf en vdd 0 fres_block
 
 * starting point for the many operating points below
-.nodeset v(xdut.vcasn)=1.28 v(xdut.vcasp)={vdd-1.57} v(xdut.vbn)=0.91 v(xdut.vbt)={vdd-1.2}
-.nodeset v(xdut.vgna)=0.98 v(xdut.vgnb)=0.98 v(xdut.ta)={vcm+0.65} v(xdut.tb)={vcm+0.65}
-.nodeset v(xdut.ma)={vdd-0.89} v(xdut.mb)={vdd-0.89} v(xdut.da)={vdd-1.1} v(xdut.db)={vdd-1.1}
-.nodeset v(xdut.xa)={vcm} v(xdut.xb)={vcm} v(ibf)={vdd-1} v(xdut.fa1)=0.45 v(xdut.fa2)=0.45 v(xdut.fb1)=0.45 v(xdut.fb2)=0.45
+.nodeset v(xdut.vcasn)=1.28 v(xdut.vcasp)={vdd-1.57} v(xdut.vbn)=0.91 v(xdut.xnull.vbt)={vdd-1.2}
+.nodeset v(xdut.vgna)=0.98 v(xdut.vgnb)=0.98 v(xdut.xnull.ta)={vcm+0.65} v(xdut.xnull.tb)={vcm+0.65}
+.nodeset v(xdut.xcore.ma)={vdd-0.89} v(xdut.xcore.mb)={vdd-0.89} v(xdut.xnull.da)={vdd-1.1} v(xdut.xnull.db)={vdd-1.1}
+.nodeset v(xdut.xa)={vcm} v(xdut.xb)={vcm} v(ibf)={vdd-1} v(xdut.xnull.fa1)=0.45 v(xdut.xnull.fa2)=0.45 v(xdut.xnull.fb1)=0.45 v(xdut.xnull.fb2)=0.45
 
 * r_x probes on both far nodes
 ixa 0 xdut.xa dc 0 ac 0
@@ -259,30 +260,30 @@ foreach vc $vcmlist
     op
     let hn = vector(12)
     let hp = vector(12)
-    let hn[0] = @n.xdut.xmnsa.nsg13_hv_nmos[vds] - @n.xdut.xmnsa.nsg13_hv_nmos[vdss]
-    let hn[1] = @n.xdut.xmnka.nsg13_hv_nmos[vds] - @n.xdut.xmnka.nsg13_hv_nmos[vdss]
-    let hn[2] = @n.xdut.xmnya.nsg13_hv_nmos[vds] - @n.xdut.xmnya.nsg13_hv_nmos[vdss]
-    let hn[3] = @n.xdut.xmnza.nsg13_hv_nmos[vds] - @n.xdut.xmnza.nsg13_hv_nmos[vdss]
-    let hn[4] = @n.xdut.xmnta.nsg13_hv_nmos[vds] - @n.xdut.xmnta.nsg13_hv_nmos[vdss]
-    let hn[5] = @n.xdut.xmnua.nsg13_hv_nmos[vds] - @n.xdut.xmnua.nsg13_hv_nmos[vdss]
-    let hn[6] = @n.xdut.xmnsb.nsg13_hv_nmos[vds] - @n.xdut.xmnsb.nsg13_hv_nmos[vdss]
-    let hn[7] = @n.xdut.xmnkb.nsg13_hv_nmos[vds] - @n.xdut.xmnkb.nsg13_hv_nmos[vdss]
-    let hn[8] = @n.xdut.xmnyb.nsg13_hv_nmos[vds] - @n.xdut.xmnyb.nsg13_hv_nmos[vdss]
-    let hn[9] = @n.xdut.xmnzb.nsg13_hv_nmos[vds] - @n.xdut.xmnzb.nsg13_hv_nmos[vdss]
-    let hn[10] = @n.xdut.xmntb.nsg13_hv_nmos[vds] - @n.xdut.xmntb.nsg13_hv_nmos[vdss]
-    let hn[11] = @n.xdut.xmnub.nsg13_hv_nmos[vds] - @n.xdut.xmnub.nsg13_hv_nmos[vdss]
-    let hp[0] = @n.xdut.xmpba.nsg13_hv_pmos[vds] - @n.xdut.xmpba.nsg13_hv_pmos[vdss]
-    let hp[1] = @n.xdut.xmpca.nsg13_hv_pmos[vds] - @n.xdut.xmpca.nsg13_hv_pmos[vdss]
-    let hp[2] = @n.xdut.xmpma1.nsg13_hv_pmos[vds] - @n.xdut.xmpma1.nsg13_hv_pmos[vdss]
-    let hp[3] = @n.xdut.xmpna1.nsg13_hv_pmos[vds] - @n.xdut.xmpna1.nsg13_hv_pmos[vdss]
-    let hp[4] = @n.xdut.xmpma2.nsg13_hv_pmos[vds] - @n.xdut.xmpma2.nsg13_hv_pmos[vdss]
-    let hp[5] = @n.xdut.xmpna2.nsg13_hv_pmos[vds] - @n.xdut.xmpna2.nsg13_hv_pmos[vdss]
-    let hp[6] = @n.xdut.xmpbb.nsg13_hv_pmos[vds] - @n.xdut.xmpbb.nsg13_hv_pmos[vdss]
-    let hp[7] = @n.xdut.xmpcb.nsg13_hv_pmos[vds] - @n.xdut.xmpcb.nsg13_hv_pmos[vdss]
-    let hp[8] = @n.xdut.xmpmb1.nsg13_hv_pmos[vds] - @n.xdut.xmpmb1.nsg13_hv_pmos[vdss]
-    let hp[9] = @n.xdut.xmpnb1.nsg13_hv_pmos[vds] - @n.xdut.xmpnb1.nsg13_hv_pmos[vdss]
-    let hp[10] = @n.xdut.xmpmb2.nsg13_hv_pmos[vds] - @n.xdut.xmpmb2.nsg13_hv_pmos[vdss]
-    let hp[11] = @n.xdut.xmpnb2.nsg13_hv_pmos[vds] - @n.xdut.xmpnb2.nsg13_hv_pmos[vdss]
+    let hn[0] = @n.xdut.xcore.xmnsa.nsg13_hv_nmos[vds] - @n.xdut.xcore.xmnsa.nsg13_hv_nmos[vdss]
+    let hn[1] = @n.xdut.xcore.xmnka.nsg13_hv_nmos[vds] - @n.xdut.xcore.xmnka.nsg13_hv_nmos[vdss]
+    let hn[2] = @n.xdut.xcore.xmnya.nsg13_hv_nmos[vds] - @n.xdut.xcore.xmnya.nsg13_hv_nmos[vdss]
+    let hn[3] = @n.xdut.xcore.xmnza.nsg13_hv_nmos[vds] - @n.xdut.xcore.xmnza.nsg13_hv_nmos[vdss]
+    let hn[4] = @n.xdut.xcore.xmnta.nsg13_hv_nmos[vds] - @n.xdut.xcore.xmnta.nsg13_hv_nmos[vdss]
+    let hn[5] = @n.xdut.xcore.xmnua.nsg13_hv_nmos[vds] - @n.xdut.xcore.xmnua.nsg13_hv_nmos[vdss]
+    let hn[6] = @n.xdut.xcore.xmnsb.nsg13_hv_nmos[vds] - @n.xdut.xcore.xmnsb.nsg13_hv_nmos[vdss]
+    let hn[7] = @n.xdut.xcore.xmnkb.nsg13_hv_nmos[vds] - @n.xdut.xcore.xmnkb.nsg13_hv_nmos[vdss]
+    let hn[8] = @n.xdut.xcore.xmnyb.nsg13_hv_nmos[vds] - @n.xdut.xcore.xmnyb.nsg13_hv_nmos[vdss]
+    let hn[9] = @n.xdut.xcore.xmnzb.nsg13_hv_nmos[vds] - @n.xdut.xcore.xmnzb.nsg13_hv_nmos[vdss]
+    let hn[10] = @n.xdut.xcore.xmntb.nsg13_hv_nmos[vds] - @n.xdut.xcore.xmntb.nsg13_hv_nmos[vdss]
+    let hn[11] = @n.xdut.xcore.xmnub.nsg13_hv_nmos[vds] - @n.xdut.xcore.xmnub.nsg13_hv_nmos[vdss]
+    let hp[0] = @n.xdut.xcore.xmpba.nsg13_hv_pmos[vds] - @n.xdut.xcore.xmpba.nsg13_hv_pmos[vdss]
+    let hp[1] = @n.xdut.xcore.xmpca.nsg13_hv_pmos[vds] - @n.xdut.xcore.xmpca.nsg13_hv_pmos[vdss]
+    let hp[2] = @n.xdut.xcore.xmpma1.nsg13_hv_pmos[vds] - @n.xdut.xcore.xmpma1.nsg13_hv_pmos[vdss]
+    let hp[3] = @n.xdut.xcore.xmpna1.nsg13_hv_pmos[vds] - @n.xdut.xcore.xmpna1.nsg13_hv_pmos[vdss]
+    let hp[4] = @n.xdut.xcore.xmpma2.nsg13_hv_pmos[vds] - @n.xdut.xcore.xmpma2.nsg13_hv_pmos[vdss]
+    let hp[5] = @n.xdut.xcore.xmpna2.nsg13_hv_pmos[vds] - @n.xdut.xcore.xmpna2.nsg13_hv_pmos[vdss]
+    let hp[6] = @n.xdut.xcore.xmpbb.nsg13_hv_pmos[vds] - @n.xdut.xcore.xmpbb.nsg13_hv_pmos[vdss]
+    let hp[7] = @n.xdut.xcore.xmpcb.nsg13_hv_pmos[vds] - @n.xdut.xcore.xmpcb.nsg13_hv_pmos[vdss]
+    let hp[8] = @n.xdut.xcore.xmpmb1.nsg13_hv_pmos[vds] - @n.xdut.xcore.xmpmb1.nsg13_hv_pmos[vdss]
+    let hp[9] = @n.xdut.xcore.xmpnb1.nsg13_hv_pmos[vds] - @n.xdut.xcore.xmpnb1.nsg13_hv_pmos[vdss]
+    let hp[10] = @n.xdut.xcore.xmpmb2.nsg13_hv_pmos[vds] - @n.xdut.xcore.xmpmb2.nsg13_hv_pmos[vdss]
+    let hp[11] = @n.xdut.xcore.xmpnb2.nsg13_hv_pmos[vds] - @n.xdut.xcore.xmpnb2.nsg13_hv_pmos[vdss]
     print hn hp
     let h = vecmin(hn) * 1000
     if vecmin(hp) < vecmin(hn)

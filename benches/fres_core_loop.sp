@@ -1,4 +1,5 @@
 * fres_core nullator loop gain and phase margin, both ranges
+.include benches/fres_block.inc
 .param vdd=3.3 vcm=1.25
 .csparam vdd={vdd}
 .csparam vcm={vcm}
@@ -20,12 +21,12 @@ vrq rpq 0 {vcm+0.05}
 vrm rpm 0 {vcm-0.05}
 iibf ibf 0 10u
 iibf2 ibf2 0 10u
-xdut ra rb vcn vcp vcnb vcpb nw rpq rpm ibf en vdd 0 fres_core
+xdut ra rb vcn vcp vcnb vcpb nw rpq rpm ibf en vdd 0 fres_block
 
 * A second copy with both VGN nodes held at AC ground gives the impedance at X with the
 * loop dead. Blackman's relation then gives the loop gain T = Zdead / Zlive - 1, since
 * shorting X stops the loop.
-xdead ra rb vcn vcp vcnb vcpb nw rpq2 rpm2 ibf2 en vdd 0 fres_core
+xdead ra rb vcn vcp vcnb vcpb nw rpq2 rpm2 ibf2 en vdd 0 fres_block
 vrq2 rpq2 0 {vcm+0.05}
 vrm2 rpm2 0 {vcm-0.05}
 cdeada xdead.vgna 0 1

@@ -1,4 +1,5 @@
 * fres_core power-down current, far-node pulls and wake-up of the nullator loops
+.include benches/fres_block.inc
 .param vdd=3.3 vcm=1.25 vd=0.1
 .csparam vdd={vdd}
 .csparam vcm={vcm}
@@ -20,7 +21,7 @@ vcpb vcpb 0 {vdd}
 
 * the bias cell sinks nothing in power-down
 iibf ibf 0 pwl(0 0 2u 0 2.002u 10u)
-xdut ra rb vcn vcp vcnb vcpb nw rpq rpm ibf en vdd 0 fres_core
+xdut ra rb vcn vcp vcnb vcpb nw rpq rpm ibf en vdd 0 fres_block
 
 .options method=gear reltol=1e-4
 .tran 2n 8u

@@ -1,4 +1,5 @@
 * fres_core unit reach and common-mode slope, read on the replica
+.include benches/fres_block.inc
 .param vdd=3.3 vcm=1.25
 .csparam vdd={vdd}
 
@@ -18,7 +19,7 @@ vnw nw 0 {vcm}
 vrq rpq 0 {vcm+0.05}
 vrm rpm 0 {vcm-0.05}
 iibf ibf 0 10u
-xdut ra rb vcn vcp vcnb vcpb nw rpq rpm ibf en vdd 0 fres_core
+xdut ra rb vcn vcp vcnb vcpb nw rpq rpm ibf en vdd 0 fres_block
 
 .control
 * 7 units, 100 mV across: g_u = I / 0.7

@@ -5,7 +5,8 @@
 XA1 inp RA V1D IBN1 en vdd 0 opamp
 XA2 inn RB V2D IBN2 en vdd 0 opamp
 XA3 N3 N4 OUTD IBN3 en vdd 0 opamp
-XCORE RA RB VCN VCP VCNB VCPB NW Q PM IBF en vdd 0 fres_core
+XCORE RA RB XA XB VCN VCP VCNB VCPB NW Q PM VGNA VGNB VCASN VCASP VBN IBF en ENB vdd 0 fres_core
+XNULL RA RB XA XB VGNA VGNB VCASN VCASP VBN IBF en ENB vdd 0 fres_nullator
 XCTRL VC VCM RA RB P Q RT PM range en IBC VCN VCP VCNB VCPB NW vdd 0 fres_ctrl
 XSERVO Q P VCD IBN4 en vdd 0 servo_amp
 XRNET V1 V2 RA RB N3 N4 out vref VCM P RT PM 0 rnet
@@ -44,3 +45,7 @@ XW_IBN3 IBN3 0 cparasitic c=30f
 XW_IBN4 IBN4 0 cparasitic c=30f
 XW_IBF IBF 0 cparasitic c=30f
 XW_IBC IBC 0 cparasitic c=30f
+XW_CORE_RA RA 0 cparasitic c=30f
+XW_CORE_RB RB 0 cparasitic c=30f
+XW_CORE_Q Q 0 cparasitic c=10f
+XW_CORE_PM PM 0 cparasitic c=10f

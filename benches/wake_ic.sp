@@ -9,7 +9,7 @@ VSEQ seq cm 0
 XDUT inp inn out vref en range vdd 0 flovra
 
 * the power-down pulls must take these nodes from either rail before enable
-.ic v(xdut.q)={start} v(xdut.vc)={start} v(xdut.xcore.xa)={start} v(xdut.xcore.xb)={start}
+.ic v(xdut.q)={start} v(xdut.vc)={start} v(xdut.xa)={start} v(xdut.xb)={start}
 
 .control
 alter VDP dc = 0.009375

@@ -9,7 +9,8 @@ XA2 INN RB V2 IBN2 EN VDD VSS opamp
 XA3 N3 N4 OUT IBN3 EN VDD VSS opamp
 
 * gain resistor and its servo
-XCORE RA RB VCN VCP VCNB VCPB NW Q PM IBF EN VDD VSS fres_core
+XCORE RA RB XA XB VCN VCP VCNB VCPB NW Q PM VGNA VGNB VCASN VCASP VBN IBF EN ENB VDD VSS fres_core
+XNULL RA RB XA XB VGNA VGNB VCASN VCASP VBN IBF EN ENB VDD VSS fres_nullator
 XCTRL VC VCM RA RB P Q RT PM RANGE EN IBC VCN VCP VCNB VCPB NW VDD VSS fres_ctrl
 XSERVO Q P VC IBN4 EN VDD VSS servo_amp
 
@@ -44,5 +45,11 @@ XW_IBN3 IBN3 VSS cparasitic c=30f
 XW_IBN4 IBN4 VSS cparasitic c=30f
 XW_IBF IBF VSS cparasitic c=30f
 XW_IBC IBC VSS cparasitic c=30f
+
+* fres_core inner wiring, dropped once the core is drawn and extracted
+XW_CORE_RA RA VSS cparasitic c=30f
+XW_CORE_RB RB VSS cparasitic c=30f
+XW_CORE_Q Q VSS cparasitic c=10f
+XW_CORE_PM PM VSS cparasitic c=10f
 
 .ends flovra
