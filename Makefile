@@ -10,7 +10,7 @@ CONFIG := signoff/flovra.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := $(shell python3 -c "import tomllib; print(*(b['name'] for b in tomllib.load(open('$(CONFIG)', 'rb'))['bench']))")
 
-.PHONY: all venv tables rnet core sim crossings pytest signoff test clean
+.PHONY: all venv tables rnet core sim crossings offset100 pytest signoff test clean
 
 all: test
 
@@ -36,12 +36,22 @@ sim: venv
 		signoff sim $(CONFIG) $$bench --corner $(CORNER) || status=1; \
 	done; exit $$status
 
-# the shortest benches at the range crossings outside the sign-off corners (not in CI)
+# the shortest benches at the range crossings outside the sign-off corners (not in CI);
+# gain with 20 samples at both common-mode ends, the others without mismatch
 CROSSINGS := ss_3v0_m40_rlow ff_3v0_105 ff_3v6_m40_rhigh
 crossings: venv
-	@status=0; for corner in $(CROSSINGS); do for bench in gain lin func; do \
-		signoff sim crossings/crossings.toml $$bench --corner $$corner --samples 0 || status=1; \
-	done; done; exit $$status
+	@status=0; for corner in $(CROSSINGS); do \
+		signoff sim crossings/crossings.toml gain --corner $$corner --samples 20 -j 4 \
+			--out build/crossings/$$corner/gain || status=1; \
+		for bench in lin func wake; do \
+			signoff sim crossings/crossings.toml $$bench --corner $$corner --samples 0 -j 4 \
+				--out build/crossings/$$corner/$$bench || status=1; \
+		done; \
+	done; exit $$status
+
+# offset over 100 samples at typical (not in CI; result in doc/results.md)
+offset100: venv
+	signoff sim $(CONFIG) offset --corner tt_3v3_27 --samples 100 -j 4 --out build/offset100
 
 pytest: venv
 	$(PYTHON) -m pytest -q tests

@@ -8,17 +8,17 @@ XM41 enb EN VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=
 * bias
 XM20 IBIAS IBIAS VDD VDD sg13_hv_pmos w=20u l=2u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u  $ 10 uA diode, VDD - 1 V
 XM21 bias_n IBIAS VDD VDD sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u  $ 5 uA
-XM22 bias_n bias_n VSS VSS sg13_hv_nmos w=4u l=5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ sink reference, Vov 0.35 V for low gm
+XM22 bias_n bias_n VSS VSS sg13_hv_nmos w=8u l=10u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  $ sink reference, Vov 0.35 V for low gm
 XM23 casc_n IBIAS VDD VDD sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u  $ 5 uA
 XM24 casc_n casc_n VSS VSS sg13_hv_nmos w=1u l=5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ folding nodes near 0.5 V
-XM25 casc_p bias_n VSS VSS sg13_hv_nmos w=4u l=5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ 5 uA
+XM25 casc_p bias_n VSS VSS sg13_hv_nmos w=8u l=10u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  $ 5 uA
 XM26 casc_p casc_p VDD VDD sg13_hv_pmos w=1.6u l=2u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u  $ mirror drains near VDD - 0.35 V
 
 * class-AB gate bias
 XM27 ab_n IBIAS VDD VDD sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u  $ 5 uA
 XM28 ab_n ab_n stack_n VSS sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ copy of XM50
 XM29 stack_n stack_n VSS VSS sg13_hv_nmos w=1.412u l=1u ng=1 as=0.4801p ad=0.4801p ps=3.504u pd=3.504u  $ XM12 at 1/17
-XM43 ab_p bias_n VSS VSS sg13_hv_nmos w=4u l=5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ 5 uA
+XM43 ab_p bias_n VSS VSS sg13_hv_nmos w=8u l=10u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  $ 5 uA
 XM44 ab_p ab_p stack_p VDD sg13_hv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  $ copy of XM51
 XM45 stack_p stack_p VDD VDD sg13_hv_pmos w=7.059u l=0.5u ng=1 as=2.4p ad=2.4p ps=14.8u pd=14.8u  $ XM11 at 1/17
 
@@ -28,12 +28,12 @@ XM1 fold1 INN tail tail sg13_hv_pmos w=200u l=1u ng=1 as=68p ad=68p ps=400.7u pd
 XM2 fold2 INP tail tail sg13_hv_pmos w=200u l=1u ng=1 as=68p ad=68p ps=400.7u pd=400.7u  $ 200 um2 for offset, near weak inversion
 
 * folded cascode
-XM3 fold1 bias_n VSS VSS sg13_hv_nmos w=28u l=5u ng=1 as=9.52p ad=9.52p ps=56.68u pd=56.68u  $ 35 uA, low gm for noise
-XM4 fold2 bias_n VSS VSS sg13_hv_nmos w=28u l=5u ng=1 as=9.52p ad=9.52p ps=56.68u pd=56.68u  $ 35 uA, low gm for noise
+XM3 fold1 bias_n VSS VSS sg13_hv_nmos w=56u l=10u ng=1 as=19.04p ad=19.04p ps=112.7u pd=112.7u  $ 35 uA, low gm for noise, 560 um2 for offset
+XM4 fold2 bias_n VSS VSS sg13_hv_nmos w=56u l=10u ng=1 as=19.04p ad=19.04p ps=112.7u pd=112.7u  $ 35 uA, low gm for noise, 560 um2 for offset
 XM5 mirror casc_n fold1 VSS sg13_hv_nmos w=40u l=1u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u  $ 15 uA cascode
 XM6 gate_n casc_n fold2 VSS sg13_hv_nmos w=40u l=1u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u  $ 15 uA cascode, low Vdsat for the class-AB gate
-XM7 top1 mirror VDD VDD sg13_hv_pmos w=22u l=2u ng=1 as=7.48p ad=7.48p ps=44.68u pd=44.68u  $ 15 uA, Vov 0.25 V
-XM8 top2 mirror VDD VDD sg13_hv_pmos w=22u l=2u ng=1 as=7.48p ad=7.48p ps=44.68u pd=44.68u  $ 15 uA, Vov 0.25 V
+XM7 top1 mirror VDD VDD sg13_hv_pmos w=33u l=3u ng=1 as=11.22p ad=11.22p ps=66.68u pd=66.68u  $ 15 uA, Vov 0.25 V, 99 um2 for offset
+XM8 top2 mirror VDD VDD sg13_hv_pmos w=33u l=3u ng=1 as=11.22p ad=11.22p ps=66.68u pd=66.68u  $ 15 uA, Vov 0.25 V, 99 um2 for offset
 XM9 mirror casc_p top1 VDD sg13_hv_pmos w=40u l=1u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u  $ cascode
 XM10 gate_p casc_p top2 VDD sg13_hv_pmos w=40u l=1u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u  $ cascode, low Vdsat for the class-AB gate
 

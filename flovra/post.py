@@ -5,8 +5,7 @@ import sys
 
 import numpy as np
 
-from flovra.measure import (edge_time, gain_error_pct, nonlinearity_pct, phase_margin,
-                            settling_time, tian_loop_gain, worst)
+from flovra.measure import edge_time, gain_error_pct, nonlinearity_pct, settling_time, worst
 from flovra.raw import read_raw, trace
 
 FULL_SCALE_V = 0.8
@@ -85,30 +84,7 @@ def func(folder):
     report("err_pct", abs(worst(errors)))
 
 
-# probe runs of loops.sp: figure, run, load-side node, probe source, drive
-# A2's probe is driven in antiphase in differential mode, so its readings carry drive -1
-LOOPS = (("a1", "dm", "v1", "vi_a1", 1.0), ("a1", "cm", "v1", "vi_a1", 1.0),
-         ("a2", "dm", "v2", "vi_a2", -1.0), ("a2", "cm", "v2", "vi_a2", 1.0),
-         ("a3", "a3", "out", "vi_a3", 1.0), ("servo", "sv", "vc", "vi_sv", 1.0))
-
-
-def loops(folder):
-    for rng, gain in ((0, 8), (1, 32)):
-        for figure, run, node, probe, drive in LOOPS:
-            volt = read_raw(folder / f"loops_{rng}_{run}_v.raw")
-            curr = read_raw(folder / f"loops_{rng}_{run}_i.raw")
-            loop = tian_loop_gain(drive * trace(volt, f"v({node})"), drive * trace(volt, f"i({probe})"),
-                                  drive * trace(curr, f"v({node})"), drive * trace(curr, f"i({probe})"))
-            freq = np.real(trace(volt, "frequency"))
-            crossover, margin = phase_margin(freq, loop)
-            print(f"{figure} {run} at gain {gain}: crossover {crossover / 1e6:.3g} MHz")
-            report(f"pm_{figure}_deg", margin)
-            if figure == "a1" and run == "cm":
-                # the common-mode loop runs at unity feedback, so T is A1's own gain on its load
-                report("a1_ol_db", 20 * np.log10(abs(loop[0])))
-
-
-STEPS = {"lin": lin, "wake": wake, "wake_ic": wake_ic, "func": func, "loops": loops}
+STEPS = {"lin": lin, "wake": wake, "wake_ic": wake_ic, "func": func}
 
 
 def main(argv):

@@ -54,3 +54,26 @@ def test_loop_that_never_crosses_fails():
     f = np.logspace(1, 5, 100)
     with pytest.raises(MeasureError):
         phase_margin(f, two_pole(f, 1e5, 100.0, 10e6))
+
+
+def test_probes_cut_each_loop_at_its_driver():
+    from flovra.loops import PROBES, probed_top
+    top, nodes = probed_top((CASES / "probe_top.spice").read_text())
+    lines = top.splitlines()
+    assert "XA1 INP RA V1_D IBN1 EN VDD VSS opamp" in lines
+    assert "XNULL RA RB XA XB VGNA_D VGNB_D VCASN VCASP VBN IBF EN ENB VDD VSS fres_nullator" in lines
+    assert "XCTRL VC VCM RA RB P Q RT PM_D RANGE EN IBC VCN VCP VCNB VCPB NW VDD VSS fres_ctrl" in lines
+    assert "VI_a3 OUT OUT_D dc 0 ac 0" in lines
+    assert "II_rt 0 PM dc 0 ac 0" in lines
+    # a port of the top is seen by the bench under its outer name, an inner net through xdut
+    assert nodes["a3"] == "out"
+    assert nodes["servo"] == "xdut.VC"
+    assert len(nodes) == len(PROBES)
+    assert top.rstrip().endswith(".ends flovra")
+
+
+def test_probe_on_a_missing_instance_fails():
+    from flovra.loops import probed_top
+    text = (CASES / "probe_top.spice").read_text().replace("XCTRL", "XCONTROL")
+    with pytest.raises(SystemExit, match="XCTRL"):
+        probed_top(text)

@@ -1,0 +1,151 @@
+"""Loop stability on the real top level: Tian probes cut into a copy of cells/flovra.spice at run time."""
+import os
+import pathlib
+import subprocess
+import sys
+
+import numpy as np
+
+from flovra.measure import phase_margin, tian_loop_gain
+from flovra.raw import read_raw, trace
+
+TOP = pathlib.Path("cells/flovra.spice")
+DUT = "XDUT inp inn out vref en range vdd 0 flovra"
+HARNESS = pathlib.Path("benches/harness.inc")
+VCM_DEFAULT = 1.25
+
+# loop, driving instance, port (from 0) whose net the probe cuts
+PROBES = (
+    ("a1", "XA1", 2),
+    ("a2", "XA2", 2),
+    ("a3", "XA3", 2),
+    ("servo", "XSERVO", 2),
+    ("null_a", "XNULL", 4),
+    ("null_b", "XNULL", 5),
+    ("rt", "XCTRL", 7),
+)
+
+# runs: name, {loop: AC phase of its drive}; A1 and A2 are driven together, in antiphase for
+# the differential mode, so their readings are referred to their own drive
+RUNS = (
+    ("dm", {"a1": 0, "a2": 180}),
+    ("cm", {"a1": 0, "a2": 0}),
+    ("a3", {"a3": 0}),
+    ("servo", {"servo": 0}),
+    ("null_a", {"null_a": 0}),
+    ("null_b", {"null_b": 0}),
+    ("rt", {"rt": 0}),
+)
+
+
+def probed_top(text):
+    """The top level with each probed net split into a driver side NET_D and the load side NET,
+    and the node name of each load side as the bench sees it."""
+    lines = text.splitlines()
+    probes = []
+    for loop, instance, port in PROBES:
+        for index, line in enumerate(lines):
+            fields = line.split()
+            if fields and fields[0].upper() == instance:
+                net = fields[1 + port]
+                fields[1 + port] = f"{net}_D"
+                lines[index] = " ".join(fields)
+                probes.append((loop, net))
+                break
+        else:
+            raise SystemExit(f"instance {instance} not found in {TOP}")
+    ports = next(line.split()[2:] for line in lines if line.lower().startswith(".subckt"))
+    outer = dict(zip((port.upper() for port in ports), DUT.split()[1:-1]))
+    probes = [(loop, net, outer.get(net.upper(), f"xdut.{net}")) for loop, net in probes]
+    body = [f"VI_{loop} {net} {net}_D dc 0 ac 0\nII_{loop} 0 {net} dc 0 ac 0" for loop, net, _ in probes]
+    text = "\n".join(lines)
+    end = text.rindex(".ends")
+    return text[:end] + "\n".join(body) + "\n" + text[end:], {loop: node for loop, _, node in probes}
+
+
+def deck(header, netlist, top, nets, vdd, vcm):
+    runs = []
+    for rng in (0, 1):
+        runs.append(f"alterparam rng={rng}\nreset\nalter @vdp[acmag]=0")
+        for run, drives in RUNS:
+            saves = " ".join(f"v({nets[loop]}) i(v.xdut.vi_{loop})".lower() for loop in drives)
+            for kind in ("v", "i"):
+                source = "v.xdut.vi" if kind == "v" else "i.xdut.ii"
+                on = "\n".join(f"alter @{source}_{loop}[acmag]=1\nalter @{source}_{loop}[acphase]={phase}"
+                               for loop, phase in drives.items())
+                off = "\n".join(f"alter @{source}_{loop}[acmag]=0" for loop in drives)
+                runs.append(f"{on}\nac dec 10 10 1g\nwrite loops_{rng}_{run}_{kind}.raw {saves}\n{off}")
+    control = "\n".join(runs)
+    return f"""Flovra loop stability, Tian probes on the top level
+.include {header}
+.include {netlist}
+.param vdd={vdd} vcm={vcm} rng=0
+{top}
+{HARNESS.read_text()}
+VEN en 0 {{vdd}}
+VRANGE range 0 {{vdd*rng}}
+VSEQ seq cm 0
+{DUT}
+
+.control
+set num_threads=1
+{control}
+echo "loop_runs = {2 * 2 * len(RUNS)}"
+.endc
+.end
+"""
+
+
+def loop_gain(folder, rng, run, loop, nets, drive):
+    node = f"v({nets[loop]})".lower()
+    probe = f"i(v.xdut.vi_{loop})"
+    volt = read_raw(folder / f"loops_{rng}_{run}_v.raw")
+    curr = read_raw(folder / f"loops_{rng}_{run}_i.raw")
+    loop_t = tian_loop_gain(drive * trace(volt, node), drive * trace(volt, probe),
+                            drive * trace(curr, node), drive * trace(curr, probe))
+    return np.real(trace(volt, "frequency")), loop_t
+
+
+def report(name, value):
+    if not np.isfinite(value):
+        raise SystemExit(f"{name} is not a number")
+    print(f"{name} = {value:.6g}")
+
+
+def figures(folder, nets):
+    for rng, gain in ((0, 8), (1, 32)):
+        for run, drives in RUNS:
+            for loop, phase in drives.items():
+                drive = -1.0 if phase == 180 else 1.0
+                freq, loop_t = loop_gain(folder, rng, run, loop, nets, drive)
+                crossover, margin = phase_margin(freq, loop_t)
+                name = loop.split("_")[0]
+                print(f"{loop} {run} at gain {gain}: crossover {crossover / 1e6:.3g} MHz")
+                report(f"pm_{name}_deg", margin)
+                if name in ("servo", "rt"):
+                    report(f"fc_{name}_mhz", crossover / 1e6)
+                if loop == "a1" and run == "cm":
+                    # the common-mode loop runs at unity feedback, so T is A1's own gain on its load
+                    report("a1_ol_db", 20 * np.log10(abs(loop_t[0])))
+
+
+def main():
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", ""))
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    vdd = os.environ.get("SIGNOFF_VDD")
+    if not (folder.is_dir() and header and netlist and vdd):
+        raise SystemExit("SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD must be set")
+    vcm = os.environ.get("SIGNOFF_VCM", VCM_DEFAULT)
+    top, nets = probed_top(TOP.read_text())
+    path = folder / "loops.sp"
+    path.write_text(deck(header, netlist, top, nets, vdd, vcm))
+    result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
+    (folder / "loops.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or "loop_runs" not in result.stdout:
+        raise SystemExit(f"ngspice failed on {path}, see loops.log")
+    figures(folder, nets)
+
+
+if __name__ == "__main__":
+    sys.exit(main())
