@@ -10,7 +10,7 @@ CONFIG := signoff/flovra.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := $(shell python3 -c "import tomllib; print(*(b['name'] for b in tomllib.load(open('$(CONFIG)', 'rb'))['bench']))")
 
-.PHONY: all venv tables rnet core sim crossings pytest signoff test clean
+.PHONY: all venv tables rnet core gds layout sim crossings pytest signoff test clean
 
 all: test
 
@@ -30,6 +30,32 @@ rnet: venv
 core: venv
 	$(PYTHON) scripts/gen_fres_core.py
 
+# the drawn core
+GDS := build/gds/fres_core.gds
+KIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
+
+gds: venv
+	$(PYTHON) scripts/draw_fres_core.py
+
+# The kit's LVS reader wants MOS as M lines and no inline comments, so it gets a copy of the schematic.
+# Both kit scripts exit 0 on a violation, so their reports are read here.
+layout: gds
+	rm -rf build/drc build/lvs
+	mkdir -p build/drc build/lvs
+	$(KLAYOUT_PYTHON) $(KIT)/drc/run_drc.py --path=$(GDS) --topcell=fres_core --run_dir=build/drc \
+		--mp=1 --run_mode=flat --no_density > build/drc/run.log 2>&1 || { tail -5 build/drc/run.log; exit 1; }
+	@grep -q "completed" build/drc/run.log && ls build/drc/*.lyrdb > /dev/null
+	@found=$$(cat build/drc/*.lyrdb | grep -c "<item>"); echo "kit DRC: $$found violations"; test "$$found" -eq 0
+	sed -e 's/ *\$$ .*//' -e 's/^X\(\S* .* sg13_hv_[np]mos \)/M\1/' cells/fres_core.spice > build/lvs/fres_core.cir
+	$(KLAYOUT_PYTHON) $(KIT)/lvs/run_lvs.py --layout=$(GDS) --netlist=build/lvs/fres_core.cir --topcell=fres_core \
+		--run_dir=build/lvs --run_mode=flat > build/lvs/run.log 2>&1 || { tail -5 build/lvs/run.log; exit 1; }
+	@grep -q "Congratulations! Netlists match" build/lvs/run.log && echo "kit LVS: netlists match" \
+		|| { grep -h "Outcome" build/lvs/run.log; exit 1; }
+	signoff extract signoff/fres_core.toml
+	$(PYTHON) scripts/layout_rules.py $(GDS)
+	klayout -zz -r scripts/layout_png.py -rd gds=$(GDS) -rd png=doc/fres_core_layout.png -rd width=300 -rd height=800
+
 # every bench at one corner, as signoff would run it
 sim: venv
 	@status=0; for bench in $(BENCHES); do \
@@ -47,7 +73,7 @@ pytest: venv
 	$(PYTHON) -m pytest -q tests
 
 # the whole sign-off run on every configuration, timed
-signoff: venv
+signoff: gds
 	@for config in $(CONFIGS); do \
 		start=$$(date +%s); \
 		signoff run $$config || exit 1; \

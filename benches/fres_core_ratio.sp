@@ -35,10 +35,10 @@ if t > $&vdd
   let t = $&vdd
 end
 set hi = "$&t"
-let t = $&vcm + 0.3
+let t = $&vcm + 0.6
 set lo = "$&t"
 set step = 0
-while $step < 12
+while $step < 10
   let t = $step + 1
   set step = "$&t"
   let t = ($lo + $hi) / 2
