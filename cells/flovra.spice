@@ -46,10 +46,4 @@ XW_IBN4 IBN4 VSS cparasitic c=30f
 XW_IBF IBF VSS cparasitic c=30f
 XW_IBC IBC VSS cparasitic c=30f
 
-* fres_core inner wiring, dropped once the core is drawn and extracted
-XW_CORE_RA RA VSS cparasitic c=30f
-XW_CORE_RB RB VSS cparasitic c=30f
-XW_CORE_Q Q VSS cparasitic c=10f
-XW_CORE_PM PM VSS cparasitic c=10f
-
 .ends flovra

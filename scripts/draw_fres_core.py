@@ -219,13 +219,8 @@ def draw_array(draw):
         dummy = label == "dummy"
         for kind, x, span, width, length, body in (("n", x_n, span_n, width_n, length_n, UNIT_N_BODY),
                                                     ("p", x_p, span_p, width_p, length_p, UNIT_P_BODY)):
-            if dummy:
-                gate, left, right = body, body, body
-            else:
-                terminal, far, gate_n, gate_p = groups[label]
-                gate = gate_n if kind == "n" else gate_p
-                left, right = (far, terminal) if kind == "n" else (terminal, far)
-            terminals, _ = mos_unit(draw, x, device_y, kind, width, length, gate_x.get(gate, ties[body][0]))
+            gate = body if dummy else groups[label][2 if kind == "n" else 3]
+            mos_unit(draw, x, device_y, kind, width, length, gate_x.get(gate, ties[body][0]))
             tap_left, tap_right = (x + 0.07, x + span - 0.07) if dummy else (x + 0.6, x + span - 0.6)
             tap(draw, tap_left, tap_right, base, kind)
             for place in ties[body]:
@@ -268,7 +263,6 @@ def mos_unit(draw, x, y, kind, width, length, gate_place):
     draw.rect("Cont", gate_place - CONT / 2, y + width + 0.25, gate_place + CONT / 2, y + width + 0.41)
     draw.rect("Metal1", gate_place - 0.13, y + width + 0.2, gate_place + 0.13, y + width + 0.85)
     draw.via1(gate_place, y + width + 0.705)
-    return [], right
 
 
 # side devices: shunts, copies, standing bias, mirrors and pulls
