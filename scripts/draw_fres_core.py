@@ -28,7 +28,10 @@ WELL = 0.62         # NWell around thick-oxide Activ
 BUS = 0.5           # Metal2 bus width in the array
 STUB = 0.2          # Metal2 stub width
 TRACK = 0.4         # Metal3 track width
-TRACK_PITCH = 1.0
+TRACK_PITCH = 1.5
+BUS_PITCH = 1.5
+
+SUPPLY = "VSS"       # substrate and side NMOS
 
 # unit array
 PITCH = 6.8         # row pitch, set by the PMOS unit, its ntap and the next row's ntap
@@ -182,23 +185,22 @@ def draw_array(draw):
     span_n = length_n + 2 * END
     span_p = length_p + 2 * END
 
-    far_nets = [far for _, _, far, *_ in SECTIONS]
-    far_nets = list(dict.fromkeys(far_nets))
-    terminal_nets = list(dict.fromkeys(terminal for _, terminal, *_ in SECTIONS))
+    far_nets = between([far for _, _, far, *_ in SECTIONS], SECTIONS[-1][2])
+    terminal_nets = between([terminal for _, terminal, *_ in SECTIONS], SECTIONS[-1][1])
     gate_n_nets = list(dict.fromkeys(gate for *_, gate, _, _ in SECTIONS))
     gate_p_nets = list(dict.fromkeys(gate for *_, gate, _ in SECTIONS))
 
-    # columns
-    x_n = 1.0 * len(far_nets) + 1.0
+    # columns; the far buses keep one order on both sides, so XA and XB each take an inner and an outer place
+    x_n = BUS_PITCH * len(far_nets) + 0.5
     x_terminal = x_n + span_n + 0.9
-    x_p = x_terminal + 1.0 * len(terminal_nets) + 0.5
+    x_p = x_terminal + BUS_PITCH * (len(terminal_nets) - 1) + 1.4
     x_far_right = x_p + span_p + 1.2
     buses = {}
     for index, net in enumerate(far_nets):
-        buses.setdefault(net, []).append(0.5 + 1.0 * index)
-        buses[net].append(x_far_right + 1.0 * (len(far_nets) - 1 - index))
+        buses.setdefault(net, []).append(0.5 + BUS_PITCH * index)
+        buses[net].append(x_far_right + BUS_PITCH * index)
     for index, net in enumerate(terminal_nets):
-        buses.setdefault(net, []).append(x_terminal + 1.0 * index)
+        buses.setdefault(net, []).append(x_terminal + BUS_PITCH * index)
     middle_n, middle_p = x_n + span_n / 2, x_p + span_p / 2
     gate_x = {}
     for nets, middle in ((gate_n_nets, middle_n), (gate_p_nets, middle_p)):
@@ -246,7 +248,13 @@ def draw_array(draw):
         for place in places:
             draw.rect("Metal2", place - BUS / 2, bottom, place + BUS / 2, top, net)
             draw.label("Metal2", net, place, top - 1.0)
-    return buses, (0.0, x_far_right + len(far_nets)), top
+    return buses, (0.0, x_far_right + BUS_PITCH * len(far_nets)), top
+
+
+def between(nets, replica):
+    """The side nets with the replica's between them, so that A and B see the same neighbour."""
+    sides = [net for net in dict.fromkeys(nets) if net != replica]
+    return sides[:len(sides) // 2] + [replica] + sides[len(sides) // 2:]
 
 
 def mos_unit(draw, x, y, kind, width, length, gate_place):
@@ -314,7 +322,7 @@ def draw_side(draw, buses, array_left, array_right):
 
     # nets and tracks, the array's first
     nets = [net for _, group in groups for plan in group for net in plan[3] + plan[4]]
-    ordered = ["RPM", "XA", "XB", "RA", "RB", UNIT_N_BODY]
+    ordered = ["XA", "RA", "RPM", "RB", "XB", SUPPLY]
     track_nets = ordered + sorted(set(nets) - set(ordered))
     track_top = -2.0
     track_y = {net: track_top - TRACK_PITCH * index for index, net in enumerate(track_nets)}
@@ -357,7 +365,7 @@ def draw_side(draw, buses, array_left, array_right):
         members = [(plan, left + shift) for k, plan, left in places if any(plan is p for p in group) and k == kind]
         first = members[0][1]
         last = members[-1][1] + span(members[-1][0])
-        supply = UNIT_N_BODY if kind == "n" else "VDD"
+        supply = SUPPLY if kind == "n" else "VDD"
         tap_y = row_y - 1.3
         tap(draw, first, last, tap_y, kind)
         for plan, left in members:
