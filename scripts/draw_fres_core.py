@@ -13,7 +13,7 @@ from gen_fres_core import (PORTS, PULLS, SECTIONS, SIDE, UNIT_N, UNIT_N_BODY, UN
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 OUT = ROOT / "build" / "gds" / "fres_core.gds"
 
-LAYER = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal2": (10, 0),
+LAYER = {"nBuLay": (32, 0), "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal2": (10, 0),
          "pSD": (14, 0), "Via1": (19, 0), "Via2": (29, 0), "Metal3": (30, 0), "NWell": (31, 0),
          "ThickGateOx": (44, 0)}
 TEXT = {"Metal2": (10, 25), "Metal3": (30, 25)}
@@ -32,6 +32,8 @@ TRACK_PITCH = 1.5
 BUS_PITCH = 1.5
 
 SUPPLY = "VSS"       # substrate and side NMOS
+RING = 2.0          # NWell ring of an isolated p-well
+RING_GAP = 0.8      # from the p-well's Activ to the ring
 
 # unit array
 PITCH = 6.8         # row pitch, set by the PMOS unit, its ntap and the next row's ntap
@@ -194,6 +196,9 @@ def draw_array(draw):
     x_n = BUS_PITCH * len(far_nets) + 0.5
     x_terminal = x_n + span_n + 0.9
     x_p = x_terminal + BUS_PITCH * (len(terminal_nets) - 1) + 1.4
+    isolated = UNIT_N_BODY != SUPPLY
+    if isolated:
+        x_p += 0.6
     x_far_right = x_p + span_p + 1.2
     buses = {}
     for index, net in enumerate(far_nets):
@@ -248,8 +253,40 @@ def draw_array(draw):
         for place in places:
             draw.rect("Metal2", place - BUS / 2, bottom, place + BUS / 2, top, net)
             draw.label("Metal2", net, place, top - 1.0)
-    return buses, (0.0, x_far_right + BUS_PITCH * len(far_nets)), top
+    side_nets = {net for row in side_devices() for net in row[1:5]}
+    drops = [(net, place, bottom) for net, places in buses.items() if net in far_nets or net in side_nets
+             for place in places]
+    if isolated:
+        inner = (x_n - RING_GAP, -RING_GAP, x_n + span_n + RING_GAP, top - PITCH + DEVICE_Y + width_n + 1.3)
+        between_jogs = [row * PITCH + PITCH - 2.0 for row in range(len(order) - 1)]
+        drops.append(("VDD", x_n + span_n / 2, isolation_ring(draw, *inner, between_jogs)))
+    return buses, drops, (0.0, x_far_right + BUS_PITCH * len(far_nets)), top
 
+
+def isolation_ring(draw, x0, y0, x1, y1, side_contacts):
+    """NWell ring over an nBuLay around the box, tied to VDD along its bottom; returns the tie's y.
+
+    The unit rows' Metal1 jogs cross the ring's sides, so there the n+ gets only small contacted
+    islands at side_contacts, between the jogs, to keep within LU.d.
+    """
+    outer = (x0 - RING, y0 - RING, x1 + RING, y1 + RING)
+    for layer, inset, width in (("NWell", 0, RING), ("Activ", (RING - TAP_H) / 2, TAP_H)):
+        left, bottom, right, top = outer[0] + inset, outer[1] + inset, outer[2] - inset, outer[3] - inset
+        draw.rect(layer, left, bottom, right, bottom + width)
+        draw.rect(layer, left, top - width, right, top)
+        draw.rect(layer, left, bottom, left + width, top)
+        draw.rect(layer, right - width, bottom, right, top)
+    draw.rect("nBuLay", outer[0] + 0.4, outer[1] + 0.4, outer[2] - 0.4, outer[3] - 0.4)
+    middle, top_middle = outer[1] + RING / 2, outer[3] - RING / 2
+    for y in (middle, top_middle):
+        draw.contacts(x0 + 1.0, y - CONT / 2, x1 - 1.0, y + CONT / 2)
+        draw.rect("Metal1", x0, y - TAP_H / 2, x1, y + TAP_H / 2)
+    for x in (outer[0] + RING / 2, outer[2] - RING / 2):
+        for y in side_contacts:
+            draw.contacts(x - CONT / 2, y - 0.25, x + CONT / 2, y + 0.25)
+            draw.rect("Metal1", x - 0.15, y - 0.3, x + 0.15, y + 0.3)
+    draw.via1((x0 + x1) / 2, middle, "VDD")
+    return middle
 
 def between(nets, replica):
     """The side nets with the replica's between them, so that A and B see the same neighbour."""
@@ -312,7 +349,7 @@ def span(plan):
     return 2 * END + (len(nets) - 2) * INNER + len(gates) * length
 
 
-def draw_side(draw, buses, array_left, array_right):
+def draw_side(draw, drops, array_left, array_right, labelled):
     """Both sides in one row under the array, B mirrored, PMOS of both in one VDD well in the middle,
     and Metal3 tracks between the row and the array."""
     nmos_a, pmos_a = side_plan("A")
@@ -322,9 +359,11 @@ def draw_side(draw, buses, array_left, array_right):
 
     # nets and tracks, the array's first
     nets = [net for _, group in groups for plan in group for net in plan[3] + plan[4]]
-    ordered = ["XA", "RA", "RPM", "RB", "XB", SUPPLY]
+    dropped = [net for net, *_ in drops]
+    ordered = [net for net in ["XA", "RA", "RPM", "RB", "XB", SUPPLY] if net in dropped]
+    ordered += [net for net in dict.fromkeys(dropped) if net not in ordered]
     track_nets = ordered + sorted(set(nets) - set(ordered))
-    track_top = -2.0
+    track_top = min(-2.0, min(y for *_, y in drops) - 1.0)
     track_y = {net: track_top - TRACK_PITCH * index for index, net in enumerate(track_nets)}
     tallest = max(plan[1] for _, group in groups for plan in group)
     row_y = min(track_y.values()) - 1.0 - tallest - 0.85
@@ -340,7 +379,7 @@ def draw_side(draw, buses, array_left, array_right):
             x += span(plan) + gap
         x -= gap
     width = x
-    descending = [(net, place) for net in ordered for place in buses.get(net, [])]
+    descending = [(net, place) for net, place, _ in drops]
 
     def clashes(shift):
         for kind, plan, left in places:
@@ -382,15 +421,15 @@ def draw_side(draw, buses, array_left, array_right):
             draw.rect("NWell", first - WELL, tap_y - WELL, last + WELL, row_y + FINGER + WELL)
 
     # array buses down to their tracks
-    for net, place in descending:
-        draw.rect("Metal2", place - BUS / 2, track_y[net] - 0.15, place + BUS / 2, -0.5, net)
+    for net, place, start in drops:
+        draw.rect("Metal2", place - BUS / 2, track_y[net] - 0.15, place + BUS / 2, start, net)
         draw.via2(place, track_y[net], net)
         ends[net].append(place)
 
     for net, places_x in ends.items():
         y = track_y[net]
         draw.rect("Metal3", min(places_x) - 0.3, y - TRACK / 2, max(places_x) + 0.3, y + TRACK / 2)
-        if net in PORTS.split() and net not in buses:
+        if net in PORTS.split() and net not in labelled:
             draw.label("Metal3", net, min(places_x), y)
     return row_y - 1.3 - WELL, shift, shift + width
 
@@ -410,8 +449,8 @@ def stub_places(plan, left):
 
 def main():
     draw = Drawing("fres_core")
-    buses, (left, right), top = draw_array(draw)
-    bottom, side_left, side_right = draw_side(draw, buses, left, right)
+    buses, drops, (left, right), top = draw_array(draw)
+    bottom, side_left, side_right = draw_side(draw, drops, left, right, set(buses))
     draw.rect("ThickGateOx", min(left, side_left) - 1.0, bottom - 0.5, max(right, side_right) + 1.0, top + 0.5)
     OUT.parent.mkdir(parents=True, exist_ok=True)
     library = gdstk.Library("fres_core", unit=1e-6, precision=5e-9)
