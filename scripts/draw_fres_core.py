@@ -182,6 +182,9 @@ def draw_array(draw):
     """
     groups = {label: (terminal, far, gate_n, gate_p) for label, terminal, far, gate_n, gate_p, _ in SECTIONS}
     order = ["dummy"] + unit_order() + ["dummy"]
+    wanted = collections.Counter(name[2:].rstrip("0123456789") for name, *_ in units())
+    if wanted != collections.Counter({label: 2 * count for label, count in collections.Counter(order[1:-1]).items()}):
+        raise SystemExit("draw_fres_core: the array does not hold exactly the unit pairs of units()")
     length_n, width_n = UNIT_N[1], UNIT_N[0]
     length_p, width_p = UNIT_P[1], UNIT_P[0]
     span_n = length_n + 2 * END
@@ -323,6 +326,9 @@ def side_plan(side):
 
     A mirror pair or a shunt/copy pair is one ABBA block: drain A, source, drain B, source, drain A.
     """
+    placed = NMOS_ORDER + PMOS_ORDER + [second for _, second in PAIRS]
+    if sorted(placed) != sorted(name for name, *_ in SIDE + PULLS):
+        raise SystemExit("draw_fres_core: the side row does not place exactly the devices of SIDE and PULLS")
     rows = {row[0]: row for row in side_devices()}
     paired = {first.format(s=side): second.format(s=side) for first, second in PAIRS}
     plans = []
