@@ -1,0 +1,71 @@
+# fres_core layout
+
+The floating-resistor core is the only drawn block of Flovra. `scripts/draw_fres_core.py` draws it with gdstk from the same device lists that type out `cells/fres_core.spice` (`scripts/gen_fres_core.py`), so a change of sizes there moves into the layout on the next `make gds`. The script draws every shape itself: no PCell, no router. The device dimensions (diffusion 0.34 um beside the gate, gate 0.18 um past Activ, 0.62 um of NWell and ThickGateOx around thick-oxide Activ) were read from one sg13_hv device of each kind made by the kit's KLayout PCells. The result is `build/gds/fres_core.gds`, top cell `fres_core`, 187 x 544 um.
+
+![fres_core](fres_core_layout.png)
+
+The picture is written by `make layout` (`scripts/layout_png.py` in `klayout -zz`). NWell, Activ, pSD, GatPoly and Metal1 to Metal3 are shown.
+
+## Floorplan
+
+The unit array is on top and the side row under it, with a channel of Metal3 tracks between them.
+
+The unit array is one column of 71 rows at a 6.8 um pitch. Each row holds one unit pair: the 1u/20u NMOS at left in the substrate and the 4.55u/20u PMOS at right, inside one NWell for all unit PMOS at NW. A p+ substrate tie runs under every NMOS and an n+ tie under every PMOS, so no N+ lies more than 2 um from a tie. Vertical Metal2 buses carry every net of the array:
+
+| Place | Buses (left to right) |
+|---|---|
+| left of the NMOS column | XA, RPM, XB |
+| over the NMOS column | VSS, VCN, VCNB, VSS |
+| between the columns | RA, RPQ, RB |
+| over the PMOS column | NW, VCP, VCPB, NW |
+| right of the PMOS column | XA, RPM, XB |
+
+Each row reaches its buses through Metal1 jogs: the terminal jog crosses the middle from the NMOS drain to the PMOS source, and each far-node jog runs outward. A gate is contacted under its own gate bus, which is why the gate poly runs 0.48 um past Activ on one side. The replica's nets sit between those of side A and side B, and the far buses keep the same order on both sides, so XA and XB each take one inner and one outer place. The extracted capacitance shows the symmetry (table below).
+
+The 69 unit pairs are placed so that every group has its centroid at the middle row. The three groups of seven (section A side A, section A side B and the replica) cannot all use the middle row, so AA takes the middle and one mirrored pair of rows, AB takes the rows at -2, -1 and +3 from the middle and R those at +2, +1 and -3. Every other row is paired with its mirror image and given to the group that is furthest behind its share, which interleaves the two section B groups through the whole column. One dummy row closes each end. Its NMOS has gate, source and drain on VSS and its PMOS has all three on NW. Signoff's LVS drops such shorted devices, and the kit's deck matches with them in place.
+
+The side row holds both sides' shunt, copy, standing-bias, mirror, cascode and pull devices, side B as the mirror image of side A. The PMOS of both sides share one NWell at VDD in the middle of the row, 44 um below the NW well. The shunt and copy pair (MNSA and MNYA) and the mirror pair (MPMA1 and MPMA2) are each drawn as four fingers in the order A B B A around shared sources, and MPBA as two fingers. Every diffusion and every gate finger rises on its own Metal2 stub to the Metal3 track of its net. The array buses that the side row needs (RA, RB, XA, XB and VSS) come down to the first six tracks, and so do both RPM buses, which are joined there. The script shifts the side row sideways, in 0.05 um steps, until no stub runs beside an array bus that comes down past it.
+
+Every port is labelled on metal in the top cell. The array's nets are labelled on their Metal2 buses and the side row's nets (VGNA, VGNB, VCASN, VCASP, VBN, IBF, EN, ENB, VDD) on their Metal3 tracks.
+
+## Isolated p-well
+
+When `UNIT_N_BODY` in the generator names a net other than VSS, the script puts the NMOS column into an isolated p-well. It draws an nBuLay under the column and a 2 um NWell ring around it, ties the ring to VDD along its bottom and contacts it between the jogs along its sides (LU.d allows at most 6 um of tie beyond a contact). The column's tie buses then carry the body net. We tried this with a copy of the generator in which `UNIT_N_BODY = "PW"` and PW is a port. The kit's DRC found nothing, the kit's LVS deck matched, and `signoff extract` (Magic and netgen) matched with every unit NMOS body on PW. Note that neither extraction gives the p-well to nBuLay junction as a device, so its capacitance is missing from the simulated netlist.
+
+## Checks
+
+`make layout` runs the script, the kit's KLayout DRC deck on one thread without density (`run_drc.py --mp=1 --no_density`), the kit's LVS deck against the schematic, `signoff extract signoff/fres_core.toml`, our own rule script and the picture. Both kit scripts exit 0 on a violation, so the Makefile counts the items in the DRC report and looks for the LVS deck's match line. The kit's netlist reader takes MOS only as M lines and stops at inline `$` comments, so the deck is given a copy of the schematic with both changed. `scripts/layout_rules.py` measures LU.b (every part of an N+ area outside an NWell within 20 um of a contacted p+ tap outside an NWell) and the wide-line spacing rules of the specification on the GDS. Its tests are in `tests/test_layout_rules.py`, with the layouts described in `tests/cases/layout_rules/`.
+
+`signoff/fres_core.toml` judges the core on its own at tt_3v3_27, ss_3v0_m40 and ff_3v6_105. Its row is the terminal conductance at gain 32 over that at gain 8, against 31/7, with the replica servoed to 1/20 kOhm (`benches/fres_core_ratio.sp`, the nullator loops from `cells/fres_nullator.spice`). Its planted fault removes the via that joins the first replica row to the RPQ bus.
+
+| Check | Command | Result |
+|---|---|---|
+| Kit DRC, main and maximal rules | `make layout` | 0 violations |
+| Kit LVS deck | `make layout` | netlists match |
+| Magic and netgen | `signoff extract signoff/fres_core.toml` | circuits match uniquely |
+| LU.b and wide-line spacing | `scripts/layout_rules.py build/gds/fres_core.gds` | 0 violations (87 N+ areas, 73 substrate ties) |
+| Whole configuration | `signoff run signoff/fres_core.toml -j 2` | SIGNOFF PASS, 142 s wall, 218 s user CPU |
+| ratio32_8 | same run | 0.99994 at tt_3v3_27, 0.99993 at ss_3v0_m40, 0.99987 at ff_3v6_105 (0.995 to 1.005) |
+| Fault replica_drain_open | same run | caught by lvs |
+
+Not checked: density (the core is no finished tile) and antennas.
+
+Extracted capacitance of the resistor's nets, from `build/extracted/fres_core.spice` (Magic, capacitance only):
+
+| Net | RA | RB | XA | XB | RPQ | RPM |
+|---|---|---|---|---|---|---|
+| Total (fF) | 100.7 | 100.6 | 149.9 | 150.4 | 64.8 | 123.5 |
+
+RA couples 6.4 fF to RB, and XA 6.2 fF to XB.
+
+## The core back in Flovra
+
+`signoff/flovra.toml` gives fres_core its layout, so every bench there simulates the extracted core, and the estimated inner wire loads of the core are gone from `cells/flovra.spice`. The figures below come from `signoff sim signoff/flovra.toml gain --corner tt_3v3_27 --samples 0 -j 1` and `signoff sim signoff/flovra.toml ac --corner tt_3v3_27 -j 1` at the decks' common mode of 1.25 V, with and without `--schematic`. The last column is the schematic with the old wire loads (30 fF on RA and RB, 10 fF on Q and PM), run from a copy of the project.
+
+| Figure | Extracted core | Schematic core | Schematic core with wire loads |
+|---|---|---|---|
+| err8_pct | 0.49116 | 0.48953 | 0.48953 |
+| err32_pct | 0.27227 | 0.27074 | 0.27074 |
+| pq32_mv | -0.074484 | -0.074485 | -0.074485 |
+| bw8_mhz | 1.5845 | 1.5760 | 1.5776 |
+| bw32_mhz | 0.51133 | 0.51199 | 0.51203 |
