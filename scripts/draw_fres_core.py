@@ -49,14 +49,11 @@ def snap(value):
 class Drawing:
     def __init__(self, name):
         self.cell = gdstk.Cell(name)
-        self.metal2 = []    # (net, x0, y0, x1, y1) for the spacing check
 
-    def rect(self, layer, x0, y0, x1, y1, net=None):
+    def rect(self, layer, x0, y0, x1, y1):
         x0, y0, x1, y1 = (snap(v) for v in (min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
         number, datatype = LAYER[layer]
         self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=number, datatype=datatype))
-        if layer == "Metal2" and net:
-            self.metal2.append((net, x0, y0, x1, y1))
 
     def label(self, layer, net, x, y):
         number, texttype = TEXT[layer]
@@ -75,16 +72,16 @@ class Drawing:
                 y = snap(y0 + (j * step_y if count_y > 1 else (across_y - CONT) / 2))
                 self.rect("Cont", x, y, x + CONT, y + CONT)
 
-    def via1(self, x, y, net=None):
+    def via1(self, x, y):
         """Via1 centred at (x, y) with its Metal1 and Metal2 pads."""
         x, y = snap(x), snap(y)
         self.rect("Metal1", x - 0.13, y - 0.145, x + 0.13, y + 0.145)
         self.rect("Via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-        self.rect("Metal2", x - 0.1, y - 0.15, x + 0.1, y + 0.15, net)
+        self.rect("Metal2", x - 0.1, y - 0.15, x + 0.1, y + 0.15)
 
-    def via2(self, x, y, net=None):
+    def via2(self, x, y):
         x, y = snap(x), snap(y)
-        self.rect("Metal2", x - 0.1, y - 0.15, x + 0.1, y + 0.15, net)
+        self.rect("Metal2", x - 0.1, y - 0.15, x + 0.1, y + 0.15)
         self.rect("Via2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
         self.rect("Metal3", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
 
@@ -92,7 +89,7 @@ class Drawing:
 def mos(draw, x, y, kind, width, length, nets, gates):
     """Fingers along x: nets are the diffusions (one more than the gates), gates the finger nets.
 
-    Returns the terminals as (net, x, y of the via) for the routes above, and the Activ's right edge.
+    Returns the terminals as (net, x, y of the via, role) for the routes above.
     """
     terminals = []
     position = x
@@ -119,7 +116,7 @@ def mos(draw, x, y, kind, width, length, nets, gates):
         draw.rect("Cont", centre - CONT / 2, y + width + 0.25, centre + CONT / 2, y + width + 0.41)
         draw.rect("Metal1", centre - 0.13, y + width + 0.2, centre + 0.13, y + width + 0.85)
         terminals.append((net, centre, y + width + 0.705, "gate"))
-    return terminals, right
+    return terminals
 
 
 def diffusion_centre(index, count, left, right):
@@ -178,7 +175,8 @@ def unit_order():
 def draw_array(draw):
     """NMOS column at left, PMOS column in the NW well at right, Metal2 buses along y.
 
-    Returns the bus x positions by net, and the array's bottom bus ends (net, x) that go to the tracks.
+    Returns the bus places by net, the connections that go down to the tracks as (net, x, y),
+    the array's left and right edges and its top.
     """
     groups = {label: (terminal, far, gate_n, gate_p) for label, terminal, far, gate_n, gate_p, _ in SECTIONS}
     order = ["dummy"] + unit_order() + ["dummy"]
@@ -234,7 +232,7 @@ def draw_array(draw):
             tap_left, tap_right = (x + 0.07, x + span - 0.07) if dummy else (x + 0.6, x + span - 0.6)
             tap(draw, tap_left, tap_right, base, kind)
             for place in ties[body]:
-                draw.via1(place, base + TAP_H / 2, body)
+                draw.via1(place, base + TAP_H / 2)
             if dummy:
                 for centre in (x + 0.15, x + span - 0.15):
                     draw.rect("Metal1", centre - 0.08, base + TAP_H / 2, centre + 0.08, device_y + 0.2)
@@ -254,7 +252,7 @@ def draw_array(draw):
     bottom = -0.5
     for net, places in buses.items():
         for place in places:
-            draw.rect("Metal2", place - BUS / 2, bottom, place + BUS / 2, top, net)
+            draw.rect("Metal2", place - BUS / 2, bottom, place + BUS / 2, top)
             draw.label("Metal2", net, place, top - 1.0)
     side_nets = {net for row in side_devices() for net in row[1:5]}
     drops = [(net, place, bottom) for net, places in buses.items() if net in far_nets or net in side_nets
@@ -288,8 +286,9 @@ def isolation_ring(draw, x0, y0, x1, y1, side_contacts):
         for y in side_contacts:
             draw.contacts(x - CONT / 2, y - 0.25, x + CONT / 2, y + 0.25)
             draw.rect("Metal1", x - 0.15, y - 0.3, x + 0.15, y + 0.3)
-    draw.via1((x0 + x1) / 2, middle, "VDD")
+    draw.via1((x0 + x1) / 2, middle)
     return middle
+
 
 def between(nets, replica):
     """The side nets with the replica's between them, so that A and B see the same neighbour."""
@@ -415,21 +414,21 @@ def draw_side(draw, drops, array_left, array_right, labelled):
         tap(draw, first, last, tap_y, kind)
         for plan, left in members:
             _, finger, length, diffusions, gates = plan
-            terminals, _ = mos(draw, left, row_y, kind, finger, length, diffusions, gates)
+            terminals = mos(draw, left, row_y, kind, finger, length, diffusions, gates)
             for net, centre, via_y, role in terminals:
                 if role == "diffusion" and net == supply:
                     draw.rect("Metal1", centre - 0.08, tap_y + TAP_H / 2, centre + 0.08, row_y + 0.2)
                 draw.via1(centre, via_y)
-                draw.rect("Metal2", centre - STUB / 2, via_y - 0.15, centre + STUB / 2, track_y[net] + 0.15, net)
-                draw.via2(centre, track_y[net], net)
+                draw.rect("Metal2", centre - STUB / 2, via_y - 0.15, centre + STUB / 2, track_y[net] + 0.15)
+                draw.via2(centre, track_y[net])
                 ends[net].append(centre)
         if kind == "p":
             draw.rect("NWell", first - WELL, tap_y - WELL, last + WELL, row_y + FINGER + WELL)
 
     # array buses down to their tracks
     for net, place, start in drops:
-        draw.rect("Metal2", place - BUS / 2, track_y[net] - 0.15, place + BUS / 2, start, net)
-        draw.via2(place, track_y[net], net)
+        draw.rect("Metal2", place - BUS / 2, track_y[net] - 0.15, place + BUS / 2, start)
+        draw.via2(place, track_y[net])
         ends[net].append(place)
 
     for net, places_x in ends.items():
