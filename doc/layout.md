@@ -42,9 +42,9 @@ When `UNIT_N_BODY` in the generator names a net other than VSS, the script puts 
 |---|---|---|
 | Kit DRC, main and maximal rules | `make layout` | 0 violations |
 | Kit LVS deck | `make layout` | netlists match |
-| Magic and netgen | `signoff extract signoff/fres_core.toml` | circuits match uniquely |
+| Magic and netgen | `signoff extract signoff/fres_core.toml` | circuits match uniquely (176 devices, 21 ports) |
 | LU.b and wide-line spacing | `scripts/layout_rules.py build/gds/fres_core.gds` | 0 violations (87 N+ areas, 73 substrate ties) |
-| Whole configuration | `signoff run signoff/fres_core.toml -j 2` | SIGNOFF PASS, 142 s wall, 218 s user CPU |
+| Whole configuration | `signoff run signoff/fres_core.toml -j 2` | SIGNOFF PASS, 123 s wall, 196 s user CPU |
 | ratio32_8 | same run | 0.99994 at tt_3v3_27, 0.99993 at ss_3v0_m40, 0.99987 at ff_3v6_105 (0.995 to 1.005) |
 | Fault replica_drain_open | same run | caught by lvs |
 
