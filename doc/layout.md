@@ -60,7 +60,7 @@ RA couples 6.4 fF to RB, and XA 6.2 fF to XB.
 
 ## The core back in Flovra
 
-`signoff/flovra.toml` gives fres_core its layout, so every bench there simulates the extracted core, and the estimated inner wire loads of the core are gone from `cells/flovra.spice`. The figures below come from `signoff sim signoff/flovra.toml gain --corner tt_3v3_27 --samples 0 -j 1` and `signoff sim signoff/flovra.toml ac --corner tt_3v3_27 -j 1` at the decks' common mode of 1.25 V, with and without `--schematic`. The last column is the schematic with the old wire loads (30 fF on RA and RB, 10 fF on Q and PM), run from a copy of the project.
+`signoff/flovra.toml` gives fres_core its layout, so every bench there simulates the extracted core, and the estimated inner wire loads of the core are gone from `cells/flovra.spice`. The figures below come from `signoff sim signoff/flovra.toml gain --corner tt_3v3_27 --samples 0 -j 1` and `signoff sim signoff/flovra.toml ac --corner tt_3v3_27 -j 1` at the decks' common mode of 1.25 V, with and without `--schematic`, all at tt_3v3_27 unless the row names a corner. The last column is the schematic with the old wire loads (30 fF on RA and RB, 10 fF on Q and PM), run from a copy of the project.
 
 | Figure | Extracted core | Schematic core | Schematic core with wire loads |
 |---|---|---|---|
@@ -69,3 +69,7 @@ RA couples 6.4 fF to RB, and XA 6.2 fF to XB.
 | pq32_mv | -0.074484 | -0.074485 | -0.074485 |
 | bw8_mhz | 1.5845 | 1.5760 | 1.5776 |
 | bw32_mhz | 0.51133 | 0.51199 | 0.51203 |
+| bw8_mhz at ss_3v0_105 | 1.2247 | not run | 1.2205 |
+| bw32_mhz at ss_3v0_105 | 0.39573 | not run | 0.39628 |
+
+The last two rows are from the same ac command at ss_3v0_105, where the results put the worst bandwidth.
