@@ -20,7 +20,7 @@ The unit array is one column of 71 rows at a 6.8 um pitch. Each row holds one un
 | over the PMOS column | NW, VCP, VCPB, NW |
 | right of the PMOS column | XA, RPM, XB |
 
-Each row reaches its buses through Metal1 jogs: the terminal jog crosses the middle from the NMOS drain to the PMOS source, and each far-node jog runs outward. A gate is contacted under its own gate bus, which is why the gate poly runs 0.48 um past Activ on one side. The replica's nets sit between those of side A and side B, and the far buses keep the same order on both sides, so XA and XB each take one inner and one outer place. The extracted capacitance shows the symmetry (table below).
+Each row reaches its buses through Metal1 jogs: the terminal jog crosses the middle from the NMOS drain to the PMOS drain, and each far-node jog runs outward from a source. A gate is contacted under its own gate bus, which is why the gate poly runs 0.48 um past Activ on one side. The replica's nets sit between those of side A and side B, and the far buses keep the same order on both sides, so XA and XB each take one inner and one outer place. The extracted capacitance shows the symmetry (table below).
 
 The 69 unit pairs are placed so that every group has its centroid at the middle row. The three groups of seven (section A side A, section A side B and the replica) cannot all use the middle row, so AA takes the middle and one mirrored pair of rows, AB takes the rows at -2, -1 and +3 from the middle and R those at +2, +1 and -3. Every other row is paired with its mirror image and given to the group that is furthest behind its share, which interleaves the two section B groups through the whole column. One dummy row closes each end. Its NMOS has gate, source and drain on VSS and its PMOS has all three on NW. Signoff's LVS drops such shorted devices, and the kit's deck matches with them in place.
 
