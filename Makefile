@@ -39,7 +39,7 @@ gds: venv
 	$(PYTHON) scripts/draw_fres_core.py
 
 # The kit's LVS reader wants MOS as M lines and no inline comments, so it gets a copy of the schematic.
-# Both kit scripts exit 0 on a violation, so their reports are read here.
+# run_lvs.py exits 0 on a mismatch, so its log is read; the DRC report is counted as well.
 layout: gds
 	rm -rf build/drc build/lvs
 	mkdir -p build/drc build/lvs
