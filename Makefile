@@ -10,7 +10,7 @@ CONFIG := signoff/flovra.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := $(shell python3 -c "import tomllib; print(*(b['name'] for b in tomllib.load(open('$(CONFIG)', 'rb'))['bench']))")
 
-.PHONY: all venv tables rnet core sim crossings offset100 pytest signoff test clean
+.PHONY: all venv tables rnet core gds layout sim crossings offset100 pytest signoff test clean
 
 all: test
 
@@ -30,8 +30,34 @@ rnet: venv
 core: venv
 	$(PYTHON) scripts/gen_fres_core.py
 
+# the drawn core
+GDS := build/gds/fres_core.gds
+KIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
+
+gds: venv
+	$(PYTHON) scripts/draw_fres_core.py
+
+# The kit's LVS reader wants MOS as M lines and no inline comments, so it gets a copy of the schematic.
+# run_lvs.py exits 0 on a mismatch, so its log is read; the DRC report is counted as well.
+layout: gds
+	rm -rf build/drc build/lvs
+	mkdir -p build/drc build/lvs
+	$(KLAYOUT_PYTHON) $(KIT)/drc/run_drc.py --path=$(GDS) --topcell=fres_core --run_dir=build/drc \
+		--mp=1 --run_mode=flat --no_density > build/drc/run.log 2>&1 || { tail -5 build/drc/run.log; exit 1; }
+	@grep -q "completed" build/drc/run.log && ls build/drc/*.lyrdb > /dev/null
+	@found=$$(cat build/drc/*.lyrdb | grep -c "<item>"); echo "kit DRC: $$found violations"; test "$$found" -eq 0
+	sed -e 's/ *\$$ .*//' -e 's/^X\(\S* .* sg13_hv_[np]mos \)/M\1/' cells/fres_core.spice > build/lvs/fres_core.cir
+	$(KLAYOUT_PYTHON) $(KIT)/lvs/run_lvs.py --layout=$(GDS) --netlist=build/lvs/fres_core.cir --topcell=fres_core \
+		--run_dir=build/lvs --run_mode=flat > build/lvs/run.log 2>&1 || { tail -5 build/lvs/run.log; exit 1; }
+	@grep -q "Congratulations! Netlists match" build/lvs/run.log && echo "kit LVS: netlists match" \
+		|| { grep -h "Outcome" build/lvs/run.log; exit 1; }
+	signoff extract signoff/fres_core.toml
+	$(PYTHON) scripts/layout_rules.py $(GDS)
+	klayout -zz -r scripts/layout_png.py -rd gds=$(GDS) -rd png=doc/fres_core_layout.png -rd width=300 -rd height=800
+
 # every bench at one corner, as signoff would run it
-sim: venv
+sim: gds
 	@status=0; for bench in $(BENCHES); do \
 		signoff sim $(CONFIG) $$bench --corner $(CORNER) || status=1; \
 	done; exit $$status
@@ -39,7 +65,7 @@ sim: venv
 # the shortest benches at the range crossings outside the sign-off corners (not in CI);
 # gain with 20 samples at both common-mode ends, the others without mismatch
 CROSSINGS := ss_3v0_m40_rlow ff_3v0_105 ff_3v6_m40_rhigh
-crossings: venv
+crossings: gds
 	@status=0; for corner in $(CROSSINGS); do \
 		signoff sim crossings/crossings.toml gain --corner $$corner --samples 20 -j 4 \
 			--out build/crossings/$$corner/gain || status=1; \
@@ -50,14 +76,14 @@ crossings: venv
 	done; exit $$status
 
 # offset over 100 samples at typical (not in CI; result in doc/results.md)
-offset100: venv
+offset100: gds
 	signoff sim $(CONFIG) offset --corner tt_3v3_27 --samples 100 -j 4 --out build/offset100
 
 pytest: venv
 	$(PYTHON) -m pytest -q tests
 
 # the whole sign-off run on every configuration, timed
-signoff: venv
+signoff: gds
 	@for config in $(CONFIGS); do \
 		start=$$(date +%s); \
 		signoff run $$config || exit 1; \
