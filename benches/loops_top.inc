@@ -6,8 +6,8 @@ XA1 inp RA V1D IBN1 en vdd 0 opamp
 XA2 inn RB V2D IBN2 en vdd 0 opamp
 XA3 N3 N4 OUTD IBN3 en vdd 0 opamp
 XCORE RA RB VCN VCP VCNB VCPB NW Q PM IBF en vdd 0 fres_core
-XCTRL VC VCM RA RB P Q RT PM range en IBC VCN VCP VCNB VCPB NW vdd 0 fres_ctrl
-XSERVO Q P VCD IBN4 en vdd 0 servo_amp
+XCTRL VC VCM RA RB P Q RT PM range en IBC VCN VCP VCNB VCPB NW RUN vdd 0 fres_ctrl
+XSERVO Q P VCD IBN4 en RUN vdd 0 servo_amp
 XRNET V1 V2 RA RB N3 N4 out vref VCM P RT PM 0 rnet
 XBIAS en IBN1 IBN2 IBN3 IBN4 0 IBF IBC vdd 0 bias
 

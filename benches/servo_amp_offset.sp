@@ -8,7 +8,7 @@ IBIAS ibias 0 10u
 VQ q 0 {vbridge}
 RS q inp 5k
 
-XDUT inp out out ibias en vdd 0 servo_amp
+XDUT inp out out ibias en en vdd 0 servo_amp
 CL out 0 2p
 
 .control

@@ -10,7 +10,7 @@ VCM cm 0 {vbridge}
 RS cm inp 50
 
 * loop broken between out and fb
-XDUT inp fb out ibias en vdd 0 servo_amp
+XDUT inp fb out ibias en en vdd 0 servo_amp
 VINJ fb out dc 0 ac 0
 IINJ 0 out dc 0 ac 0
 

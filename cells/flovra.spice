@@ -10,8 +10,8 @@ XA3 N3 N4 OUT IBN3 EN VDD VSS opamp
 
 * gain resistor and its servo
 XCORE RA RB VCN VCP VCNB VCPB NW Q PM IBF EN VDD VSS fres_core
-XCTRL VC VCM RA RB P Q RT PM RANGE EN IBC VCN VCP VCNB VCPB NW VDD VSS fres_ctrl
-XSERVO Q P VC IBN4 EN VDD VSS servo_amp
+XCTRL VC VCM RA RB P Q RT PM RANGE EN IBC VCN VCP VCNB VCPB NW RUN VDD VSS fres_ctrl
+XSERVO Q P VC IBN4 EN RUN VDD VSS servo_amp
 
 * matched rppd units
 XRNET V1 V2 RA RB N3 N4 OUT VREF VCM P RT PM VSS rnet

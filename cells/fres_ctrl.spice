@@ -1,5 +1,5 @@
 * Servo control for the floating gain resistor
-.subckt fres_ctrl VC VCM RA RB P Q RT PM RANGE EN IBC VCN VCP VCNB VCPB NW VDD VSS
+.subckt fres_ctrl VC VCM RA RB P Q RT PM RANGE EN IBC VCN VCP VCNB VCPB NW RUN VDD VSS
 
 * enable and range logic
 XM1 enb EN VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ inverter
@@ -7,23 +7,22 @@ XM2 enb EN VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2
 XM3 rangeb RANGE VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ inverter
 XM4 rangeb RANGE VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ inverter
 XM5 high_b RANGE VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ nand
-XM6 high_b EN VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ nand
-XM7 high_b EN high_stack VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ nand
+XM6 high_b bias_ok VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ nand
+XM7 high_b bias_ok high_stack VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ nand
 XM8 high_stack RANGE VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ nand
 XM9 high high_b VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ inverter
 XM10 high high_b VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ inverter
-XM11 low_b rangeb VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ nand
-XM12 low_b EN VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ nand
-XM13 low_b EN low_stack VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ nand
-XM14 low_stack rangeb VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ nand
+XM11 low_b rangeb VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ inverter
+XM14 low_b rangeb VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ inverter
 XM15 low low_b VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ inverter
 XM16 low low_b VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ inverter
+
 
 * bias
 XM20 IBC IBC VDD VDD sg13_hv_pmos w=16u l=8u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u  $ reference diode, half of 10 uA, unit of every mirror
 XM21 IBC IBC VDD VDD sg13_hv_pmos w=16u l=8u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u  $ reference diode, other half
-XM22 bias_n IBC VDD VDD sg13_hv_pmos w=6.4u l=8u ng=1 as=2.176p ad=2.176p ps=13.48u pd=13.48u  $ 2 uA
-XM23 bias_n bias_n VSS VSS sg13_hv_nmos w=20u l=2u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u  $ sink diode, Vov under 0.1 V for low compliance
+XM22 bias_n IBC VDD VDD sg13_hv_pmos w=16u l=8u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u  $ 5 uA, charges the 500 um2 of sink gates in about 0.2 us
+XM23 bias_n bias_n VSS VSS sg13_hv_nmos w=50u l=2u ng=1 as=17p ad=17p ps=100.68u pd=100.68u  $ sink diode, Vov under 0.1 V for low compliance
 XM24 cascode_p cascode_p VDD VDD sg13_hv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ cascode gate, VDD - 1.3 V at 1 uA
 XM25 cascode_p bias_n VSS VSS sg13_hv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u  $ 1 uA
 XM26 drive_p drive_p VDD VDD sg13_hv_pmos w=12.5u l=1u ng=1 as=4.25p ad=4.25p ps=25.68u pd=25.68u  $ VCN source gate, low Vov
@@ -33,9 +32,39 @@ XM29 vc_mid vc_mid VSS VSS sg13_hv_nmos w=0.5u l=40u ng=1 as=0.17p ad=0.17p ps=1
 
 * bridge sources
 XM30 p_top IBC VDD VDD sg13_hv_pmos w=16u l=8u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u  $ 5 uA into P, 128 um2 for 0.25% matching
-XM31 P cascode_p p_top VDD sg13_hv_pmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u  $ cascode
+XM31 P cascode_bridge p_top VDD sg13_hv_pmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u  $ cascode
 XM32 q_top IBC VDD VDD sg13_hv_pmos w=16u l=8u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u  $ 5 uA into Q, matched to P
-XM33 Q cascode_p q_top VDD sg13_hv_pmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u  $ cascode
+XM33 Q cascode_bridge q_top VDD sg13_hv_pmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u  $ cascode
+
+* start-up sequence
+* bias_low falls once bias_n is up and turns the bridge on. bias_ok follows about 0.2 us later,
+* once the RT loop's and the servo's input tails have charged, and releases the parks, the VCP
+* sink and the NW buffer. RUN follows a ramp of about 0.7 us more, while Q is held at the Rref
+* tap and the servo holds its preset. Q is held at RT rather than P so that the replica p+ stays
+* 100 mV lower while the replica is still off.
+XM170 bias_low IBC VDD VDD sg13_hv_pmos w=0.4u l=10u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u  $ 0.1 uA
+XM171 bias_low bias_n VSS VSS sg13_hv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u  $ 1 uA once bias_n is up
+XM185 settle bias_low VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ reset
+XM189 bias_up bias_low VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM200 bias_up bias_low VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM186 settle IBC VDD VDD sg13_hv_pmos w=1.6u l=8u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u  $ 0.5 uA
+XC4 settle VSS cap_cmim w=6u l=6u
+XM187 bias_wait settle VDD VDD sg13_hv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM188 bias_wait settle VSS VSS sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM172 bias_ok bias_wait VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM173 bias_ok bias_wait VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM174 ramp IBC VDD VDD sg13_hv_pmos w=1.6u l=8u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u  $ 0.5 uA
+XM175 ramp bias_wait VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ reset
+XC2 ramp VSS cap_cmim w=13u l=13u
+XM176 run_b ramp VDD VDD sg13_hv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ long, limits the through current on the slow ramp
+XM177 run_b ramp VSS VSS sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM178 RUN run_b VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM179 RUN run_b VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* bridge cascode gates
+XM180 cascode_bridge bias_up cascode_p VSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM181 cascode_bridge bias_low cascode_p VDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM182 cascode_bridge bias_up VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ bridge off
 
 * VC to complementary levels; the two levels sum to R times the tail current
 XM40 drain_c VC tail VSS sg13_hv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ pair, Vov 0.5 V for a wide linear range
@@ -51,18 +80,19 @@ XR2 p_level VSS VSS rppd w=0.5u l=690u
 
 * VCN driver
 XM50 VCN n_level VSS VCN sg13_hv_pmos w=40u l=1u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u  $ follower, weak inversion for gm
-XM54 VDD n_guide VCN VSS sg13_hv_nmos w=20u l=0.5u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u  $ slew boost, off within about 0.4 V of the target
+XM54 VDD n_guide VCN VSS sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ slew boost, off within about 0.4 V of the target; small, so the unit gates do not kick RA, RB and Q
 XM55 n_guide n_level VSS n_guide sg13_hv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ replica follower, long so the boost stays on until 0.4 V from the target
 XM56 n_guide drive_p VDD VDD sg13_hv_pmos w=12.5u l=1u ng=1 as=4.25p ad=4.25p ps=25.68u pd=25.68u  $ 1 uA, sets how soon the boost starts
 XM51 VCN drive_p VDD VDD sg13_hv_pmos w=100u l=1u ng=1 as=34p ad=34p ps=200.68u pd=200.68u  $ 8 uA, reaches VDD - 0.2 V
 
 * VCP driver
 XM52 VDD p_level VCP VSS sg13_hv_nmos w=40u l=1u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u  $ follower, weak inversion for gm
-XM53 VCP bias_n VSS VSS sg13_hv_nmos w=140u l=2u ng=1 as=47.6p ad=47.6p ps=280.68u pd=280.68u  $ 14 uA, reaches 0.1 V
+XM53 sink_drain bias_n VSS VSS sg13_hv_nmos w=140u l=2u ng=1 as=47.6p ad=47.6p ps=280.68u pd=280.68u  $ 14 uA, reaches 0.1 V
 
 XM57 VCP p_guide VSS VCP sg13_hv_pmos w=20u l=0.5u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u  $ slew boost, off within about 0.4 V of the target
 XM58 VDD p_level p_guide VSS sg13_hv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ replica follower, long so the boost stays on until 0.4 V from the target
 XM59 p_guide bias_n VSS VSS sg13_hv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u  $ 1 uA, sets how soon the boost starts
+XM84 VCP bias_ok sink_drain VSS sg13_hv_nmos w=20u l=0.5u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u  $ VCP sink off until bias_n is up
 
 * range switches
 XM60 VCN high VCNB VSS sg13_hv_nmos w=20u l=0.5u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u  $ gain 32
@@ -70,13 +100,14 @@ XM61 VCN high_b VCNB VDD sg13_hv_pmos w=20u l=0.5u ng=1 as=6.8p ad=6.8p ps=40.68
 XM62 VCP high VCPB VSS sg13_hv_nmos w=20u l=0.5u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u  $ gain 32
 XM63 VCP high_b VCPB VDD sg13_hv_pmos w=20u l=0.5u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u  $ gain 32
 XM64 VCNB high_b VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ section B off
-XM65 VCPB high VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ section B off
+XM65 VCPB high_b NW VSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ section B off, parked at NW
+XM82 VCPB high NW VDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ section B off, parked at NW
 XM66 VCN low dummy_n VSS sg13_hv_nmos w=20u l=0.5u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u  $ gain 8
 XM67 VCN low_b dummy_n VDD sg13_hv_pmos w=20u l=0.5u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u  $ gain 8
 XM68 VCP low dummy_p VSS sg13_hv_nmos w=20u l=0.5u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u  $ gain 8
 XM69 VCP low_b dummy_p VDD sg13_hv_pmos w=20u l=0.5u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u  $ gain 8
 XM70 dummy_n low_b VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ dummy off
-XM71 dummy_p low VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ dummy off
+XM71 dummy_p low_b VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ dummy off
 
 * dummy gate load, 48 units of section B
 XM72 VSS dummy_n VSS VSS sg13_hv_nmos w=24u l=10u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u  $ 240 um2 of 960
@@ -103,15 +134,25 @@ XM98 PM minus VSS VSS sg13_hv_nmos w=2u l=6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=
 XM99 PM minus VSS VSS sg13_hv_nmos w=2u l=6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ sink
 XM100 PM minus VSS VSS sg13_hv_nmos w=2u l=6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ sink
 
-* NW buffer, class-AB diamond follower of VCM
-* No loop around it: a static offset of NW only shifts the PMOS body, which the replica shares,
-* and without a compensated amplifier nothing slews NW away from VCM at enable.
+* NW buffer
+* The diamond follower gives the drive, and a slow amplifier moves its input (nw_set) until NW
+* equals VCM, which removes the diamond's body-effect offset. nw_set starts at VCM, so NW
+* starts within that offset and never slews.
 XM115 shift_up IBC VDD VDD sg13_hv_pmos w=3.2u l=8u ng=1 as=1.088p ad=1.088p ps=7.08u pd=7.08u  $ 1 uA
-XM116 VSS VCM shift_up shift_up sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ level shift up
-XM117 VDD VCM shift_down VSS sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ level shift down
+XM116 VSS nw_set shift_up shift_up sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ level shift up, narrow to match the push device's body effect
+XM117 VDD nw_set shift_down VSS sg13_hv_nmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u  $ level shift down
 XM118 shift_down bias_n VSS VSS sg13_hv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u  $ 1 uA
 XM119 VDD shift_up NW VSS sg13_hv_nmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u  $ push
 XM120 VSS shift_down NW NW sg13_hv_pmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u  $ pull
+
+* NW trim amplifier
+XM121 trim_tail IBC VDD VDD sg13_hv_pmos w=3.2u l=8u ng=1 as=1.088p ad=1.088p ps=7.08u pd=7.08u  $ 1 uA
+XM122 trim_mirror RA trim_tail trim_tail sg13_hv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ half device
+XM126 trim_mirror RB trim_tail trim_tail sg13_hv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ half device
+XM123 nw_set NW trim_tail trim_tail sg13_hv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM124 trim_mirror trim_mirror VSS VSS sg13_hv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM125 nw_set trim_mirror VSS VSS sg13_hv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XC3 nw_set VSS cap_cmim w=12u l=12u
 
 * power-down pulls
 XM130 IBC EN VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ pull
@@ -122,22 +163,33 @@ XM134 q_top EN VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u 
 XM135 drain_c EN VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ pull
 XM136 drain_m EN VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ pull
 XM137 rt_tail enb VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ pull
-XM160 n_guide enb VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ pull
-XM161 p_guide EN VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ pull
-XM139 shift_down EN VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ pull
-XM140 VCP EN VDD VDD sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ pull
+XM160 n_guide bias_wait VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ pull
+XM161 p_guide bias_ok VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ pull, keeps the boost off while VCP is parked
+XM139 shift_down bias_up VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ pull
 XM141 bias_n enb VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ pull
 XM142 vc_mid enb VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ pull
 XM143 tail enb VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ pull
 XM144 VC enb VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ pull
 XM145 VCN enb VSS VSS sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ pull
-XM146 PM enb VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ pull
-XM147 Q enb P VSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ Q to P
+XM147 Q run_b RT VSS sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ Q to the Rref tap until RUN
+XM138 Q RUN RT VDD sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ Q to the Rref tap until RUN
+XM140 VCP enb NW VSS sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ VCP parked at NW
+XM150 VCP EN NW VDD sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ VCP parked at NW
+XM146 PM bias_wait NW VSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ bridge parked at NW until bias_n is up
+XM151 PM bias_ok NW VDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ bridge parked at NW until bias_n is up
+XM164 P bias_wait NW VSS sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ P parked too, takes the servo input pair's start-up charge
+XM165 P bias_ok NW VDD sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ P parked too, takes the servo input pair's start-up charge
+XM155 bias_low EN VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ pull
 XM148 minus enb VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ pull
 XM149 plus enb VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ pull
-XM152 shift_up enb VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ pull
-XM153 NW enb VCM VSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ NW to VCM
-XM154 NW EN VCM VDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ NW to VCM
+XM152 shift_up bias_low VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ pull
+XM156 nw_set bias_wait NW VSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ nw_set to NW
+XM157 nw_set bias_ok NW VDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ nw_set to NW
+XM158 trim_mirror enb VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ pull
+XM153 NW bias_wait RA VSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ NW to the terminals until bias_n is up
+XM154 NW bias_ok RA VDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ NW to the terminals until bias_n is up
+XM162 NW bias_wait RB VSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ NW to the terminals until bias_n is up
+XM163 NW bias_ok RB VDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ NW to the terminals until bias_n is up
 
 * wire loads
 XCW_IBC IBC VSS cparasitic c=10f

@@ -1,9 +1,11 @@
 * Servo amplifier: two-stage Miller, large-area PMOS input
-.subckt servo_amp INP INN OUT IBIAS EN VDD VSS
+.subckt servo_amp INP INN OUT IBIAS EN RUN VDD VSS
 
 * enable
 XM40 enb EN VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ inverter
 XM41 enb EN VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ inverter
+XM42 runb RUN VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ inverter
+XM43 runb RUN VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ inverter
 
 * input stage
 XM20 IBIAS IBIAS VDD VDD sg13_hv_pmos w=20u l=2u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u  $ 10 uA diode, VDD - 1 V
@@ -16,14 +18,20 @@ XM4 first mirror VSS VSS sg13_hv_nmos w=28u l=28.6u ng=1 as=9.52p ad=9.52p ps=56
 * output stage
 XM6 core first VSS VSS sg13_hv_nmos w=12u l=2u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u  $ 20 uA, gm for a second pole above 15 MHz
 XM7 core IBIAS VDD VDD sg13_hv_pmos w=40u l=2u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u  $ 20 uA
-XR1 first comp VSS rppd w=1u l=73u $ 19 kOhm, zero for phase lead at the servo crossover
-XC1 comp core cap_cmim w=72u l=72u $ Miller, 8 pF sets the servo crossover near 0.5 MHz
+XR1 first comp VSS rppd w=1u l=173u $ 45 kOhm, zero for phase lead at the servo crossover
+XC1 comp core cap_cmim w=55u l=55u $ Miller, 4.7 pF puts the servo crossover at 0.5 MHz or more at every corner
 
 * level shift to OUT
 * The Miller node settles near the level of node first, so at wake-up the capacitor needs almost
 * no net charge and VC does not slew. The follower adds about 1.2 V to reach the VC that fres_ctrl wants.
 XM8 OUT IBIAS VDD VDD sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ 2 uA
 XM9 VSS core OUT OUT sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ follower, own well
+
+* preset
+* Until RUN the second stage is a diode (core tied to first), so the Miller capacitor holds no
+* charge and VC sits at Vgs(M6) + Vsg(M9), near its final level. Nothing winds up during the hold.
+XM44 first runb core VSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM45 first RUN core VDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * power-down pulls
 XM30 IBIAS EN VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ pull up
