@@ -130,3 +130,23 @@ def phase_margin(freq, loop_gain):
     phase = np.degrees(np.unwrap(np.angle(loop_gain)))
     phase_at = phase[k - 1] + (phase[k] - phase[k - 1]) * (x - x0) / (x1 - x0)
     return 10 ** x, 180.0 + phase_at
+
+
+def power_down_tail(t, current, t_off, tail, band):
+    """Settled current, time to settle within band of it, and excess charge after t_off.
+
+    The settled current is the mean over the last tail seconds of the record. The
+    charge is the integral of the current above that level from t_off to the end.
+    """
+    t = np.asarray(t, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if t.shape != current.shape or t.size < 3:
+        raise MeasureError("need a waveform of at least three points")
+    if tail <= 0 or t[-1] - tail <= t_off:
+        raise MeasureError("record ends before a settled tail after t_off")
+    last = t >= t[-1] - tail
+    settled = np.trapezoid(current[last], t[last]) / (t[last][-1] - t[last][0])
+    settle = settling_time(t, current, t_off, band, final=settled, hold=tail)
+    after = t >= t_off
+    charge = np.trapezoid(current[after] - settled, t[after])
+    return settled, settle, charge

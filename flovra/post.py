@@ -6,7 +6,7 @@ import sys
 import numpy as np
 
 from flovra.measure import (edge_time, gain_error_pct, nonlinearity_pct, phase_margin,
-                            settling_time, tian_loop_gain, worst)
+                            power_down_tail, settling_time, tian_loop_gain, worst)
 from flovra.raw import read_raw, trace
 
 FULL_SCALE_V = 0.8
@@ -46,6 +46,9 @@ def wake(folder):
         bias = max(np.max(trace(plot, f"v(xdut.{node})")[after] - well[after])
                    for node in ("ra", "rb", "q", "pm"))
         report(f"pfwd{gain}_mv", 1e3 * bias)
+
+        # NW against VCM once settled, at the end of the record
+        report(f"nwcm{gain}_mv", 1e3 * abs(well[-1] - trace(plot, "v(xdut.vcm)")[-1]))
 
 
 def enable_edge(plot):
@@ -103,12 +106,43 @@ def loops(folder):
             crossover, margin = phase_margin(freq, loop)
             print(f"{figure} {run} at gain {gain}: crossover {crossover / 1e6:.3g} MHz")
             report(f"pm_{figure}_deg", margin)
+            if figure == "servo":
+                report("fc_servo_mhz", crossover / 1e6)
             if figure == "a1" and run == "cm":
                 # the common-mode loop runs at unity feedback, so T is A1's own gain on its load
                 report("a1_ol_db", 20 * np.log10(abs(loop[0])))
 
 
-STEPS = {"lin": lin, "wake": wake, "wake_ic": wake_ic, "func": func, "loops": loops}
+# supply.sp: EN falls at SUPPLY_OFF, RANGE toggles inside SUPPLY_RANGE, the last SUPPLY_TAIL is settled
+SUPPLY_OFF = 9e-6
+SUPPLY_RANGE = (5e-6, 9e-6)
+SUPPLY_TAIL = 5e-6
+SUPPLY_BAND = 0.1e-6
+
+
+def supply(folder):
+    plot = read_raw(folder / "supply.raw")
+    t = trace(plot, "time")
+    idd = -trace(plot, "i(vsup)")
+    well = trace(plot, "v(xdut.nw)")
+
+    # settled power-down current, then the time and charge to get there
+    _, t_off, q_off = power_down_tail(t, idd, SUPPLY_OFF, SUPPLY_TAIL, SUPPLY_BAND)
+    report("t_off_us", 1e6 * t_off)
+    report("q_off_pc", 1e12 * q_off)
+    off = t >= SUPPLY_OFF
+
+    # NW above VDD after EN falls, zero when it stays below
+    rise = np.max(well[off] - trace(plot, "v(vdd)")[off])
+    report("nw_over_vdd_mv", 1e3 * max(rise, 0.0))
+
+    # largest NW move away from its level before the range toggles
+    toggles = (t >= SUPPLY_RANGE[0]) & (t <= SUPPLY_RANGE[1])
+    before = np.interp(SUPPLY_RANGE[0], t, well)
+    report("nw_range_mv", 1e3 * np.max(np.abs(well[toggles] - before)))
+
+
+STEPS = {"lin": lin, "wake": wake, "wake_ic": wake_ic, "func": func, "loops": loops, "supply": supply}
 
 
 def main(argv):

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from flovra.measure import (MeasureError, edge_time, gain_error_pct,
+from flovra.measure import (MeasureError, edge_time, gain_error_pct, power_down_tail,
                             nonlinearity_pct, settling_time, worst)
 from flovra.raw import RawError, read_raw, trace
 
@@ -113,3 +113,35 @@ def test_cut_binary_fails(spice_raw, tmp_path):
     cut.write_bytes(raw.read_bytes()[:-100])
     with pytest.raises(RawError):
         read_raw(cut)
+
+
+# power-down tail: leakage plus a decaying discharge after EN falls
+
+def discharge(leak=30e-9, peak=2e-6, tau=2e-6, t_off=9e-6):
+    t = np.linspace(0, 60e-6, 60001)
+    current = np.where(t < t_off, 1e-3, leak + peak * np.exp(-(t - t_off) / tau))
+    return t, current
+
+
+def test_power_down_tail_reads_leak_time_and_charge():
+    t, current = discharge()
+    settled, settle, charge = power_down_tail(t, current, 9e-6, 5e-6, 0.1e-6)
+    assert settled == pytest.approx(30e-9, rel=0.01)
+    # down to 0.1 uA from 2 uA: ln(20) time constants; charge is peak times tau
+    assert settle == pytest.approx(2e-6 * np.log(20), rel=0.01)
+    assert charge == pytest.approx(4e-12, rel=0.01)
+
+
+def test_power_down_tail_grows_with_the_time_constant():
+    _, slow, slow_charge = power_down_tail(*discharge(tau=4e-6), 9e-6, 5e-6, 0.1e-6)
+    _, fast, fast_charge = power_down_tail(*discharge(tau=1e-6), 9e-6, 5e-6, 0.1e-6)
+    assert slow == pytest.approx(4 * fast, rel=0.01)
+    assert slow_charge == pytest.approx(4 * fast_charge, rel=0.01)
+
+
+def test_power_down_tail_needs_a_settled_record():
+    t, current = discharge(peak=20e-6, tau=20e-6)
+    with pytest.raises(MeasureError):
+        power_down_tail(t, current, 9e-6, 5e-6, 0.1e-6)
+    with pytest.raises(MeasureError):
+        power_down_tail(t, current, 58e-6, 5e-6, 0.1e-6)
