@@ -80,7 +80,7 @@ XR2 p_level VSS VSS rppd w=0.5u l=690u
 
 * VCN driver
 XM50 VCN n_level VSS VCN sg13_hv_pmos w=40u l=1u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u  $ follower, weak inversion for gm
-XM54 VDD n_guide VCN VSS sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ slew boost, off within about 0.4 V of the target; small, so the unit gates do not kick RA, RB and Q
+XM54 VDD n_guide VCN VSS sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ slew boost, off within about 0.4 V of the target
 XM55 n_guide n_level VSS n_guide sg13_hv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ replica follower, long so the boost stays on until 0.4 V from the target
 XM56 n_guide drive_p VDD VDD sg13_hv_pmos w=12.5u l=1u ng=1 as=4.25p ad=4.25p ps=25.68u pd=25.68u  $ 1 uA, sets how soon the boost starts
 XM51 VCN drive_p VDD VDD sg13_hv_pmos w=100u l=1u ng=1 as=34p ad=34p ps=200.68u pd=200.68u  $ 8 uA, reaches VDD - 0.2 V
@@ -136,8 +136,9 @@ XM100 PM minus VSS VSS sg13_hv_nmos w=2u l=6u ng=1 as=0.68p ad=0.68p ps=4.68u pd
 
 * NW buffer
 * The diamond follower gives the drive, and a slow amplifier moves its input (nw_set) until NW
-* equals VCM, which removes the diamond's body-effect offset. nw_set starts at VCM, so NW
-* starts within that offset and never slews.
+* equals the midpoint of RA and RB, which is VCM once the first stage has settled. We sense the
+* terminals rather than VCM because VCM dips by several hundred mV while the first stage starts.
+* Until bias_ok NW is tied to RA and RB and nw_set to NW, so the follower starts where NW is.
 XM115 shift_up IBC VDD VDD sg13_hv_pmos w=3.2u l=8u ng=1 as=1.088p ad=1.088p ps=7.08u pd=7.08u  $ 1 uA
 XM116 VSS nw_set shift_up shift_up sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ level shift up, narrow to match the push device's body effect
 XM117 VDD nw_set shift_down VSS sg13_hv_nmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u  $ level shift down
