@@ -32,9 +32,9 @@ XM28 vc_mid IBC VDD VDD sg13_hv_pmos w=3.2u l=8u ng=1 as=1.088p ad=1.088p ps=7.0
 XM29 vc_mid vc_mid VSS VSS sg13_hv_nmos w=0.5u l=40u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ VC centre, about 1.8 V
 
 * bridge sources
-XM30 p_top IBC VDD VDD sg13_hv_pmos w=16u l=8u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u  $ 5 uA into P, 128 um2 for 0.25% matching
+XM30 p_top IBC VDD VDD sg13_hv_pmos w=32u l=16u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u  $ 5 uA into P, 512 um2 for 0.13% matching
 XM31 P cascode_p p_top VDD sg13_hv_pmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u  $ cascode
-XM32 q_top IBC VDD VDD sg13_hv_pmos w=16u l=8u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u  $ 5 uA into Q, matched to P
+XM32 q_top IBC VDD VDD sg13_hv_pmos w=32u l=16u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u  $ 5 uA into Q, matched to P
 XM33 Q cascode_p q_top VDD sg13_hv_pmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u  $ cascode
 
 * VC to complementary levels; the two levels sum to R times the tail current
@@ -91,17 +91,20 @@ XM80 VDD dummy_p VDD VDD sg13_hv_pmos w=56u l=10u ng=1 as=19.04p ad=19.04p ps=11
 XM81 VDD dummy_p VDD VDD sg13_hv_pmos w=56u l=10u ng=1 as=19.04p ad=19.04p ps=112.68u pd=112.68u  $ 560 um2 of 3360
 
 * PM sink and RT loop
-XM90 rt_tail IBC VDD VDD sg13_hv_pmos w=16u l=8u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u  $ 5 uA, matched to the bridge sources
-XM91 minus RA rt_tail rt_tail sg13_hv_pmos w=8u l=8u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  $ half device, 64 um2
-XM92 minus RB rt_tail rt_tail sg13_hv_pmos w=8u l=8u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  $ half device, 64 um2
-XM93 plus RT rt_tail rt_tail sg13_hv_pmos w=8u l=8u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  $ half device, 64 um2
-XM94 plus RT rt_tail rt_tail sg13_hv_pmos w=8u l=8u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  $ half device, 64 um2
-XM95 minus minus VSS VSS sg13_hv_nmos w=2u l=6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ load diode, 2.5 uA
-XM96 plus plus VSS VSS sg13_hv_nmos w=2u l=6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ load diode, 2.5 uA
-XM97 PM minus VSS VSS sg13_hv_nmos w=2u l=6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ sink, x4 of the diode
-XM98 PM minus VSS VSS sg13_hv_nmos w=2u l=6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ sink
-XM99 PM minus VSS VSS sg13_hv_nmos w=2u l=6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ sink
-XM100 PM minus VSS VSS sg13_hv_nmos w=2u l=6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ sink
+* The pair compares RT with VCM, the Rcm midpoint of V1 and V2, which equals (RA + RB)/2 while
+* Rf1 matches Rf2. A pair with its gates on RA and RB answers to the square of their difference
+* and moves the replica's common mode with the signal.
+XM90 rt_tail IBC VDD VDD sg13_hv_pmos w=32u l=16u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u  $ 5 uA, same device as the bridge sources
+XM91 minus VCM rt_tail rt_tail sg13_hv_pmos w=32u l=4u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u  $ half device, 128 um2, high gm/ID
+XM92 minus VCM rt_tail rt_tail sg13_hv_pmos w=32u l=4u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u  $ half device
+XM93 plus RT rt_tail rt_tail sg13_hv_pmos w=32u l=4u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u  $ half device
+XM94 plus RT rt_tail rt_tail sg13_hv_pmos w=32u l=4u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u  $ half device
+XM95 minus minus VSS VSS sg13_hv_nmos w=4u l=24u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ load diode, 2.5 uA, 96 um2 at low gm/ID
+XM96 plus plus VSS VSS sg13_hv_nmos w=4u l=24u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ load diode
+XM97 PM minus VSS VSS sg13_hv_nmos w=4u l=24u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ sink, x4 of the diode
+XM98 PM minus VSS VSS sg13_hv_nmos w=4u l=24u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ sink
+XM99 PM minus VSS VSS sg13_hv_nmos w=4u l=24u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ sink
+XM100 PM minus VSS VSS sg13_hv_nmos w=4u l=24u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ sink
 
 * NW buffer, class-AB diamond follower of VCM
 * No loop around it: a static offset of NW only shifts the PMOS body, which the replica shares,

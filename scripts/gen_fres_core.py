@@ -7,8 +7,14 @@ PORTS = ("RA RB XA XB VCN VCP VCNB VCPB NW RPQ RPM VGNA VGNB VCASN VCASP VBN IBF
 # unit pair: NMOS and PMOS in parallel, gates at VCN/VCP (VCNB/VCPB for section B)
 UNIT_N = (1.0, 20.0)        # W/L 1/20 keeps the overdrive near 0.3 V at tt for linearity
 UNIT_P = (4.55, 20.0)       # Kp = Kn(1 + eta_n), so the common-mode slopes cancel while both conduct
-UNIT_N_BODY = "VSS"
+UNIT_N_BODY = "NW"
 UNIT_P_BODY = "NW"
+
+# The unit NMOS sit in one isolated p-well (NBuLay with an NWell ring) whose ring is tied to the
+# p-well itself at NW. Both bodies then follow the common mode, and the ring carries only the
+# small NBuLay-to-substrate capacitance onto NW.
+# isolated well: (name, p-well, NBuLay and ring, substrate, w, l), um
+ISOLATION = [("ISOPW", "NW", "NW", "VSS", 60.0, 70.0)]
 
 SECTION_A = 7               # units a side; Rg = 10 kOhm at gain 8
 SECTION_B = 24              # B/A = 31/7 - 1
@@ -111,6 +117,9 @@ def netlist():
             lines += ["", f"* shunt, copy, standing bias and mirrors, side {side}"]
             current = side
         lines.append(device_line(*row))
+    lines += ["", "* isolated p-well of the unit NMOS"]
+    for name, well, ring, substrate, w, l in ISOLATION:
+        lines.append(f"X{name} {well} {ring} {substrate} isolbox w={w:g}u l={l:g}u")
     lines += ["", ".ends fres_core", ""]
     return "\n".join(lines)
 
