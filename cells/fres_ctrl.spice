@@ -91,20 +91,25 @@ XM80 VDD dummy_p VDD VDD sg13_hv_pmos w=56u l=10u ng=1 as=19.04p ad=19.04p ps=11
 XM81 VDD dummy_p VDD VDD sg13_hv_pmos w=56u l=10u ng=1 as=19.04p ad=19.04p ps=112.68u pd=112.68u  $ 560 um2 of 3360
 
 * PM sink and RT loop
-* The pair compares RT with VCM, the Rcm midpoint of V1 and V2, which equals (RA + RB)/2 while
-* Rf1 matches Rf2. A pair with its gates on RA and RB answers to the square of their difference
-* and moves the replica's common mode with the signal.
-XM90 rt_tail IBC VDD VDD sg13_hv_pmos w=32u l=16u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u  $ 5 uA, same device as the bridge sources
-XM91 minus VCM rt_tail rt_tail sg13_hv_pmos w=32u l=4u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u  $ half device, 128 um2, high gm/ID
-XM92 minus VCM rt_tail rt_tail sg13_hv_pmos w=32u l=4u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u  $ half device
-XM93 plus RT rt_tail rt_tail sg13_hv_pmos w=32u l=4u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u  $ half device
-XM94 plus RT rt_tail rt_tail sg13_hv_pmos w=32u l=4u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u  $ half device
+* Two pairs, RA against RT and RB against RT, each on its own tail. Each pair's output is odd in
+* its input, so the sum of the RA and RB sides is linear in RA + RB - 2 RT. One pair with its
+* gates on RA and RB answers to the square of their difference and moves the replica with the signal.
+* Each tail is the bridge sources' own device, so the sink (twice the minus side) balances the bridge.
+XM90 rt_tail IBC VDD VDD sg13_hv_pmos w=32u l=16u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u  $ 5 uA
+XM101 rt_tail_b IBC VDD VDD sg13_hv_pmos w=32u l=16u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u  $ 5 uA
+XM91 minus RA rt_tail rt_tail sg13_hv_pmos w=32u l=4u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u  $ 128 um2, high gm/ID
+XM93 plus RT rt_tail rt_tail sg13_hv_pmos w=32u l=4u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u  $ 128 um2
+XM92 minus RB rt_tail_b rt_tail_b sg13_hv_pmos w=32u l=4u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u  $ 128 um2
+XM94 plus RT rt_tail_b rt_tail_b sg13_hv_pmos w=32u l=4u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u  $ 128 um2
 XM95 minus minus VSS VSS sg13_hv_nmos w=4u l=24u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ load diode, 2.5 uA, 96 um2 at low gm/ID
+XM102 minus minus VSS VSS sg13_hv_nmos w=4u l=24u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ load diode
 XM96 plus plus VSS VSS sg13_hv_nmos w=4u l=24u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ load diode
-XM97 PM minus VSS VSS sg13_hv_nmos w=4u l=24u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ sink, x4 of the diode
+XM103 plus plus VSS VSS sg13_hv_nmos w=4u l=24u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ load diode
+XM97 PM minus VSS VSS sg13_hv_nmos w=4u l=24u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ sink, x2 of the diode
 XM98 PM minus VSS VSS sg13_hv_nmos w=4u l=24u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ sink
 XM99 PM minus VSS VSS sg13_hv_nmos w=4u l=24u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ sink
 XM100 PM minus VSS VSS sg13_hv_nmos w=4u l=24u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ sink
+XM138 rt_tail_b enb VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ pull
 
 * NW buffer, class-AB diamond follower of VCM
 * No loop around it: a static offset of NW only shifts the PMOS body, which the replica shares,
