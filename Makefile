@@ -10,7 +10,7 @@ CONFIG := signoff/flovra.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := $(shell python3 -c "import tomllib; print(*(b['name'] for b in tomllib.load(open('$(CONFIG)', 'rb'))['bench']))")
 
-.PHONY: all venv tables rnet core sim crossings pytest signoff test clean
+.PHONY: all venv tables rnet core sim crossings spread pytest signoff test clean
 
 all: test
 
@@ -42,6 +42,11 @@ crossings: venv
 	@status=0; for corner in $(CROSSINGS); do for bench in gain lin func; do \
 		signoff sim crossings/crossings.toml $$bench --corner $$corner --samples 0 || status=1; \
 	done; done; exit $$status
+
+# gain over 100 mismatch samples at the worst corner (not in CI, about 25 min on two cores)
+JOBS ?= 4
+spread: venv
+	signoff sim $(CONFIG) gain --corner ss_3v0_m40 --at vcm=1.4 --samples 100 -j $(JOBS) --out build/spread
 
 pytest: venv
 	$(PYTHON) -m pytest -q tests
