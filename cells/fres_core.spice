@@ -3,7 +3,7 @@
 .subckt fres_core RA RB XA XB VCN VCP VCNB VCPB NW RPQ RPM VGNA VGNB VCASN VCASP VBN IBF EN ENB VDD VSS
 
 * unit pairs: NMOS 1u/20u and PMOS 4.55u/20u,
-* W/L 1/20 for linearity, Kp = Kn(1 + eta_n) so the common-mode slopes cancel
+* W/L 1/20 for linearity; both bodies at NW, the NMOS in an isolated p-well
 
 * section A, side A
 XMNAA1 RA VCN XA NW sg13_hv_nmos w=1u l=20u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -6,7 +6,7 @@ PORTS = ("RA RB XA XB VCN VCP VCNB VCPB NW RPQ RPM VGNA VGNB VCASN VCASP VBN IBF
 
 # unit pair: NMOS and PMOS in parallel, gates at VCN/VCP (VCNB/VCPB for section B)
 UNIT_N = (1.0, 20.0)        # W/L 1/20 keeps the overdrive near 0.3 V at tt for linearity
-UNIT_P = (4.55, 20.0)       # Kp = Kn(1 + eta_n), so the common-mode slopes cancel while both conduct
+UNIT_P = (4.55, 20.0)       # kept from the NMOS-at-VSS unit; the RT loop holds the replica at the sections' common mode
 UNIT_N_BODY = "NW"
 UNIT_P_BODY = "NW"
 
@@ -99,7 +99,7 @@ def netlist():
         f".subckt fres_core {PORTS}",
         "",
         f"* unit pairs: NMOS {UNIT_N[0]:g}u/{UNIT_N[1]:g}u and PMOS {UNIT_P[0]:g}u/{UNIT_P[1]:g}u,",
-        "* W/L 1/20 for linearity, Kp = Kn(1 + eta_n) so the common-mode slopes cancel",
+        "* W/L 1/20 for linearity; both bodies at NW, the NMOS in an isolated p-well",
     ]
     titles = {"AA": "section A, side A", "AB": "section A, side B", "BA": "section B, side A",
               "BB": "section B, side B", "R": "replica"}

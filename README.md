@@ -2,7 +2,7 @@
 
 Flovra is a duty-cycled instrumentation amplifier for per-core current telemetry on IHP SG13G2. It reads the drop across an on-die sense strap whose common mode sits between 1.1 and 1.4 V, with gains of 8 and 32 V/V, and it wakes from power-down to a settled output within 5 us. It runs from 3.0 to 3.6 V over -40 to 105 C and uses sg13_hv MOS throughout.
 
-It is a three-op-amp instrumentation amplifier whose gain resistor is a floating MOS resistor. Each half of that resistor is a row of complementary NMOS/PMOS unit pairs, and a nullator loop holds its far node at the opposite terminal, so each half is driven symmetrically about the common mode. Four 1:1 cascode mirrors copy each half's current into the other terminal. A replica of seven unit pairs is servoed against a 20 kOhm rppd reference, so the gain is a ratio of rppd units and holds over process, supply and temperature. Section B switches in at gain 32 by releasing its gates onto the same control voltages, so both ranges run at the same overdrive.
+It is a three-op-amp instrumentation amplifier whose gain resistor is a floating MOS resistor. Each half of that resistor is a row of complementary NMOS/PMOS unit pairs, and a nullator loop holds its far node at the opposite terminal, so each half is driven symmetrically about the common mode. Four 1:1 cascode mirrors copy each half's current into the other terminal. The unit NMOS sit in an isolated p-well and the unit PMOS in n-wells, both at NW, which a buffer holds at the common mode. A replica of seven unit pairs is servoed against a 20 kOhm rppd reference, so the gain is a ratio of rppd units and holds over process, supply and temperature. Two matched pairs, RA against RT and RB against RT, hold the reference's centre tap RT at the midpoint of RA and RB, so the replica works at the sections' common mode over the whole input range. Section B switches in at gain 32 by releasing its gates onto the same control voltages, so both ranges run at the same overdrive.
 
 ```
  INP ─► A1+ ┐
