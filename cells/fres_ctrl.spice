@@ -111,6 +111,10 @@ XM99 PM minus VSS VSS sg13_hv_nmos w=4u l=24u ng=1 as=1.36p ad=1.36p ps=8.68u pd
 XM100 PM minus VSS VSS sg13_hv_nmos w=4u l=24u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ sink
 XM138 rt_tail_b enb VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ pull
 
+* The sink's 576 um2 of matched gates put a pole near 2 MHz on node minus, so PM carries the
+* loop's dominant pole. P and Q ride on PM, and the servo, which reads Q - P, does not see it.
+XC90 PM VSS cap_cmim w=71u l=71u $ 8 pF
+
 * NW buffer, class-AB diamond follower of VCM
 * No loop around it: a static offset of NW only shifts the PMOS body, which the replica shares,
 * and without a compensated amplifier nothing slews NW away from VCM at enable.
