@@ -101,19 +101,16 @@ XM91 minus RA rt_tail rt_tail sg13_hv_pmos w=32u l=4u ng=1 as=10.88p ad=10.88p p
 XM93 plus RT rt_tail rt_tail sg13_hv_pmos w=32u l=4u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u  $ 128 um2
 XM92 minus RB rt_tail_b rt_tail_b sg13_hv_pmos w=32u l=4u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u  $ 128 um2
 XM94 plus RT rt_tail_b rt_tail_b sg13_hv_pmos w=32u l=4u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u  $ 128 um2
-XM95 minus minus VSS VSS sg13_hv_nmos w=4u l=24u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ load diode, 2.5 uA, 96 um2 at low gm/ID
-XM102 minus minus VSS VSS sg13_hv_nmos w=4u l=24u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ load diode
-XM96 plus plus VSS VSS sg13_hv_nmos w=4u l=24u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ load diode
-XM103 plus plus VSS VSS sg13_hv_nmos w=4u l=24u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ load diode
-XM97 PM minus VSS VSS sg13_hv_nmos w=4u l=24u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ sink, x2 of the diode
-XM98 PM minus VSS VSS sg13_hv_nmos w=4u l=24u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ sink
-XM99 PM minus VSS VSS sg13_hv_nmos w=4u l=24u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ sink
-XM100 PM minus VSS VSS sg13_hv_nmos w=4u l=24u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ sink
+XM95 minus minus VSS VSS sg13_hv_nmos w=4u l=12u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ load diode, 2.5 uA, 48 um2
+XM102 minus minus VSS VSS sg13_hv_nmos w=4u l=12u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ load diode
+XM96 plus plus VSS VSS sg13_hv_nmos w=4u l=12u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ load diode
+XM103 plus plus VSS VSS sg13_hv_nmos w=4u l=12u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ load diode
+XM97 PM minus VSS VSS sg13_hv_nmos w=4u l=12u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ sink, x2 of the diode
+XM98 PM minus VSS VSS sg13_hv_nmos w=4u l=12u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ sink
+XM99 PM minus VSS VSS sg13_hv_nmos w=4u l=12u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ sink
+XM100 PM minus VSS VSS sg13_hv_nmos w=4u l=12u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ sink
 XM138 rt_tail_b enb VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ pull
 
-* The sink's 576 um2 of matched gates put a pole near 2 MHz on node minus, so PM carries the
-* loop's dominant pole. P and Q ride on PM, and the servo, which reads Q - P, does not see it.
-XC90 PM VSS cap_cmim w=71u l=71u $ 8 pF
 
 * NW buffer, class-AB diamond follower of VCM
 * No loop around it: a static offset of NW only shifts the PMOS body, which the replica shares,
