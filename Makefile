@@ -10,7 +10,7 @@ CONFIG := signoff/flovra.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := $(shell python3 -c "import tomllib; print(*(b['name'] for b in tomllib.load(open('$(CONFIG)', 'rb'))['bench']))")
 
-.PHONY: all venv tables rnet core gds layout sim crossings offset100 pytest signoff test clean
+.PHONY: all venv tables rnet core gds layout sim crossings offset100 spread pytest signoff test clean
 
 all: test
 
@@ -78,6 +78,11 @@ crossings: gds
 # offset over 100 samples at typical (not in CI; result in doc/results.md)
 offset100: gds
 	signoff sim $(CONFIG) offset --corner tt_3v3_27 --samples 100 -j 4 --out build/offset100
+
+# gain over 100 mismatch samples at the worst corner (not in CI, about 25 min on two cores)
+JOBS ?= 4
+spread: gds
+	signoff sim $(CONFIG) gain --corner ss_3v0_m40 --at vcm=1.4 --samples 100 -j $(JOBS) --out build/spread
 
 pytest: venv
 	$(PYTHON) -m pytest -q tests

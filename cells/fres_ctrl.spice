@@ -31,9 +31,9 @@ XM28 vc_mid IBC VDD VDD sg13_hv_pmos w=3.2u l=8u ng=1 as=1.088p ad=1.088p ps=7.0
 XM29 vc_mid vc_mid VSS VSS sg13_hv_nmos w=0.5u l=40u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ VC centre, about 1.8 V
 
 * bridge sources
-XM30 p_top IBC VDD VDD sg13_hv_pmos w=16u l=8u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u  $ 5 uA into P, 128 um2 for 0.25% matching
+XM30 p_top IBC VDD VDD sg13_hv_pmos w=32u l=16u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u  $ 5 uA into P, 512 um2 for 0.13% matching
 XM31 P cascode_bridge p_top VDD sg13_hv_pmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u  $ cascode
-XM32 q_top IBC VDD VDD sg13_hv_pmos w=16u l=8u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u  $ 5 uA into Q, matched to P
+XM32 q_top IBC VDD VDD sg13_hv_pmos w=32u l=16u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u  $ 5 uA into Q, matched to P
 XM33 Q cascode_bridge q_top VDD sg13_hv_pmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u  $ cascode
 
 * start-up sequence
@@ -122,17 +122,26 @@ XM80 VDD dummy_p VDD VDD sg13_hv_pmos w=56u l=10u ng=1 as=19.04p ad=19.04p ps=11
 XM81 VDD dummy_p VDD VDD sg13_hv_pmos w=56u l=10u ng=1 as=19.04p ad=19.04p ps=112.68u pd=112.68u  $ 560 um2 of 3360
 
 * PM sink and RT loop
-XM90 rt_tail IBC VDD VDD sg13_hv_pmos w=16u l=8u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u  $ 5 uA, matched to the bridge sources
-XM91 minus RA rt_tail rt_tail sg13_hv_pmos w=8u l=8u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  $ half device, 64 um2
-XM92 minus RB rt_tail rt_tail sg13_hv_pmos w=8u l=8u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  $ half device, 64 um2
-XM93 plus RT rt_tail rt_tail sg13_hv_pmos w=8u l=8u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  $ half device, 64 um2
-XM94 plus RT rt_tail rt_tail sg13_hv_pmos w=8u l=8u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  $ half device, 64 um2
-XM95 minus minus VSS VSS sg13_hv_nmos w=2u l=6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ load diode, 2.5 uA
-XM96 plus plus VSS VSS sg13_hv_nmos w=2u l=6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ load diode, 2.5 uA
-XM97 PM minus VSS VSS sg13_hv_nmos w=2u l=6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ sink, x4 of the diode
-XM98 PM minus VSS VSS sg13_hv_nmos w=2u l=6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ sink
-XM99 PM minus VSS VSS sg13_hv_nmos w=2u l=6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ sink
-XM100 PM minus VSS VSS sg13_hv_nmos w=2u l=6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ sink
+* Two pairs, RA against RT and RB against RT, each on its own tail. Each pair's output is odd in
+* its input, so the sum of the RA and RB sides is linear in RA + RB - 2 RT. One pair with its
+* gates on RA and RB answers to the square of their difference and moves the replica with the signal.
+* Each tail is the bridge sources' own device, so the sink (twice the minus side) balances the bridge.
+XM90 rt_tail IBC VDD VDD sg13_hv_pmos w=32u l=16u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u  $ 5 uA
+XM101 rt_tail_b IBC VDD VDD sg13_hv_pmos w=32u l=16u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u  $ 5 uA
+XM91 minus RA rt_tail rt_tail sg13_hv_pmos w=32u l=4u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u  $ 128 um2, high gm/ID
+XM93 plus RT rt_tail rt_tail sg13_hv_pmos w=32u l=4u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u  $ 128 um2
+XM92 minus RB rt_tail_b rt_tail_b sg13_hv_pmos w=32u l=4u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u  $ 128 um2
+XM94 plus RT rt_tail_b rt_tail_b sg13_hv_pmos w=32u l=4u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u  $ 128 um2
+XM95 minus minus VSS VSS sg13_hv_nmos w=4u l=12u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ load diode, 2.5 uA, 48 um2
+XM102 minus minus VSS VSS sg13_hv_nmos w=4u l=12u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ load diode
+XM96 plus plus VSS VSS sg13_hv_nmos w=4u l=12u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ load diode
+XM103 plus plus VSS VSS sg13_hv_nmos w=4u l=12u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ load diode
+XM97 PM minus VSS VSS sg13_hv_nmos w=4u l=12u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ sink, x2 of the diode
+XM98 PM minus VSS VSS sg13_hv_nmos w=4u l=12u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ sink
+XM99 PM minus VSS VSS sg13_hv_nmos w=4u l=12u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ sink
+XM100 PM minus VSS VSS sg13_hv_nmos w=4u l=12u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ sink
+XM166 rt_tail_b enb VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ pull
+
 
 * NW buffer
 * The diamond follower gives the drive, and a slow amplifier moves its input (nw_set) until NW
