@@ -36,6 +36,7 @@ KIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 
 gds: venv
+	$(PYTHON) scripts/gen_fres_core.py
 	$(PYTHON) scripts/draw_fres_core.py
 
 # The kit's LVS reader wants MOS as M lines and no inline comments, so it gets a copy of the schematic.

@@ -7,7 +7,7 @@ import sys
 import gdstk
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-from gen_fres_core import (PORTS, PULLS, SECTIONS, SIDE, UNIT_N, UNIT_N_BODY, UNIT_P,  # noqa: E402
+from gen_fres_core import (ISOLATION, PORTS, PULLS, SECTIONS, SIDE, UNIT_N, UNIT_N_BODY, UNIT_P,  # noqa: E402
                            UNIT_P_BODY, side_devices, units)
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -213,9 +213,10 @@ def draw_array(draw):
         for index, net in enumerate(nets):
             gate_x[net] = middle + 1.34 * (2 * index - len(nets) + 1)
             buses.setdefault(net, []).append(gate_x[net])
-    ties = {UNIT_N_BODY: [x_n + 4.0, x_n + span_n - 4.0], UNIT_P_BODY: [x_p + 4.0, x_p + span_p - 4.0]}
-    for net, places in ties.items():
-        buses.setdefault(net, []).extend(places)
+    # body tie buses, two for each column (the two bodies may be one net)
+    ties = {"n": [x_n + 4.0, x_n + span_n - 4.0], "p": [x_p + 4.0, x_p + span_p - 4.0]}
+    for kind, net in (("n", UNIT_N_BODY), ("p", UNIT_P_BODY)):
+        buses.setdefault(net, []).extend(ties[kind])
     if len(set(gate_x.values()) | {x for places in ties.values() for x in places}) != len(gate_x) + 4:
         raise SystemExit("draw_fres_core: gate and tie buses collide")
 
@@ -228,10 +229,10 @@ def draw_array(draw):
         for kind, x, span, width, length, body in (("n", x_n, span_n, width_n, length_n, UNIT_N_BODY),
                                                     ("p", x_p, span_p, width_p, length_p, UNIT_P_BODY)):
             gate = body if dummy else groups[label][2 if kind == "n" else 3]
-            mos_unit(draw, x, device_y, kind, width, length, gate_x.get(gate, ties[body][0]))
+            mos_unit(draw, x, device_y, kind, width, length, gate_x.get(gate, ties[kind][0]))
             tap_left, tap_right = (x + 0.07, x + span - 0.07) if dummy else (x + 0.6, x + span - 0.6)
             tap(draw, tap_left, tap_right, base, kind)
-            for place in ties[body]:
+            for place in ties[kind]:
                 draw.via1(place, base + TAP_H / 2)
             if dummy:
                 for centre in (x + 0.15, x + span - 0.15):
@@ -260,12 +261,15 @@ def draw_array(draw):
     if isolated:
         inner = (x_n - RING_GAP, -RING_GAP, x_n + span_n + RING_GAP, top - PITCH + DEVICE_Y + width_n + 1.3)
         between_jogs = [row * PITCH + PITCH - 2.0 for row in range(len(order) - 1)]
-        drops.append(("VDD", x_n + span_n / 2, isolation_ring(draw, *inner, between_jogs)))
+        drops.append((UNIT_N_BODY, x_n + span_n / 2, isolation_ring(draw, *inner, between_jogs)))
+    if UNIT_N_BODY == UNIT_P_BODY:
+        # the p-well and the NWell are apart, so their tie buses meet on a track
+        drops += [(UNIT_N_BODY, place, bottom) for place in ties["n"] + ties["p"]]
     return buses, drops, (0.0, x_far_right + BUS_PITCH * len(far_nets)), top
 
 
 def isolation_ring(draw, x0, y0, x1, y1, side_contacts):
-    """NWell ring over an nBuLay around the box, tied to VDD along its bottom; returns the tie's y.
+    """NWell ring over an nBuLay around the box, tied to the p-well's net along its bottom; returns the tie's y.
 
     The unit rows' Metal1 jogs cross the ring's sides, so there the n+ gets only small contacted
     islands at side_contacts, between the jogs, to keep within LU.d.
@@ -277,7 +281,14 @@ def isolation_ring(draw, x0, y0, x1, y1, side_contacts):
         draw.rect(layer, left, top - width, right, top)
         draw.rect(layer, left, bottom, left + width, top)
         draw.rect(layer, right - width, bottom, right, top)
-    draw.rect("nBuLay", outer[0] + 0.4, outer[1] + 0.4, outer[2] - 0.4, outer[3] - 0.4)
+    box = (outer[0] + 0.4, outer[1] + 0.4, outer[2] - 0.4, outer[3] - 0.4)
+    draw.rect("nBuLay", *box)
+    if len(ISOLATION) != 1:
+        raise SystemExit("draw_fres_core: an isolated p-well needs its one isolbox in gen_fres_core")
+    (*_, width, length), = ISOLATION
+    if abs(box[2] - box[0] - width) > 0.01 or abs(box[3] - box[1] - length) > 0.01:
+        raise SystemExit(f"draw_fres_core: the nBuLay is {box[2] - box[0]:.2f} x {box[3] - box[1]:.2f} um, "
+                         f"the isolbox of gen_fres_core {width:g} x {length:g} um")
     middle, top_middle = outer[1] + RING / 2, outer[3] - RING / 2
     for y in (middle, top_middle):
         draw.contacts(x0 + 1.0, y - CONT / 2, x1 - 1.0, y + CONT / 2)

@@ -6,15 +6,13 @@ PORTS = ("RA RB XA XB VCN VCP VCNB VCPB NW RPQ RPM VGNA VGNB VCASN VCASP VBN IBF
 
 # unit pair: NMOS and PMOS in parallel, gates at VCN/VCP (VCNB/VCPB for section B)
 UNIT_N = (1.0, 20.0)        # W/L 1/20 keeps the overdrive near 0.3 V at tt for linearity
-UNIT_P = (4.55, 20.0)       # kept from the NMOS-at-VSS unit; the RT loop holds the replica at the sections' common mode
-UNIT_N_BODY = "NW"
+UNIT_P = (4.55, 20.0)       # Kp = Kn(1 + eta_n), so the common-mode slopes cancel while both conduct
+UNIT_N_BODY = "VSS"
 UNIT_P_BODY = "NW"
 
-# The unit NMOS sit in one isolated p-well (NBuLay with an NWell ring) at NW, so both bodies
-# follow the common mode. The ring sits at VDD: the p-well junction stays reverse biased by
-# VDD - NW, and the NBuLay-to-substrate capacitance goes onto VDD instead of the NW buffer.
-# isolated well: (name, p-well, NBuLay and ring, substrate, w, l), um
-ISOLATION = [("ISOPW", "NW", "VDD", "VSS", 60.0, 70.0)]
+# isolated p-wells: (name, p-well, nBuLay and ring, substrate, w, l) in um; none while the
+# unit NMOS bodies sit at VSS (draw_fres_core.py draws one when UNIT_N_BODY is not VSS)
+ISOLATION = []
 
 SECTION_A = 7               # units a side; Rg = 10 kOhm at gain 8
 SECTION_B = 24              # B/A = 31/7 - 1
@@ -99,7 +97,7 @@ def netlist():
         f".subckt fres_core {PORTS}",
         "",
         f"* unit pairs: NMOS {UNIT_N[0]:g}u/{UNIT_N[1]:g}u and PMOS {UNIT_P[0]:g}u/{UNIT_P[1]:g}u,",
-        "* W/L 1/20 for linearity; both bodies at NW, the NMOS in an isolated p-well",
+        "* W/L 1/20 for linearity, Kp = Kn(1 + eta_n) so the common-mode slopes cancel",
     ]
     titles = {"AA": "section A, side A", "AB": "section A, side B", "BA": "section B, side A",
               "BB": "section B, side B", "R": "replica"}
@@ -117,7 +115,8 @@ def netlist():
             lines += ["", f"* shunt, copy, standing bias and mirrors, side {side}"]
             current = side
         lines.append(device_line(*row))
-    lines += ["", "* isolated p-well of the unit NMOS"]
+    if ISOLATION:
+        lines += ["", "* isolated p-well of the unit NMOS"]
     for name, well, ring, substrate, w, l in ISOLATION:
         lines.append(f"X{name} {well} {ring} {substrate} isolbox w={w:g}u l={l:g}u")
     lines += ["", ".ends fres_core", ""]
