@@ -2,6 +2,7 @@ Flovra bandwidth: differential AC in both ranges
 .param vdd=3.3 vcm=1.25 rng=0
 .include cells/flovra.spice
 .include benches/harness.inc
+.include benches/nodeset.inc
 .options method=gear reltol=1e-4
 VEN en 0 {vdd}
 VRANGE range 0 {vdd*rng}

@@ -2,6 +2,7 @@ Flovra noise: input-referred density at 100 kHz, gain 32
 .param vdd=3.3 vcm=1.25
 .include cells/flovra.spice
 .include benches/harness.inc
+.include benches/nodeset.inc
 VEN en 0 {vdd}
 VRANGE range 0 {vdd}
 VSEQ seq cm 0

@@ -109,17 +109,17 @@ XM69 VCP low_b dummy_p VDD sg13_hv_pmos w=20u l=0.5u ng=1 as=6.8p ad=6.8p ps=40.
 XM70 dummy_n low_b VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ dummy off
 XM71 dummy_p low_b VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ dummy off
 
-* dummy gate load, 48 units of section B
-XM72 VSS dummy_n VSS VSS sg13_hv_nmos w=24u l=10u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u  $ 240 um2 of 960
-XM73 VSS dummy_n VSS VSS sg13_hv_nmos w=24u l=10u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u  $ 240 um2 of 960
-XM74 VSS dummy_n VSS VSS sg13_hv_nmos w=24u l=10u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u  $ 240 um2 of 960
-XM75 VSS dummy_n VSS VSS sg13_hv_nmos w=24u l=10u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u  $ 240 um2 of 960
-XM76 VDD dummy_p VDD VDD sg13_hv_pmos w=56u l=10u ng=1 as=19.04p ad=19.04p ps=112.68u pd=112.68u  $ 560 um2 of 3360
-XM77 VDD dummy_p VDD VDD sg13_hv_pmos w=56u l=10u ng=1 as=19.04p ad=19.04p ps=112.68u pd=112.68u  $ 560 um2 of 3360
-XM78 VDD dummy_p VDD VDD sg13_hv_pmos w=56u l=10u ng=1 as=19.04p ad=19.04p ps=112.68u pd=112.68u  $ 560 um2 of 3360
-XM79 VDD dummy_p VDD VDD sg13_hv_pmos w=56u l=10u ng=1 as=19.04p ad=19.04p ps=112.68u pd=112.68u  $ 560 um2 of 3360
-XM80 VDD dummy_p VDD VDD sg13_hv_pmos w=56u l=10u ng=1 as=19.04p ad=19.04p ps=112.68u pd=112.68u  $ 560 um2 of 3360
-XM81 VDD dummy_p VDD VDD sg13_hv_pmos w=56u l=10u ng=1 as=19.04p ad=19.04p ps=112.68u pd=112.68u  $ 560 um2 of 3360
+* dummy gate load, 48 units of section B at 1u/13u and 4.55u/13u
+XM72 VSS dummy_n VSS VSS sg13_hv_nmos w=24u l=6.5u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u  $ 156 um2 of 624
+XM73 VSS dummy_n VSS VSS sg13_hv_nmos w=24u l=6.5u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u  $ 156 um2 of 624
+XM74 VSS dummy_n VSS VSS sg13_hv_nmos w=24u l=6.5u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u  $ 156 um2 of 624
+XM75 VSS dummy_n VSS VSS sg13_hv_nmos w=24u l=6.5u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u  $ 156 um2 of 624
+XM76 VDD dummy_p VDD VDD sg13_hv_pmos w=56u l=8.45u ng=1 as=19.04p ad=19.04p ps=112.68u pd=112.68u  $ 473 um2 of 2839
+XM77 VDD dummy_p VDD VDD sg13_hv_pmos w=56u l=8.45u ng=1 as=19.04p ad=19.04p ps=112.68u pd=112.68u  $ 473 um2 of 2839
+XM78 VDD dummy_p VDD VDD sg13_hv_pmos w=56u l=8.45u ng=1 as=19.04p ad=19.04p ps=112.68u pd=112.68u  $ 473 um2 of 2839
+XM79 VDD dummy_p VDD VDD sg13_hv_pmos w=56u l=8.45u ng=1 as=19.04p ad=19.04p ps=112.68u pd=112.68u  $ 473 um2 of 2839
+XM80 VDD dummy_p VDD VDD sg13_hv_pmos w=56u l=8.45u ng=1 as=19.04p ad=19.04p ps=112.68u pd=112.68u  $ 473 um2 of 2839
+XM81 VDD dummy_p VDD VDD sg13_hv_pmos w=56u l=8.45u ng=1 as=19.04p ad=19.04p ps=112.68u pd=112.68u  $ 473 um2 of 2839
 
 * PM sink and RT loop
 * Two pairs, RA against RT and RB against RT, each on its own tail. Each pair's output is odd in
@@ -162,7 +162,7 @@ XM126 trim_mirror RB trim_tail trim_tail sg13_hv_pmos w=1u l=8u ng=1 as=0.34p ad
 XM123 nw_set NW trim_tail trim_tail sg13_hv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XM124 trim_mirror trim_mirror VSS VSS sg13_hv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XM125 nw_set trim_mirror VSS VSS sg13_hv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XC3 nw_set VSS cap_cmim w=12u l=12u
+XC3 nw_set VSS cap_cmim w=24u l=24u  $ 0.9 pF, trim loop crossover well below the NW follower pole
 
 * power-down pulls
 XM130 IBC EN VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ pull
@@ -208,4 +208,4 @@ XCW_cascode_p cascode_p VSS cparasitic c=5f
 XCW_n_level n_level VSS cparasitic c=5f
 XCW_p_level p_level VSS cparasitic c=5f
 XCW_minus minus VSS cparasitic c=5f
-.ends
+.ends fres_ctrl

@@ -25,6 +25,11 @@ PROBES = (
     ("rt", "XCTRL", 7),
 )
 
+# loops that close inside a block: loop, instance, its subcircuit, device, terminal (from 0) cut
+INNER_PROBES = (
+    ("nw", "XCTRL", "fres_ctrl", "XM123", 2),
+)
+
 # runs: name, {loop: AC phase of its drive}; A1 and A2 are driven together, in antiphase for
 # the differential mode, so their readings are referred to their own drive
 RUNS = (
@@ -35,6 +40,7 @@ RUNS = (
     ("null_a", {"null_a": 0}),
     ("null_b", {"null_b": 0}),
     ("rt", {"rt": 0}),
+    ("nw", {"nw": 0}),
 )
 
 
@@ -63,17 +69,45 @@ def probed_top(text):
     return text[:end] + "\n".join(body) + "\n" + text[end:], {loop: node for loop, _, node in probes}
 
 
-def deck(header, netlist, top, nets, vdd, vcm):
+def probed_netlist(text):
+    """The netlist with each inner probe cut at one terminal of its device: the terminal moves to
+    NET_G, the load side, and the probe sits between NET_G and NET; returns each load side's node
+    and each probe's instance path."""
+    lines = text.splitlines()
+    nodes, paths = {}, {}
+    for loop, instance, subcircuit, device, terminal in INNER_PROBES:
+        start = next((index for index, line in enumerate(lines)
+                      if line.lower().split()[:2] == [".subckt", subcircuit.lower()]), None)
+        if start is None:
+            raise SystemExit(f"subcircuit {subcircuit} not found in the netlist")
+        end = next(index for index in range(start, len(lines)) if lines[index].lower().startswith(".ends"))
+        for index in range(start, end):
+            fields = lines[index].split()
+            if fields and fields[0].upper() == device.upper():
+                net = fields[terminal]
+                fields[terminal] = f"{net}_G"
+                lines[index] = " ".join(fields)
+                break
+        else:
+            raise SystemExit(f"device {device} not found in {subcircuit}")
+        lines.insert(end, f"VI_{loop} {net}_G {net} dc 0 ac 0\nII_{loop} 0 {net}_G dc 0 ac 0")
+        nodes[loop] = f"xdut.{instance}.{net}_G".lower()
+        paths[loop] = f"xdut.{instance}.".lower()
+    return "\n".join(lines) + "\n", nodes, paths
+
+
+def deck(header, netlist, top, nets, paths, vdd, vcm):
     runs = []
     for rng in (0, 1):
         runs.append(f"alterparam rng={rng}\nreset\nalter @vdp[acmag]=0")
         for run, drives in RUNS:
-            saves = " ".join(f"v({nets[loop]}) i(v.xdut.vi_{loop})".lower() for loop in drives)
+            saves = " ".join(f"v({nets[loop]}) i(v.{paths[loop]}vi_{loop})".lower() for loop in drives)
             for kind in ("v", "i"):
-                source = "v.xdut.vi" if kind == "v" else "i.xdut.ii"
-                on = "\n".join(f"alter @{source}_{loop}[acmag]=1\nalter @{source}_{loop}[acphase]={phase}"
+                probe = "vi" if kind == "v" else "ii"
+                source = {loop: f"{kind}.{paths[loop]}{probe}_{loop}" for loop in drives}
+                on = "\n".join(f"alter @{source[loop]}[acmag]=1\nalter @{source[loop]}[acphase]={phase}"
                                for loop, phase in drives.items())
-                off = "\n".join(f"alter @{source}_{loop}[acmag]=0" for loop in drives)
+                off = "\n".join(f"alter @{source[loop]}[acmag]=0" for loop in drives)
                 runs.append(f"{on}\nac dec 10 10 1g\nwrite loops_{rng}_{run}_{kind}.raw {saves}\n{off}")
     control = "\n".join(runs)
     return f"""Flovra loop stability, Tian probes on the top level
@@ -96,9 +130,9 @@ echo "loop_runs = {2 * 2 * len(RUNS)}"
 """
 
 
-def loop_gain(folder, rng, run, loop, nets, drive):
+def loop_gain(folder, rng, run, loop, nets, paths, drive):
     node = f"v({nets[loop]})".lower()
-    probe = f"i(v.xdut.vi_{loop})"
+    probe = f"i(v.{paths[loop]}vi_{loop})"
     volt = read_raw(folder / f"loops_{rng}_{run}_v.raw")
     curr = read_raw(folder / f"loops_{rng}_{run}_i.raw")
     loop_t = tian_loop_gain(drive * trace(volt, node), drive * trace(volt, probe),
@@ -112,12 +146,12 @@ def report(name, value):
     print(f"{name} = {value:.6g}")
 
 
-def figures(folder, nets):
+def figures(folder, nets, paths):
     for rng, gain in ((0, 8), (1, 32)):
         for run, drives in RUNS:
             for loop, phase in drives.items():
                 drive = -1.0 if phase == 180 else 1.0
-                freq, loop_t = loop_gain(folder, rng, run, loop, nets, drive)
+                freq, loop_t = loop_gain(folder, rng, run, loop, nets, paths, drive)
                 crossover, margin = phase_margin(freq, loop_t)
                 name = loop.split("_")[0]
                 print(f"{loop} {run} at gain {gain}: crossover {crossover / 1e6:.3g} MHz")
@@ -138,13 +172,18 @@ def main():
         raise SystemExit("SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD must be set")
     vcm = os.environ.get("SIGNOFF_VCM", VCM_DEFAULT)
     top, nets = probed_top(TOP.read_text())
+    paths = {loop: "xdut." for loop in nets}
+    cut, inner, inner_paths = probed_netlist(pathlib.Path(netlist).read_text())
+    (folder / "probed_netlist.spice").write_text(cut)
+    nets.update(inner)
+    paths.update(inner_paths)
     path = folder / "loops.sp"
-    path.write_text(deck(header, netlist, top, nets, vdd, vcm))
+    path.write_text(deck(header, folder / "probed_netlist.spice", top, nets, paths, vdd, vcm))
     result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
     (folder / "loops.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or "loop_runs" not in result.stdout:
         raise SystemExit(f"ngspice failed on {path}, see loops.log")
-    figures(folder, nets)
+    figures(folder, nets, paths)
 
 
 if __name__ == "__main__":

@@ -5,8 +5,8 @@ import pathlib
 PORTS = ("RA RB XA XB VCN VCP VCNB VCPB NW RPQ RPM VGNA VGNB VCASN VCASP VBN IBF EN ENB VDD VSS")
 
 # unit pair: NMOS and PMOS in parallel, gates at VCN/VCP (VCNB/VCPB for section B)
-UNIT_N = (1.0, 20.0)        # W/L 1/20 keeps the overdrive near 0.3 V at tt for linearity
-UNIT_P = (4.55, 20.0)       # Kp = Kn(1 + eta_n), so the common-mode slopes cancel while both conduct
+UNIT_N = (1.0, 13.0)        # W/L 1/13 reaches the servo's conductance at ss and 105 C with VCN below VDD
+UNIT_P = (4.55, 13.0)       # Kp = Kn(1 + eta_n), so the common-mode slopes cancel while both conduct
 UNIT_N_BODY = "VSS"
 UNIT_P_BODY = "NW"
 
@@ -97,7 +97,7 @@ def netlist():
         f".subckt fres_core {PORTS}",
         "",
         f"* unit pairs: NMOS {UNIT_N[0]:g}u/{UNIT_N[1]:g}u and PMOS {UNIT_P[0]:g}u/{UNIT_P[1]:g}u,",
-        "* W/L 1/20 for linearity, Kp = Kn(1 + eta_n) so the common-mode slopes cancel",
+        "* W/L 1/13, Kp = Kn(1 + eta_n) so the common-mode slopes cancel",
     ]
     titles = {"AA": "section A, side A", "AB": "section A, side B", "BA": "section B, side A",
               "BB": "section B, side B", "R": "replica"}

@@ -77,3 +77,22 @@ def test_probe_on_a_missing_instance_fails():
     text = (CASES / "probe_top.spice").read_text().replace("XCTRL", "XCONTROL")
     with pytest.raises(SystemExit, match="XCTRL"):
         probed_top(text)
+
+
+def test_inner_probe_cuts_the_device_terminal():
+    from flovra.loops import probed_netlist
+    text, nodes, paths = probed_netlist((CASES / "probe_netlist.spice").read_text())
+    lines = text.splitlines()
+    assert "XM123 nw_set NW_G trim_tail trim_tail sg13_hv_pmos w=2u l=8u" in lines
+    assert "XM121 trim_tail IBC VDD VDD sg13_hv_pmos w=3.2u l=8u" in lines
+    # the probe stays inside the subcircuit, between the cut terminal and its old net
+    assert lines.index("VI_nw NW_G NW dc 0 ac 0") < lines.index(".ends fres_ctrl")
+    assert nodes["nw"] == "xdut.xctrl.nw_g"
+    assert paths["nw"] == "xdut.xctrl."
+
+
+def test_inner_probe_on_a_missing_device_fails():
+    from flovra.loops import probed_netlist
+    text = (CASES / "probe_netlist.spice").read_text().replace("XM123", "XM124")
+    with pytest.raises(SystemExit, match="XM123"):
+        probed_netlist(text)

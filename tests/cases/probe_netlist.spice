@@ -1,0 +1,5 @@
+* one block for the inner probe tests
+.subckt fres_ctrl NW VDD VSS
+XM121 trim_tail IBC VDD VDD sg13_hv_pmos w=3.2u l=8u
+XM123 nw_set NW trim_tail trim_tail sg13_hv_pmos w=2u l=8u
+.ends fres_ctrl

@@ -61,3 +61,39 @@ The quarter-size unit pairs reach the conductance the servo asks at the crossing
 ## Nullator loop unstable without a termination
 
 Without it the nullator loop had -12 degrees at gain 8 and 36 degrees at gain 32 (fres_core loop testbench). The section's channel capacitance makes X an RC line with about 1 pF on it. An rppd termination from each X to the opposite terminal, which carries no current while X is held, gave 55 degrees or more (2 kOhm, the committed value; 1.6 kOhm gave 61.5 degrees at ss_3v0_m40 in a later trial that is not committed).
+
+## Servo wound up at wake-up
+
+At ss_3v0_m40, vcm 1.1, the bridge sources came on before the PM sink and the VCN and VCP drivers, so Q sat near 2.1 V and the servo saw Q - P = +445 mV. VC slewed to 2.98 V against a final 2.035 V, VCN was pinned at VDD and VCP at 0 V from 2.5 to 6.25 us, and the error that the saturated plant could return was only -31 mV, so VC came back at 0.23 V/us and wake-up took 8.84 us (wake testbench on the cells of commit f05eecf). A clamp on VC or on the Miller output gave 9.15 and 8.48 us, because the state was wound up on the Miller capacitor. fres_ctrl now runs a start-up sequence: the bridge cascode opens only once bias_n is up, the VCP sink and the NW buffer follow at bias_ok, and until RUN the servo amplifier's second stage is a diode, so its Miller capacitor holds no charge, while Q is held at the Rref tap. The wake-up times of the last signoff run are in doc/results.md.
+
+## RT answered to the square of the signal
+
+The PM sink loop sensed RA and RB with one split pair against RT. Such a pair balances on the mean of its two gate currents, not of its gate voltages, so RT moved 5.5 mV below (RA + RB)/2 over a full-scale sweep at ss_3v0_m40, vcm 1.4, and the servo pulled VCP down with it. With the PMOS carrying the section alone at that corner, the sections' conductance rose about 1.6 %, and gain-8 nonlinearity was 0.534 %FS (signoff run of commit 8d3361d). The sense is now two pairs on their own tails, RA against RT and RB against RT. The sum of their outputs is odd in each pair's input, so it balances exactly when RT is the midpoint. With it, the lin testbench gives nl8 0.079 %FS at ss_3v0_m40, vcm 1.4, on the schematic core (lin testbench with signoff sim, cells of commit 18cc35d).
+
+## Unit NMOS in an isolated p-well at NW
+
+To let both devices of each unit conduct at cold and high common mode, the unit NMOS were put into one isolated p-well (nBuLay with an NWell ring) tied to NW, so their bodies followed the common mode as the PMOS wells do. Together with the start-up sequence and the trimmed NW buffer this failed at tt_3v3_27 with the extracted core: gain-8 error 35 % (gain testbench), a wake-up that never settled with VCM swinging between 0 and 2.1 V (wake testbench), 11.8 degrees on the servo loop and the PM sink loop crossing at 0.18 MHz (loops testbench), and the gain testbench on the schematic core did not find its operating point. The same cells with the NMOS bodies back at VSS gave 0.16 % and 0.14 % gain error at tt_3v3_27 and 0.18 % and 0.15 % at ss_3v0_m40. We did not analyse the failing loop further. NW sets the back gate of every NMOS there, so the NW buffer and its trim amplifier sit inside the first stage's and the servo's loops, which is where we would look first. The bodies are back at VSS. The linear RT sense (entry above) closed the cold linearity case without the well. The drawing script keeps the isolated p-well as an option (it needed its two tie buses joined on a track, because the p-well and the PMOS NWell are apart). signoff's LVS, for its part, refused the schematic's isolbox as "neither a defined subcircuit nor a device of the kit" while extracting the layout with the kit's KLayout deck for that isolbox (signoff run of signoff/fres_core.toml on commit a688e8a with the ring at NW), which would have needed a 'tool:' row.
+
+## Layout: contacts too close to the gates
+
+The first drawing had 1412 Cnt.f violations in the kit's DRC, all source and drain contacts too close to the gate poly. Contacts now keep 0.11 um from the gate.
+
+## Layout: the kit's LVS reader
+
+The kit's KLayout LVS deck read no transistors from the schematic: its netlist reader takes MOS devices only as M lines, and it stops at inline `$` comments. `make layout` gives it a converted copy. The kit's `run_lvs.py` exits 0 on a mismatch, so the Makefile reads its log for the match line.
+
+## Layout: RA and RB not alike
+
+In the first floorplan RA and RB, and XA and XB, had different neighbours, so their extracted loads differed. The replica's buses now sit between side A's and side B's, and the far buses keep one order on both sides, so RA and RB (100.7 and 100.6 fF) and XA and XB (149.9 and 150.4 fF) match (doc/layout.md).
+
+## Servo loop out of reach at slow and hot
+
+At ss_3v0_105, vcm 1.1, the 1u/20u and 4.55u/20u units needed VCN at VDD (2.998 V) and VCP at 0.146 V once settled. After RUN the servo slewed VC from its 2.17 V preset to 2.97 V, past the 2.66 V it settles to, VCP ran to 0 V and the plant gave almost no error back, so VC returned at about 0.06 V/us and wake-up took 9.6 us (wake testbench and a debug copy of it that saves VC, VCN and VCP, on the cells of commit ff7ba6a). The servo crossed at 0.23 MHz there against 0.80 MHz at tt_3v3_27 (loops testbench). The units are now 1u/13u and 4.55u/13u, 1.5 times the conductance at the same overdrive. With the linear RT sense this cost no linearity (nl8 0.033 %FS at tt_3v3_27 and 0.028 %FS at ss_3v0_m40, vcm 1.4, lin testbench on the candidate cells), and wake-up at ss_3v0_105, vcm 1.1, fell to 4.65 us at gain 8 and 4.70 us at gain 32. The servo's Miller capacitor went from 5.6 to 7.6 pF to keep its margin at tt_3v3_27, and the dummy gate load was scaled to the shorter section B.
+
+## Operating point lost at full-scale input
+
+With the start-up sequence in fres_ctrl, 8 of 160 mismatch samples of the gain testbench (signoff run on commit ff7ba6a) and the lin testbench at ss_3v0_m40, vcm 1.4, on the 1u/13u units found no operating point: gmin and source stepping failed at the first point of the sweep, which starts at full scale. The same circuit converged at zero input and followed the sweep from there. Both testbenches now run a short warm-up sweep from zero to the first point before the measured sweep, and the DC testbenches carry node hints for the settled sequence (benches/nodeset.inc).
+
+## NW trim loop short of margin
+
+The first NW trim amplifier, with 0.22 pF on its output, crossed at 1.24 MHz with 42.7 degrees at gain 8 (loops testbench with the probe cut at the trim amplifier's NW input, tt_3v3_27). Its output capacitor is now 0.9 pF.
