@@ -4,25 +4,31 @@ Flovra linearity: DC sweeps over full scale in both ranges
 .include benches/harness.inc
 .include benches/nodeset.inc
 .options method=gear reltol=1e-4
+* gmin 10 pS and node capacitance of 1 fF help the operating point of some mismatch samples at ss_3v0_m40
+.options gmin=1e-11 cshunt=1e-15
 VEN en 0 {vdd}
 VRANGE range 0 {vdd*rng}
-VSEQ seq cm 0
+* the differential drive follows the sweep source from zero input to -full scale, then across to
+* +full scale; the post-processing keeps the 41 points from the third on
+.param fs={0.05 / (1 + 3 * rng)}
+VSWEEP sweep 0 dc 0
+BSEQ seq cm v=pwl(v(sweep), 0, 0, 2, -{fs}, 42, {fs})
 XDUT inp inn out vref en range vdd 0 flovra
 
 .control
+* when the usual steps fail, the operating point comes from a 30 us transient with the supplies
+* ramped over 10 us, as at power-up with EN high
+optran 1 1 1 50n 30u 10u
 save v(inp) v(inn) v(out) v(vref)
 * +-100 mV at gain 8
-* warm-up sweep from the balanced point: the operating point at full scale then starts from it
-dc VDP 0 -0.05 -0.05
-dc VDP -0.05 0.05 0.0025
+dc VSWEEP 0 42 1
 write lin8.raw v(inp) v(inn) v(out) v(vref)
 
 alterparam rng=1
 reset
 save v(inp) v(inn) v(out) v(vref)
 * +-25 mV at gain 32
-dc VDP 0 -0.0125 -0.0125
-dc VDP -0.0125 0.0125 0.000625
+dc VSWEEP 0 42 1
 write lin32.raw v(inp) v(inn) v(out) v(vref)
 echo "lin_sweeps = 2"
 .endc

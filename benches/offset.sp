@@ -10,6 +10,9 @@ VSEQ seq cm 0
 XDUT inp inn out vref en range vdd 0 flovra
 
 .control
+* when the usual steps fail, the operating point comes from a 30 us transient with the supplies
+* ramped over 10 us, as at power-up with EN high
+optran 1 1 1 50n 30u 10u
 op
 let vos = 1000 * (v(out) - v(vref)) / 32
 echo "vos32_mv = $&vos"

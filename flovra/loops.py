@@ -123,6 +123,7 @@ VSEQ seq cm 0
 
 .control
 set num_threads=1
+optran 1 1 1 50n 30u 10u
 {control}
 echo "loop_runs = {2 * 2 * len(RUNS)}"
 .endc

@@ -26,11 +26,19 @@ def report(name, value):
     print(f"{name} = {value:.6g}")
 
 
+# lin.sp: the sweep reaches -full scale at its third point and +full scale at its last, 41 points on
+LIN_FIRST = 2
+LIN_POINTS = 41
+
+
 def lin(folder):
     for gain in (8, 32):
         plot = read_raw(folder / f"lin{gain}.raw")
-        x = trace(plot, "v(inp)") - trace(plot, "v(inn)")
-        y = trace(plot, "v(out)") - trace(plot, "v(vref)")
+        # the sweep's first two points only lead the solver out to -full scale
+        x = (trace(plot, "v(inp)") - trace(plot, "v(inn)"))[LIN_FIRST:]
+        y = (trace(plot, "v(out)") - trace(plot, "v(vref)"))[LIN_FIRST:]
+        if x.size != LIN_POINTS:
+            raise SystemExit(f"lin{gain}.raw holds {x.size + LIN_FIRST} points, not {LIN_POINTS + LIN_FIRST}")
         report(f"nl{gain}_pct", nonlinearity_pct(x, y, FULL_SCALE_V))
 
 

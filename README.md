@@ -2,14 +2,16 @@
 
 Flovra is a duty-cycled instrumentation amplifier for per-core current telemetry on IHP SG13G2. It reads the drop across an on-die sense strap whose common mode sits between 1.1 and 1.4 V, with gains of 8 and 32 V/V, and it wakes from power-down to a settled output within 5 us. It runs from 3.0 to 3.6 V over -40 to 105 C and uses sg13_hv MOS throughout.
 
-It is a three-op-amp instrumentation amplifier whose gain resistor is a floating MOS resistor. Each half of that resistor is a row of complementary NMOS/PMOS unit pairs, and a nullator loop holds its far node at the opposite terminal, so each half is driven symmetrically about the common mode. Four 1:1 cascode mirrors copy each half's current into the other terminal. The unit NMOS sit in an isolated p-well and the unit PMOS in n-wells, both at NW, which a buffer holds at the common mode. A replica of seven unit pairs is servoed against a 20 kOhm rppd reference, so the gain is a ratio of rppd units and holds over process, supply and temperature. Two matched pairs, RA against RT and RB against RT, hold the reference's centre tap RT at the midpoint of RA and RB, so the replica works at the sections' common mode over the whole input range. Section B switches in at gain 32 by releasing its gates onto the same control voltages, so both ranges run at the same overdrive.
+It is a three-op-amp instrumentation amplifier whose gain resistor is a floating MOS resistor. Each half of that resistor is a row of complementary NMOS/PMOS unit pairs, and a nullator loop holds its far node at the opposite terminal, so each half is driven symmetrically about the common mode. Four 1:1 cascode mirrors copy each half's current into the other terminal. The unit NMOS sit in the substrate and the unit PMOS in n-wells at NW, which a buffer with a slow trim loop holds at the midpoint of the two terminals. A replica of seven unit pairs is servoed against a 20 kOhm rppd reference, so the gain is a ratio of rppd units and holds over process, supply and temperature. Two matched pairs, RA against RT and RB against RT, hold the reference's centre tap RT at the midpoint of RA and RB, so the replica works at the sections' common mode over the whole input range. Section B switches in at gain 32 by releasing its gates onto the same control voltages, so both ranges run at the same overdrive.
+
+At enable, fres_ctrl runs a short start-up sequence before the servo may move: the bias comes up, then the bridge sources, then the VCP sink and the NW buffer, and only then (RUN) is Q released from the reference tap and the servo amplifier released from its preset. This keeps the servo from winding up while the gate drivers are still on their way.
 
 ```
  INP ─► A1+ ┐
             A1 ──────┬──────────────── V1 ─┬── Rd ── A3+ ── Rd ── VREF
  RA ──► A1- ┘        │                     │
   │  └───── Rf ──────┘                    Rcm
- fres_core ◄─ VCN VCP VCNB VCPB NW         ├── VCM ─► NW buffer ─► NW (resistor n-wells)
+ fres_core ◄─ VCN VCP VCNB VCPB NW         ├── VCM
   │  ┌───── Rf ──────┐                    Rcm
  RB ──► A2- ┐        │                     │
             A2 ──────┴──────────────── V2 ─┴── Rd ── A3- ── Rd ── OUT ◄─ A3
@@ -17,6 +19,7 @@ It is a three-op-amp instrumentation amplifier whose gain resistor is a floating
  Is ─► P ── Rref/2 ── RT ── Rref/2 ──┐
  Is ─► Q ── replica ─────────────────┴─ PM ─► sink, loop holds RT at (RA + RB)/2
  servo_amp (Q, P) ─► VC ─► fres_ctrl ─► VCN, VCP; VCNB, VCPB by RANGE
+ (RA + RB)/2 ─► NW buffer ─► NW (unit n-wells)
 ```
 
 | Pin | Function |
@@ -65,28 +68,40 @@ The rows named review_ are the project's own checks of the plan review's finding
 
 ## Cells and benches
 
-Each leaf block is a hand-written SPICE subcircuit in `cells/`, with the reason for each device's size beside it. `cells/flovra.spice` only wires them and carries the wire loads. `cells/rnet.spice` is typed out by `scripts/gen_rnet.py`.
+Each leaf block is a SPICE subcircuit in `cells/`, with the reason for each device's size beside it. `cells/flovra.spice` only wires them and carries the wire loads between blocks.
 
 | Cell | Contents |
 |---|---|
 | opamp | A1, A2, A3: PMOS-input folded-cascode first stage, class-AB output, split Miller compensation |
-| servo_amp | Two-stage Miller amplifier with 800 um2 input and load devices |
-| fres_core | Sections A and B, the replica, both nullator loops and the four cascode mirrors |
-| fres_ctrl | VCN and VCP from VC, range switches and dummy gate load, bridge sources, PM sink with its RT loop, NW buffer |
+| servo_amp | Two-stage Miller amplifier with 800 um2 input and load devices, held as a diode until RUN |
+| fres_core | Sections A and B, the replica, the shunt and copy devices and the four cascode mirrors; drawn |
+| fres_nullator | Both nullator amplifiers, the cascode and sink biases, the X terminations |
+| fres_ctrl | Start-up sequence, VCN and VCP from VC, range switches and dummy gate load, bridge sources, PM sink with its RT loop, NW buffer with its trim loop |
 | rnet | Every matched rppd unit (Rf, Rd, Rcm, Rref) and the phase-lead capacitors |
 | bias | Beta-multiplier reference with start-up and power-down, seven 10 uA sinks |
 
-The benches in `benches/` are plain ngspice decks, one for each figure prefix of the limits (func, gain, lin, ac, wake, offset, supply, noise, loops, startup) plus the review benches. Benches drive INP and INN through 50 Ohm, EN and RANGE with 2 ns edges and VREF through 100 Ohm, and load OUT with 10 pF and 100 kOhm to VREF. Waveforms are reduced by `flovra/post.py`, whose measurement code in `flovra/measure.py` and `flovra/raw.py` has its own tests in `tests/`.
+`cells/rnet.spice` and `cells/fres_core.spice` are typed out by `scripts/gen_rnet.py` and `scripts/gen_fres_core.py`. fres_core is the only drawn block: `scripts/draw_fres_core.py` draws it with gdstk from the generator's lists, and every bench of `signoff/flovra.toml` simulates its extracted layout (doc/layout.md).
+
+The benches in `benches/` are plain ngspice decks, one for each figure prefix of the limits (func, gain, lin, ac, wake, offset, supply, noise, startup) plus the review benches. The loops bench is a command, `flovra/loops.py`, which cuts Tian probes into a run-time copy of the top level and of fres_ctrl. Benches drive INP and INN through 50 Ohm, EN and RANGE with 2 ns edges and VREF through 100 Ohm, and load OUT with 10 pF and 100 kOhm to VREF. Waveforms are reduced by `flovra/post.py`, whose measurement code in `flovra/measure.py` and `flovra/raw.py` has its own tests in `tests/`.
 
 ## Setting up and running
 
-The project needs the sign-off command `signoff`, which is installed on the machine and is the project's sign-off: only a run whose last line is SIGNOFF PASS is signed off, and SIGNOFF OPEN means every failure is on the open list `signoff/pending`. It also needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT` and Python 3.11 with NumPy and pytest (`.ci/run` installs the Python packages in a venv).
+The project needs the sign-off command `signoff`, which is installed on the machine and is the project's sign-off: only a run whose last line is SIGNOFF PASS is signed off, and SIGNOFF OPEN means every failure is on the open list `signoff/pending`. It also needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11, KLayout and Magic. The Makefile makes a venv under `build/` with NumPy, pytest and gdstk on first use.
 
 ```
 make sim CORNER=tt_3v3_27   # every bench at one corner through signoff sim
 make test                   # pytest, then signoff run on each configuration in signoff/
 ```
 
-Other targets: `make tables` writes sg13_hv gm/ID tables to `build/tables/`, and `make crossings` runs the gain, linearity and function benches at the range crossings outside the sign-off corners (`crossings/crossings.toml`, results in `doc/crossings.md`). The behavioural model, the datasheet and the drawn core are not built yet; they are on the open list.
+| Target | What it does |
+|---|---|
+| `make gds` | types out fres_core and draws it into `build/gds/fres_core.gds` |
+| `make layout` | the drawing, the kit's KLayout DRC and LVS decks, `signoff extract`, our own LU.b and wide-line spacing check, and the picture `doc/fres_core_layout.png` |
+| `make crossings` | gain with 20 samples, lin, func and wake at the range crossings outside the sign-off corners (`crossings/crossings.toml`, results in `doc/crossings.md`) |
+| `make spread` | gain over 100 mismatch samples at ss_3v0_m40, vcm 1.4 |
+| `make offset100` | offset over 100 mismatch samples at tt_3v3_27 |
+| `make tables` | sg13_hv gm/ID tables in `build/tables/` |
 
-Design failures met on the way are in `doc/failures.md`. The plan review is in `doc/design_review.rst`, and `doc/design_review.md` gives the bench and the figure for each finding.
+The behavioural model and the datasheet are not built yet; they are on the open list.
+
+Design failures met on the way are in `doc/failures.md`. `doc/design_review.rst` is the review table: every case found by reading the plan and the circuit, its fix, the run or row that covers it and where it stands.

@@ -10,7 +10,7 @@ The picture is written by `make layout` (`scripts/layout_png.py` in `klayout -zz
 
 The unit array is on top and the side row under it, with a channel of Metal3 tracks between them.
 
-The unit array is one column of 71 rows at a 6.8 um pitch. Each row holds one unit pair: the 1u/20u NMOS at left in the substrate and the 4.55u/20u PMOS at right, inside one NWell for all unit PMOS at NW. A p+ substrate tie runs under every NMOS and an n+ tie under every PMOS, so no N+ lies more than 2 um from a tie. Vertical Metal2 buses carry every net of the array:
+The unit array is one column of 71 rows at a 6.8 um pitch. Each row holds one unit pair: the 1u/13u NMOS at left in the substrate and the 4.55u/13u PMOS at right, inside one NWell for all unit PMOS at NW. A p+ substrate tie runs under every NMOS and an n+ tie under every PMOS, so no N+ lies more than 2 um from a tie. Vertical Metal2 buses carry every net of the array:
 
 | Place | Buses (left to right) |
 |---|---|
@@ -30,7 +30,7 @@ Every port is labelled on metal in the top cell. The array's nets are labelled o
 
 ## Isolated p-well
 
-When `UNIT_N_BODY` in the generator names a net other than VSS, the script puts the NMOS column into an isolated p-well. It draws an nBuLay under the column and a 2 um NWell ring around it, ties the ring to VDD along its bottom and contacts it between the jogs along its sides (LU.d allows at most 6 um of tie beyond a contact). The column's tie buses then carry the body net. We tried this with a copy of the generator in which `UNIT_N_BODY = "PW"` and PW is a port. The kit's DRC found nothing, the kit's LVS deck matched, and `signoff extract` (Magic and netgen) matched with every unit NMOS body on PW. Note that neither extraction gives the p-well to nBuLay junction as a device, so its capacitance is missing from the simulated netlist.
+When `UNIT_N_BODY` in the generator names a net other than VSS, the script puts the NMOS column into an isolated p-well. It draws an nBuLay under the column and a 2 um NWell ring around it, ties the ring to the p-well's net along its bottom, contacts it between the jogs along its sides (LU.d allows at most 6 um of tie beyond a contact), and joins the p-well's and the PMOS well's tie buses on a track when both bodies are one net. The generator then types the isolbox at the drawn nBuLay size, and the script stops if the two differ. With the unit NMOS bodies at NW this drew clean and the kit's LVS deck matched, but the amplifier failed at typical (doc/failures.md), so the bodies are at VSS and no isolated p-well is drawn. signoff's LVS also refused the isolbox in the schematic in that trial.
 
 ## Checks
 
@@ -54,11 +54,13 @@ Extracted capacitance of the resistor's nets, from `build/extracted/fres_core.sp
 
 | Net | RA | RB | XA | XB | RPQ | RPM |
 |---|---|---|---|---|---|---|
-| Total (fF) | 100.7 | 100.6 | 149.9 | 150.4 | 64.8 | 123.5 |
+| Total (fF) | 100.6 | 100.6 | 149.4 | 149.9 | 64.8 | 122.5 |
 
-RA couples 6.4 fF to RB, and XA 6.2 fF to XB.
+RA couples 6.4 fF to RB, and XA 6.2 fF to XB. These are from `make layout` on the cells of commit 13f7b3c, with the 1u/13u units.
 
 ## The core back in Flovra
+
+The comparison below was run on the earlier cells of commit 25ce3af, with 1u/20u units, and has not been repeated for the present ones.
 
 `signoff/flovra.toml` gives fres_core its layout, so every bench there simulates the extracted core, and the estimated inner wire loads of the core are gone from `cells/flovra.spice`. The figures below come from `signoff sim signoff/flovra.toml gain --corner tt_3v3_27 --samples 0 -j 1` and `signoff sim signoff/flovra.toml ac --corner tt_3v3_27 -j 1` at the decks' common mode of 1.25 V, with and without `--schematic`, all at tt_3v3_27 unless the row names a corner. The last column is the schematic with the old wire loads (30 fF on RA and RB, 10 fF on Q and PM), run from a copy of the project.
 
