@@ -19,7 +19,7 @@ XM4 first mirror VSS VSS sg13_hv_nmos w=28u l=28.6u ng=1 as=9.52p ad=9.52p ps=56
 XM6 core first VSS VSS sg13_hv_nmos w=12u l=2u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u  $ 20 uA, gm for a second pole above 15 MHz
 XM7 core IBIAS VDD VDD sg13_hv_pmos w=40u l=2u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u  $ 20 uA
 XR1 first comp VSS rppd w=1u l=123u $ 32 kOhm, zero for phase lead at the servo crossover
-XC1 comp core cap_cmim w=70u l=70u $ Miller, 7.6 pF, servo crossover 0.5 MHz or more at ss_3v0_105 and below 1 MHz at tt
+XC1 comp core cap_cmim w=66u l=66u $ Miller, 6.5 pF, servo crossover near 1.1 MHz at tt and above 0.5 MHz at ss_3v0_105
 
 * level shift to OUT
 * The Miller node settles near the level of node first, so at wake-up the capacitor needs almost

@@ -88,11 +88,11 @@ In the first floorplan RA and RB, and XA and XB, had different neighbours, so th
 
 ## Servo loop out of reach at slow and hot
 
-At ss_3v0_105, vcm 1.1, the 1u/20u and 4.55u/20u units needed VCN at VDD (2.998 V) and VCP at 0.146 V once settled. After RUN the servo slewed VC from its 2.17 V preset to 2.97 V, past the 2.66 V it settles to, VCP ran to 0 V and the plant gave almost no error back, so VC returned at about 0.06 V/us and wake-up took 9.6 us (wake testbench and a debug copy of it that saves VC, VCN and VCP, on the cells of commit ff7ba6a). The servo crossed at 0.23 MHz there against 0.80 MHz at tt_3v3_27 (loops testbench). The units are now 1u/13u and 4.55u/13u, 1.5 times the conductance at the same overdrive. With the linear RT sense this cost no linearity (nl8 0.033 %FS at tt_3v3_27 and 0.028 %FS at ss_3v0_m40, vcm 1.4, lin testbench on the candidate cells), and wake-up at ss_3v0_105, vcm 1.1, fell to 4.65 us at gain 8 and 4.70 us at gain 32. The servo's Miller capacitor went from 5.6 to 7.6 pF to keep its margin at tt_3v3_27, and the dummy gate load was scaled to the shorter section B.
+At ss_3v0_105, vcm 1.1, the 1u/20u and 4.55u/20u units needed VCN at VDD (2.998 V) and VCP at 0.146 V once settled. After RUN the servo slewed VC from its 2.17 V preset to 2.97 V, past the 2.66 V it settles to, VCP ran to 0 V and the plant gave almost no error back, so VC returned at about 0.06 V/us and wake-up took 9.6 us (wake testbench and a debug copy of it that saves VC, VCN and VCP, on the cells of commit ff7ba6a). The servo crossed at 0.23 MHz there against 0.80 MHz at tt_3v3_27 (loops testbench). The units are now 1u/13u and 4.55u/13u, 1.5 times the conductance at the same overdrive. With the linear RT sense this cost no linearity (nl8 0.033 %FS at tt_3v3_27 and 0.028 %FS at ss_3v0_m40, vcm 1.4, lin testbench on the candidate cells), and wake-up at ss_3v0_105, vcm 1.1, fell to 4.65 us at gain 8 and 4.70 us at gain 32. The dummy gate load was scaled to the shorter section B. With 5.6 pF of Miller capacitance the servo had only 42.8 degrees at 1.2 MHz at tt_3v3_27 (loops testbench on the candidate cells). 7.6 pF gave 60.8 degrees there but left wake32 at 5.06 us at ss_3v0_m40, vcm 1.4 (signoff run of commit 5d39918). 6.5 pF gave 53.9 degrees at 1.1 MHz at tt_3v3_27 and wake-up of 4.34 and 4.79 us at ss_3v0_m40, vcm 1.4 (loops and wake testbenches on a copy of commit 5d39918 with that capacitor), and is the value kept.
 
-## Operating point lost at full-scale input
+## Operating point lost in the DC testbenches
 
-With the start-up sequence in fres_ctrl, 8 of 160 mismatch samples of the gain testbench (signoff run on commit ff7ba6a) and the lin testbench at ss_3v0_m40, vcm 1.4, on the 1u/13u units found no operating point: gmin and source stepping failed at the first point of the sweep, which starts at full scale. The same circuit converged at zero input and followed the sweep from there. Both testbenches now run a short warm-up sweep from zero to the first point before the measured sweep, and the DC testbenches carry node hints for the settled sequence (benches/nodeset.inc).
+With the start-up sequence in fres_ctrl, 8 of 160 mismatch samples of the gain testbench found no operating point (signoff run on commit ff7ba6a): gmin and source stepping failed at the first point of the sweep, which started at full scale, and the transient operating point that ngspice tries last stopped with "timestep too small". With the 1u/13u units the lin testbench failed the same way at ss_3v0_m40, vcm 1.4, without mismatch, and 4 of 16 gain samples there failed even at zero input. A warm-up sweep before the measured one did not help, because each DC analysis solves its first point afresh. Three changes together made every run converge (16 gain samples at ss_3v0_m40 and the lin testbench there, signoff sim on the cells of commit 13f7b3c): one sweep per range that starts at zero input and follows the operating point out to each end (a B source reads the sweep), a transient operating point that ramps the supplies over 10 us and runs 30 us (`optran 1 1 1 50n 30u 10u`, as at power-up with EN high, where the default 10 us without a ramp failed), and gmin of 10 pS with 1 fF on every node in the gain and lin testbenches. The DC testbenches also carry node hints for the settled sequence (benches/nodeset.inc). With `optran 1 1 1 10n 20u 5u` ngspice reported the operating point found but returned zeros for every later point of the sweep, which we found by reading the saved vectors; that setting is not used.
 
 ## NW trim loop short of margin
 
