@@ -1,118 +1,166 @@
-Flovra plan review
-==================
+Flovra design review
+====================
 
-The plan was reviewed before any circuit existed, by reading and hand arithmetic only. A second
-reading of the plan and the specification later added three cases (S2-1 to S2-3). The table keeps
-each failing case, its severity, the fix taken into the plan and the bench or run that covers it.
-Where each one stands in simulation is kept in the review table of ``doc/design_review.md``.
+This is the project's one review table. It holds the cases found by reading the plan before any circuit existed (R1 to R3),
+a second reading of the plan and the specification (S2), the review of the first whole circuit (V1 to V9) and the
+reading of the start-up sequence, the parked nodes, the NW trim loop, the isolated p-well and the two-pair RT sense
+in a separate reading by review only, without simulation (N1 to N10). Each row gives the failing case, its fix, the bench, row or run
+that covers it, the figure with the run that made it, and whether it is closed.
+
+"CI run" means the signoff run of signoff/flovra.toml in the CI run of commit 697d580 on a clean clone
+(2026-12-25), all four sign-off corners, with the floating-resistor core extracted from its layout. Each figure is
+the worst over corners, common-mode ends and mismatch samples unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
-   :widths: 8 8 40 30 22
+   :widths: 6 7 30 25 16 20 8
 
    * - Case
      - Severity
      - Failing case
      - Fix
-     - Bench or run
+     - Bench, row or run
+     - Figure
+     - State
    * - R1-1
      - high
      - Nothing held the far node X of each half resistor, so the half saw a fixed node and the mirror
        copy could cancel the terminal current instead of doubling it.
-     - A nullator loop per side holds X at the opposite terminal; side A's NMOS mirror feeds side
-       B's PMOS mirror, so the copy doubles the terminal current.
+     - A nullator loop per side holds X at the opposite terminal; side A's NMOS mirror feeds side B's
+       PMOS mirror, so the copy doubles the terminal current.
      - fres_core_dc: xerr_mv and ratio8
+     - worst X error 0.031 mV at tt_3v3_27 (fres_core_dc with signoff sim on the 1u/20u cells,
+       2026-12-25; not repeated for 1u/13u)
+     - closed
    * - R1-2
      - high
      - The output resistance r_x at X is in series with each half. The gain-32 section is 31/7 times
        more sensitive to it, and the replica has no X node at all.
      - r_x at most 15 Ohm from a loop with gain.
      - fres_core_dc: rx_ohm and ratio32_8
+     - r_x 0.61 Ohm at tt_3v3_27 (same run); ratio32_8 0.99986 to 0.99994 in the CI run of
+       signoff/fres_core.toml
+     - closed
    * - R1-3
      - medium
-     - A plain two-stage amplifier gives about 66 dB into the first stage's 16 kOhm load, a 1.6 %
-       gain error at gain 32.
+     - A plain two-stage amplifier gives about 66 dB into the first stage's 16 kOhm load, a 1.6 % gain
+       error at gain 32.
      - Cascoded first stage, at least 86 dB on the real load.
      - loops: a1_ol_db
+     - review_a1_open_loop 104 dB at ff_3v6_105, CI run
+     - closed
    * - R1-4
      - medium
      - Common-mode signals see no current in the gain resistor, so A1 and A2 run at unity feedback.
      - Compensate for unity feedback; probe common and differential mode.
      - loops: pm_a1_deg and pm_a2_deg, both modes
+     - pm_a1 66.8 deg at ff_3v6_105; pm_a2 66.9 deg at ff_3v6_105, CI run
+     - closed
    * - R1-5
      - low
      - Wells of mirror and nullator PMOS at VCM would forward-bias sources near VDD.
      - Only resistor and replica wells at NW.
      - wake: pfwd8_mv and pfwd32_mv; LVS of the drawn core
+     - review_well_bias8 484 mV at ff_3v6_105; review_well_bias32 514 mV at ff_3v6_105, CI run
+     - open, pending
    * - R2-1
      - high
-     - The replica sat 50 mV above the sections' common mode; with one device type conducting the
-       gain moved 15 %.
+     - The replica sat 50 mV above the sections' common mode; with one device type conducting the gain
+       moved 15 %.
      - Rref split 2 + 2 with a centre tap RT held at the sections' common mode by the PM sink loop.
      - fres_ctrl_servo: rt_err_mv; fres_core_dc: rerr_vcm_pct
+     - superseded by the two-pair RT sense (V4): nonlin8 0.144 %FS at ss_3v0_105 vcm=1.1, CI run
+     - closed
    * - R2-2
      - medium
      - Gain 32 loads VCN and VCP with three times more gates, moving the servo crossover.
      - A dummy gate load at gain 8 keeps the capacitance equal in both ranges.
      - loops: pm_servo_deg in both ranges
+     - pm_servo 53.9 deg at tt_3v3_27, CI run
+     - closed
    * - R2-3
      - medium
      - VCP swinging at wake-up couples charge into NW, which hung on the 50 kOhm divider.
      - A class-AB buffer of VCM drives NW.
      - wake: pfwd8_mv, pfwd32_mv; fres_ctrl_servo: nw_dip_mv
+     - review_nw_tracking8 12.1 mV at ss_3v0_m40; review_nw_range 702 mV at ff_3v6_105, CI run
+     - open, pending
    * - R2-4
      - high
      - A stacked cascode needs 1.11 V below a terminal that can sit at 1.05 V.
      - High-swing cascodes with their own bias, about 0.4 V compliance.
      - fres_core_dc: headroom_mv at ss_3v0_m40
+     - least mirror and sink Vds - Vdsat 150 mV at ss_3v0_m40 (fres_core_dc on the 1u/20u cells,
+       2026-12-25; not repeated)
+     - closed
    * - R2-5
      - medium
      - Q, X and VC float in power-down, so wake-up starts from leakage.
      - Power-down pulls Q to P, X to its terminal and VC to VSS.
      - wake_ic: wake time from each rail
+     - review_wake_from_rails 1.09 us at tt_3v3_27, CI run
+     - open, pending
    * - R2-U
      - low
      - VREF was unstated; at 1.5 V A3's inputs come near the PMOS-input limit.
      - Benches drive VREF at 1.2 V.
      - func and lin at ss_3v0_m40, vcm 1.4
+     - function 0.433 %FS at ff_3v6_105; nonlin8 0.144 %FS at ss_3v0_105 vcm=1.1, CI run
+     - closed
    * - R3-1
      - high
      - The op-amp cell as servo amplifier had 0.7 mV offset on a 100 mV bridge.
      - servo_amp is its own cell with 800 um2 devices.
      - gain: pq32_mv with mismatch
+     - review_servo_balance -0.129 mV at ff_3v6_105, CI run
+     - closed
    * - R3-2
      - high
      - Small nullator pairs gave 2.2 mV input offset alone.
      - Nullator pairs of at least 81 um2 (PMOS) or 196 um2 (NMOS).
      - offset; fres_core_dc: xerr_mv
+     - offset32 1.16 mV at tt_3v3_27, sigma of 30 samples, CI run
+     - closed
    * - R3-3
      - medium
      - The op-amp cell as servo amplifier crossed at 4 to 8 MHz against poles near 10 MHz.
      - servo_amp compensated for a loop crossover of 0.5 to 1.7 MHz.
      - loops: pm_servo_deg
+     - pm_servo 53.9 deg at tt_3v3_27, CI run
+     - closed
    * - R3-4
      - medium
      - A 12 MHz first stage needs about 2 us to settle at gain 32.
      - GBW at least 15 MHz; first stage and servo settle in parallel.
      - wake: t32_us at ss_3v0_105
+     - wake32 4.79 us at ss_3v0_m40 vcm=1.4, CI run
+     - closed
    * - R3-5
      - medium
      - Reading gain from transients would make one sign-off run take about 50 minutes.
      - gain and offset are DC benches; faults aim at short rows.
      - CI wall time printed by make signoff
+     - CI wall time 2234 s on a clean clone, of which 2199 s for the signoff run of signoff/flovra.toml
+       (CI run)
+     - closed
    * - R3-L
      - low
      - The noise budget was worked at 300 K.
      - Budget at 105 C.
      - noise at ss_3v0_105
+     - noise32 30.5 nV/rtHz at ss_3v0_105, CI run (stretch row)
+     - open, stretch
    * - S2-1
      - medium
      - VCM from the V1/V2 divider carries the first stage's standing-bias errors (8 mV sigma), so a
        replica centred on VCM misses the sections' common mode and gain shifts about 1.6 % sigma at
        ss_3v0_m40, vcm 1.1.
-     - The PM sink loop compares RT with RA and RB directly through a split input pair; VCM only
-       feeds the NW buffer.
+     - The PM sink loop compares RT with RA and RB directly through a split input pair; VCM only feeds
+       the NW buffer.
      - fres_ctrl_servo: rt_err_mv; gain rows with mismatch
+     - gain8 1.72 % at ss_3v0_m40 vcm=1.4 sample 1; gain32 1.85 % at ss_3v0_m40 vcm=1.4 sample 1, CI
+       run, 20 samples
+     - closed
    * - S2-2
      - medium
      - Units were sized for 1/140 kOhm, but with rppd 10 % low and slow, cold MOS at 3.0 V the servo
@@ -120,9 +168,192 @@ Where each one stands in simulation is kept in the review table of ``doc/design_
      - Units sized for 1/126 kOhm at ss MOS, 3.0 V, -40 C with VCN at most VDD - 0.25 V and VCP at
        least 0.1 V, at both common-mode ends.
      - fres_core_dc at the crossing (ss MOS, rppd low); a project gain row at that crossing
+     - settled gain-8 state at ss_3v0_m40_rlow: VCN 2.59 V and VCP 0.162 V at vcm 1.1, 2.51 V and 0.216
+       V at vcm 1.4 (copy of the wake testbench that saves VCN and VCP, signoff sim on the cells of
+       commit 5d39918)
+     - closed
    * - S2-3
      - medium
-     - A slow RT loop was missing from the wake-up budget and would need about 9 us at
-       ss_3v0_m40.
+     - A slow RT loop was missing from the wake-up budget and would need about 9 us at ss_3v0_m40.
      - The RT loop crosses above the servo's 1.7 MHz at every corner and is counted in wake-up.
      - fres_ctrl_servo: fc_rt_mhz, pm_rt_deg; wake rows
+     - review_rt_crossover 2.24 MHz at ss_3v0_105; review_pm_rt 53.3 deg at ff_3v6_105, CI run
+     - closed
+   * - V1
+     - high
+     - Servo windup at wake-up: at ss_3v0_m40, vcm 1.1, the bridge sources came on before the PM sink
+       and the VCN and VCP drivers, the servo saw Q - P = +445 mV, VC slewed past its final level with
+       the plant saturated, and wake-up took 8.8 us. The servo crossed at 0.23 MHz there against 0.50
+       MHz at tt, and no row saw it.
+     - A start-up sequence in fres_ctrl (bridge cascode after bias_n, VCP sink and NW buffer at
+       bias_ok, Q held at the Rref tap and the servo's second stage held as a diode until RUN). Units
+       shortened to 1u/13u and 4.55u/13u so the servo keeps its gain at ss_3v0_105, Miller capacitor
+       7.6 pF.
+     - wake: wake8, wake32 at both common-mode ends; loops: review_servo_crossover
+     - wake8 4.45 us at ss_3v0_105 vcm=1.1; wake32 4.79 us at ss_3v0_m40 vcm=1.4;
+       review_servo_crossover 0.615 MHz at ss_3v0_105, CI run
+     - closed
+   * - V2
+     - high
+     - p+ to NW forward bias at enable (913 mV at ss_3v0_m40), VCP's fall pulling NW to 0.76 V, NW
+       kicked to 3.66 V at power-down (ff_3v6_105), and NW 59 to 140 mV below VCM.
+     - Bridge sequenced after the sink; VCP and VCPB parked at NW; NW buffer with a slow trim amplifier
+       that holds NW at the terminals' midpoint.
+     - wake: review_well_bias8/32, review_nw_tracking8/32; supply: review_nw_over_vdd, review_nw_range
+     - review_well_bias32 514 mV at ff_3v6_105; review_nw_over_vdd 0 mV at tt_3v3_27;
+       review_nw_tracking8 12.1 mV at ss_3v0_m40; review_nw_range 702 mV at ff_3v6_105, CI run
+     - open, pending
+   * - V3
+     - high
+     - idd_powerdown read a discharge tail: 2.13 uA in the 11 to 12 us window against 0.031 uA at the
+       powered-down operating point (ff_3v6_105).
+     - The supply testbench runs 31 us after EN falls and reads the settled current over the last 5 us,
+       with the time to settle and the charge drawn after EN falls as figures of their own. Parking VCP
+       at NW removed the kick.
+     - supply: idd_powerdown, t_off_us, q_off_pc, review_nw_over_vdd
+     - idd_powerdown 0.0301 uA at ff_3v6_105 temp=105, CI run; t_off_us 3.54 us and q_off_pc 15.1 pC at
+       most (supply testbench, CI run)
+     - closed
+   * - V4
+     - high
+     - Gain and linearity at cold, high common mode: nl8 0.53 %FS at ss_3v0_m40, vcm 1.4, because the
+       split pair of the RT loop answered to the square of RA - RB, and with the PMOS alone conducting
+       the sections' conductance followed RT. Gain sigma 1.13 % (gain 8) and 1.24 % (gain 32) over 100
+       samples there.
+     - RT sensed by two pairs on their own tails, RA against RT and RB against RT, linear in the
+       midpoint. Bridge sources and RT tails 32u/16u. The isolated p-well for the unit NMOS was tried
+       and dropped (doc/failures.md).
+     - lin: nonlin8; gain: gain8, gain32 with 20 samples; make spread (100 samples at ss_3v0_m40, vcm
+       1.4); make crossings
+     - nonlin8 0.144 %FS at ss_3v0_105 vcm=1.1; gain8 1.72 % at ss_3v0_m40 vcm=1.4 sample 1; gain32
+       1.85 % at ss_3v0_m40 vcm=1.4 sample 1, CI run; gain sigma over 20 samples at ss_3v0_m40, vcm
+       1.4, 0.73 % at gain 8 and 0.80 % at gain 32 (CI run, against about 0.5 % aimed); make spread was
+       started and stopped after 3 of its 100 samples for lack of time, so no 100-sample figure is
+       recorded for the present cells
+     - rows closed; the 0.5 % spread aim and the 100-sample record are open
+   * - V5
+     - medium
+     - Offset margin: 1.38 mV sigma from 30 samples, with a 95 % upper bound near 1.77 mV.
+     - Fold sinks and load mirror of the op-amp enlarged.
+     - offset: offset32; make offset100
+     - offset32 1.16 mV at tt_3v3_27, sigma of 30 samples, CI run; make offset100 gave 1.059 mV sigma
+       over 100 samples on the cells of commit df9448d, with the op-amps and bias as now; not repeated
+     - closed
+   * - V6
+     - medium
+     - Loops without rows: the nullator loops, the PM/RT loop and the NW buffer had no phase-margin
+       rows, the servo crossover was not judged, and the loop probes lived in a hand-kept copy of the
+       top level.
+     - flovra/loops.py cuts Tian probes into a run-time copy of cells/flovra.spice, and into fres_ctrl
+       for the NW trim loop.
+     - loops: review_pm_nullator, review_pm_rt, review_pm_nw_trim, review_servo_crossover,
+       review_rt_crossover
+     - review_pm_nullator 60.7 deg at ss_3v0_m40; review_pm_rt 53.3 deg at ff_3v6_105;
+       review_pm_nw_trim 68.7 deg at ss_3v0_m40; review_servo_crossover 0.615 MHz at ss_3v0_105;
+       review_rt_crossover 2.24 MHz at ss_3v0_105, CI run
+     - closed
+   * - V7
+     - medium
+     - Pending reasons that the runs contradicted (wake and idd_powerdown).
+     - Every reason in signoff/pending restated from a named run.
+     - signoff/pending
+     - every reason in signoff/pending names its run
+     - closed
+   * - V8
+     - low
+     - One comment repeated on 124 unit lines of fres_core; fres_ctrl without its name on .ends.
+     - fres_core typed by scripts/gen_fres_core.py with the sizing reason once; `$` comments and `.ends
+       NAME` in every cell.
+     - reading the cells
+     - read in cells/: eight cells, each with `.ends NAME` and `$` comments
+     - closed
+   * - V9
+     - medium
+     - `make sim` and `make test` depended on Python packages that only .ci/run installed.
+     - The Makefile makes build/venv on first use with numpy, pytest and gdstk and puts it first on
+       PATH; .ci/run calls `make test`.
+     - CI on a clean clone with an empty HOME
+     - CI run on a clean clone with an empty HOME and a plain PATH: green, venv made by make
+     - closed
+   * - N1
+     - high
+     - A range change while enabled connects VCPB from VCP to NW and the dummies, parked at the rails,
+       to VCN and VCP; NW, VCN and VCP take the charge while the servo integrates the step.
+     - Not changed yet. Parking the off gates and the dummies on buffered copies of VCN, VCP and NW,
+       and re-arming the hold on a RANGE edge, are the candidates.
+     - supply: review_nw_range; func: function (reads after each range change)
+     - review_nw_range 702 mV at ff_3v6_105, CI run
+     - open, pending
+   * - N2
+     - high
+     - The isolated p-well of the unit NMOS was typed at 60 x 70 um against the drawn 25 x 484 um, and
+       its capacitance was missing from the simulated netlist.
+     - The unit NMOS went back to VSS, so there is no isolated p-well in the design.
+     - reading cells/fres_core.spice
+     - no isolbox in cells/fres_core.spice
+     - closed
+   * - N3
+     - high
+     - The NW trim loop closes inside fres_ctrl and had no probe; a hand estimate put its margin near
+       20 to 40 degrees.
+     - A Tian probe cut at the trim amplifier's NW input; trim output capacitor 0.9 pF.
+     - loops: review_pm_nw_trim
+     - review_pm_nw_trim 68.7 deg at ss_3v0_m40, CI run
+     - closed
+   * - N4
+     - medium
+     - The forward-bias reading covers RA, RB, Q and PM against NW only, not XA and XB, and not NW
+       above the n+ nodes.
+     - Not changed yet; with the NMOS back at VSS there is no p-well to n+ junction at NW.
+     - wake: review_well_bias8/32
+     - review_well_bias32 514 mV at ff_3v6_105, CI run; XA and XB are not read
+     - open
+   * - N5
+     - medium
+     - Until bias_ok the NW park ties NW to both RA and RB through about 3 kOhm, across the 10 kOhm
+       gain resistor, while A1 and A2 are already in loop.
+     - Not changed yet.
+     - wake: wake8 at ss_3v0_m40 and ss_3v0_105
+     - not run separately; wake8 4.45 us at ss_3v0_105 vcm=1.1, CI run
+     - open
+   * - N6
+     - medium
+     - RUN comes from a fixed delay and the preset VC is fixed, so nothing checks that VCN and VCP have
+       reached their levels; a slow supply ramp with EN tied high may release RUN at 2 to 2.5 V.
+     - Not changed yet. No hang was found by reading: every stage resets from EN.
+     - wake rows; a supply-ramp wake-up testbench is not built
+     - wake32 4.79 us at ss_3v0_m40 vcm=1.4, CI run; no supply-ramp testbench
+     - open
+   * - N7
+     - medium
+     - After EN falls the parked nodes form one group held only through rnet, and VCN and VCNB falling
+       pull that group down.
+     - Not changed yet.
+     - supply: no row yet for the lowest parked voltage
+     - no run
+     - open
+   * - N8
+     - low
+     - The two-pair RT sense is linear, but its loop gain falls at full-scale input, where its
+       crossover was read only at zero input.
+     - Not changed yet.
+     - loops at zero input only
+     - loops at zero input only
+     - open
+   * - N9
+     - low
+     - The NW trim amplifier senses RA and RB with one split pair, which answers to the square of RA -
+       RB.
+     - Not changed yet; the servo cancels the common shift to first order.
+     - wake: review_nw_tracking8/32
+     - review_nw_tracking8 12.1 mV at ss_3v0_m40, CI run
+     - open, low
+   * - N10
+     - low
+     - The dummy gate load did not match section B (PMOS 3360 against 4368 um2), and dummy_p sits at
+       VSS with its channel at VDD at gain 32.
+     - Dummy gate load matched to section B at 1u/13u and 4.55u/13u. The oxide stress is within the hv
+       device's supply range and is left.
+     - loops: pm_servo in both ranges
+     - pm_servo 53.9 deg at tt_3v3_27, CI run
+     - closed

@@ -33,38 +33,47 @@ At enable, fres_ctrl runs a short start-up sequence before the servo may move: t
 
 ## Results
 
-The figures below come from the signoff run of commit 8d3361d on 2026-12-24 (981 s on 8 cores), all on the schematic with junction areas and estimated wire loads; no layout is extracted yet. Each is the worst value over the corners tt_3v3_27, ss_3v0_m40, ss_3v0_105 and ff_3v6_105, both common-mode ends where the row asks, and 20 or 30 fixed-seed mismatch samples for gain and offset. That run ended in SIGNOFF FAIL because the open list was still empty. The CI run of commit d9e68be on a clean clone gave the same figures with every missed row on `signoff/pending`, and ended in SIGNOFF OPEN after 759 s. Nothing here is signed off. `doc/results.md` holds the same table with where each worst value occurred.
+The figures below come from the CI run of commit 697d580 on a clean clone with an empty HOME (2026-12-25, 2199 s for the signoff run of signoff/flovra.toml, CI wall time 2234 s). Each is the worst value over the corners tt_3v3_27, ss_3v0_m40, ss_3v0_105 and ff_3v6_105, both common-mode ends where the row asks, and 20 or 30 fixed-seed mismatch samples for gain and offset. The floating-resistor core is simulated from its extracted layout, the other blocks from their schematics. That run ended in SIGNOFF OPEN: every missed row is on `signoff/pending`, so nothing here is signed off. `doc/results.md` holds the same table with where each worst value occurred, and signoff/fres_core.toml, the drawn core on its own, ended in SIGNOFF PASS in the same run.
 
 | Row | Worst value | Limit | State |
 |---|---|---|---|
-| function_tt | 0.2989 %FS | at most 3 %FS | met |
-| function | 4.238 %FS | at most 3 %FS | **missed** |
-| gain8 | 3.231 % | at least -3 and at most 3 % | **missed** |
-| gain32 | 2.692 % | at least -3 and at most 3 % | met |
-| nonlin8 | 0.5335 %FS | at most 0.5 %FS | **missed** |
-| nonlin32 | 0.03755 %FS | at most 0.5 %FS | met |
-| nonlin8_stretch | 0.5335 %FS | at most 0.2 %FS | missed (stretch) |
-| bw8 | 1.219 MHz | at least 1 MHz | met |
-| bw32 | 0.3962 MHz | at least 0.25 MHz | met |
-| wake8 | 8.837 us | at most 5 us | **missed** |
-| wake32 | 8.511 us | at most 5 us | **missed** |
-| offset32 | 1.383 mV | at most 1.5 mV | met |
-| idd_active | 0.8478 mA | at most 1.7 mA | met |
-| idd_powerdown | 2.132 uA | at most 2 uA | **missed** |
-| noise32 | 31.73 nV/rtHz | at most 25 nV/rtHz | missed (stretch) |
-| pm_a1 | 61.03 deg | at least 45 deg | met |
-| pm_a2 | 61.03 deg | at least 45 deg | met |
-| pm_a3 | 61.88 deg | at least 45 deg | met |
-| pm_servo | 57.98 deg | at least 45 deg | met |
+| function_tt | 0.06165 %FS | at most 3 %FS | met |
+| function | 0.4329 %FS | at most 3 %FS | met |
+| gain8 | 1.724 % | at least -3 and at most 3 % | met |
+| gain32 | 1.845 % | at least -3 and at most 3 % | met |
+| nonlin8 | 0.1442 %FS | at most 0.5 %FS | met |
+| nonlin32 | 0.01097 %FS | at most 0.5 %FS | met |
+| nonlin8_stretch | 0.1442 %FS | at most 0.2 %FS | met |
+| bw8 | 1.224 MHz | at least 1 MHz | met |
+| bw32 | 0.3963 MHz | at least 0.25 MHz | met |
+| wake8 | 4.447 us | at most 5 us | met |
+| wake32 | 4.79 us | at most 5 us | met |
+| offset32 | 1.161 mV | at most 1.5 mV | met |
+| idd_active | 0.8609 mA | at most 1.7 mA | met |
+| idd_powerdown | 0.03015 uA | at most 2 uA | met |
+| noise32 | 30.45 nV/rtHz | at most 25 nV/rtHz | missed (stretch) |
+| pm_a1 | 66.83 deg | at least 45 deg | met |
+| pm_a2 | 66.88 deg | at least 45 deg | met |
+| pm_a3 | 55.97 deg | at least 45 deg | met |
+| pm_servo | 53.85 deg | at least 45 deg | met |
 | bias_startup | 0.1051 us | at most 1 us | met |
 | model_gain32 | not measured | at least -1 and at most 1 % | open |
-| review_a1_open_loop | 99.92 dB | at least 86 dB | met |
-| review_servo_balance | -0.1298 mV | at least -0.3 and at most 0.3 mV | met |
-| review_well_bias8 | 913.2 mV | at most 200 mV | **missed** |
-| review_well_bias32 | 894.9 mV | at most 200 mV | **missed** |
-| review_wake_from_rails | 0.1025 us | at most 0.2 us | met |
+| review_a1_open_loop | 104.4 dB | at least 86 dB | met |
+| review_servo_balance | -0.1294 mV | at least -0.3 and at most 0.3 mV | met |
+| review_well_bias8 | 483.7 mV | at most 200 mV | missed |
+| review_well_bias32 | 513.7 mV | at most 200 mV | missed |
+| review_pm_nullator | 60.69 deg | at least 45 deg | met |
+| review_pm_rt | 53.33 deg | at least 45 deg | met |
+| review_pm_nw_trim | 68.66 deg | at least 45 deg | met |
+| review_nw_tracking8 | 12.15 mV | at most 20 mV | met |
+| review_nw_tracking32 | 9.801 mV | at most 20 mV | met |
+| review_nw_over_vdd | 0 mV | at most 200 mV | met |
+| review_nw_range | 701.9 mV | at most 200 mV | missed |
+| review_servo_crossover | 0.6145 MHz | at least 0.5 MHz | met |
+| review_rt_crossover | 2.24 MHz | at least 1.7 MHz | met |
+| review_wake_from_rails | 1.093 us | at most 0.2 us | missed |
 
-The rows named review_ are the project's own checks of the plan review's findings. Missed rows, their causes and the parts not built yet (the behavioural model, the datasheet and the drawn core) are listed in `signoff/pending`.
+The rows named review_ are the project's own checks of the design review's cases (`doc/design_review.rst`).
 
 ## Cells and benches
 

@@ -54,9 +54,9 @@ A class-A PMOS output with plain Miller compensation gave 40 to 50 degrees into 
 
 Input loads with W/L 100/8 gave 0.69 mV offset sigma in the servo amplifier testbench (10 samples, tt_3v3_27). Loads at W/L 28/28.6 (same area, lower gm) gave 0.39 mV, against 0.3 mV allotted; it is not closed at block level, though the servo balance with mismatch stays inside the gain rows.
 
-## Unit reach lost with the 1/20 unit
+## Unit reach lost with the 1/20 unit (closed with 1/13)
 
-The quarter-size unit pairs reach the conductance the servo asks at the crossing ss MOS, 3.0 V, -40 C, rppd low (gain error +0.40 % at vcm 1.1 and +0.63 % at vcm 1.4, gain testbench with signoff sim on 2026-12-25), but only because fres_ctrl drives VCP to 0.018 V and 0.065 V there, below the 0.1 V that the plan leaves the PMOS. Within VCN at most VDD - 0.25 V and VCP at least 0.1 V, the fres_core reach testbench finds 0.89 (vcm 1.1) and 0.97 (vcm 1.4) of the needed 1/126 kOhm at ss_3v0_m40 with both halves, and 0.72 and 0.77 at ss_3v0_105. Still open. A unit between the two sizes, or a lower VCN ceiling loss in fres_ctrl, must trade this reach against the nonlinearity that forced the change.
+The quarter-size unit pairs reach the conductance the servo asks at the crossing ss MOS, 3.0 V, -40 C, rppd low (gain error +0.40 % at vcm 1.1 and +0.63 % at vcm 1.4, gain testbench with signoff sim on 2026-12-25), but only because fres_ctrl drives VCP to 0.018 V and 0.065 V there, below the 0.1 V that the plan leaves the PMOS. Within VCN at most VDD - 0.25 V and VCP at least 0.1 V, the fres_core reach testbench finds 0.89 (vcm 1.1) and 0.97 (vcm 1.4) of the needed 1/126 kOhm at ss_3v0_m40 with both halves, and 0.72 and 0.77 at ss_3v0_105. Still open. A unit between the two sizes, or a lower VCN ceiling loss in fres_ctrl, must trade this reach against the nonlinearity that forced the change. With the 1u/13u units (entry on the servo at slow and hot below) the settled gain-8 state at that crossing has VCN at 2.59 V and VCP at 0.162 V at vcm 1.1, and 2.51 V and 0.216 V at vcm 1.4, inside both limits, with P and Q balanced (a copy of the wake testbench that also saves VC, VCN and VCP, run with signoff sim at ss_3v0_m40_rlow on the cells of commit 5d39918; the copy is not committed).
 
 ## Nullator loop unstable without a termination
 

@@ -38,14 +38,16 @@ When `UNIT_N_BODY` in the generator names a net other than VSS, the script puts 
 
 `signoff/fres_core.toml` judges the core on its own at tt_3v3_27, ss_3v0_m40 and ff_3v6_105. Its row is the terminal conductance at gain 32 over that at gain 8, against 31/7, with the replica servoed to 1/20 kOhm (`benches/fres_core_ratio.sp`, the nullator loops from `cells/fres_nullator.spice`). Its planted fault removes the via that joins the first replica row to the RPQ bus.
 
+The kit's DRC and LVS, the extraction and the rule script ran in `make layout` on the cells of commit 13f7b3c, with the 1u/13u units, which the later commits leave unchanged in the core.
+
 | Check | Command | Result |
 |---|---|---|
 | Kit DRC, main and maximal rules | `make layout` | 0 violations |
 | Kit LVS deck | `make layout` | netlists match |
-| Magic and netgen | `signoff extract signoff/fres_core.toml` | circuits match uniquely (176 devices, 21 ports) |
+| Magic and netgen | `signoff extract signoff/fres_core.toml` | wrote build/extracted/fres_core.spice (the match itself is the lvs check below) |
 | LU.b and wide-line spacing | `scripts/layout_rules.py build/gds/fres_core.gds` | 0 violations (87 N+ areas, 73 substrate ties) |
-| Whole configuration | `signoff run signoff/fres_core.toml -j 2` | SIGNOFF PASS, 123 s wall, 196 s user CPU |
-| ratio32_8 | same run | 0.99994 at tt_3v3_27, 0.99993 at ss_3v0_m40, 0.99987 at ff_3v6_105 (0.995 to 1.005) |
+| Whole configuration | `signoff run signoff/fres_core.toml` in the CI run of commit 697d580 | SIGNOFF PASS (lvs, drc, pex, spec, faults), 23 s |
+| ratio32_8 | same run | 0.99994 at tt_3v3_27, 0.99992 at ss_3v0_m40, 0.99986 at ff_3v6_105 (0.995 to 1.005) |
 | Fault replica_drain_open | same run | caught by lvs |
 
 Not checked: density (the core is no finished tile) and antennas.
