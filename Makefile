@@ -10,9 +10,20 @@ CONFIG := signoff/flovra.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := $(shell python3 -c "import tomllib; print(*(b['name'] for b in tomllib.load(open('$(CONFIG)', 'rb'))['bench']))")
 
-.PHONY: all venv tables rnet core gds layout sim crossings offset100 spread pytest signoff test clean
+.PHONY: all help venv tables rnet core gds layout sim bench model crossings offset100 spread pytest signoff test clean
 
 all: test
+
+help:
+	@echo "make test                      pytest, then signoff run on every configuration in signoff/ (CI)"
+	@echo "make bench BENCH=wake CORNER=ss_3v0_m40   one bench at one corner, into build/bench/"
+	@echo "make sim CORNER=...            every bench of $(CONFIG) at one corner"
+	@echo "make model CORNER=...          the behavioural model's bench, its parameters and figures beside the transistors'"
+	@echo "make datasheet                 doc/datasheet.md and its plots from the last signoff run"
+	@echo "make gds | layout              the drawn core; layout adds kit DRC, kit LVS, extraction and the PNG"
+	@echo "make crossings | offset100 | spread    records too long for CI"
+	@echo "make tables | rnet | core      gm/Id tables and the generated netlists"
+	@echo "benches: $(BENCHES); corners as in signoff/flovra.limits.toml"
 
 # the project's Python packages, made on first use
 venv: $(VENV)/.done
@@ -62,6 +73,17 @@ sim: gds
 	@status=0; for bench in $(BENCHES); do \
 		signoff sim $(CONFIG) $$bench --corner $(CORNER) || status=1; \
 	done; exit $$status
+
+# one bench at one corner
+BENCH ?= gain
+bench: gds
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --out build/bench/$(BENCH)/$(CORNER)
+
+# the behavioural model at one corner, beside the transistors' figures of the last signoff run
+model: gds
+	signoff sim $(CONFIG) model --corner $(CORNER) -j 1 --out build/model/$(CORNER)
+	$(PYTHON) -m flovra.model_report build/model/$(CORNER)/spec/model/$(CORNER)/model.json \
+		build/signoff/flovra/spec/values.csv
 
 # the shortest benches at the range crossings outside the sign-off corners (not in CI);
 # gain with 20 samples at both common-mode ends, the others without mismatch
