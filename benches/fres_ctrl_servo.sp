@@ -18,9 +18,10 @@ VRA ra_src 0 {vcm}
 RRA ra_src RA 100
 VRB rb_src 0 {vcm}
 RRB rb_src RB 100
+VREFS VREF 0 1.2
 
 * device under test
-XDUT VC VCM RA RB P Q RT PM RANGE EN IBC VCN VCP VCNB VCPB NW RUN VDD 0 fres_ctrl
+XDUT VC VCM RA RB P Q RT PM RANGE EN IBC VCN VCP VCNB VCPB NW RUN VREF VDD 0 fres_ctrl
 
 * Rref, 2 + 2 rppd units of 5 kOhm
 XR1 P ref1 0 rppd w=1u l=19.2u

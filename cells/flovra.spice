@@ -11,7 +11,7 @@ XA3 N3 N4 OUT IBN3 EN VDD VSS opamp
 * gain resistor and its servo
 XCORE RA RB XA XB VCN VCP VCNB VCPB NW Q PM VGNA VGNB VCASN VCASP VBN IBF EN ENB VDD VSS fres_core
 XNULL RA RB XA XB VGNA VGNB VCASN VCASP VBN IBF EN ENB VDD VSS fres_nullator
-XCTRL VC VCM RA RB P Q RT PM RANGE EN IBC VCN VCP VCNB VCPB NW RUN VDD VSS fres_ctrl
+XCTRL VC VCM RA RB P Q RT PM RANGE EN IBC VCN VCP VCNB VCPB NW RUN VREF VDD VSS fres_ctrl
 XSERVO Q P VC IBN4 EN RUN VDD VSS servo_amp
 
 * matched rppd units

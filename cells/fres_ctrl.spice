@@ -1,5 +1,5 @@
 * Servo control for the floating gain resistor
-.subckt fres_ctrl VC VCM RA RB P Q RT PM RANGE EN IBC VCN VCP VCNB VCPB NW RUN VDD VSS
+.subckt fres_ctrl VC VCM RA RB P Q RT PM RANGE EN IBC VCN VCP VCNB VCPB NW RUN VREF VDD VSS
 
 * enable and range logic
 XM1 enb EN VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ inverter
@@ -200,6 +200,12 @@ XM153 NW bias_wait RA VSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.6
 XM154 NW bias_ok RA VDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ NW to the terminals until bias_n is up
 XM162 NW bias_wait RB VSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ NW to the terminals until bias_n is up
 XM163 NW bias_ok RB VDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ NW to the terminals until bias_n is up
+
+* parked group to VREF
+* In power-down NW, the terminals, the bridge and Q form one group that rnet alone returns to VREF,
+* over several microseconds. The switch holds the group at VREF, so a wake-up starts from one state.
+XM167 NW enb VREF VSS sg13_hv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XM168 NW EN VREF VDD sg13_hv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * wire loads
 XCW_IBC IBC VSS cparasitic c=10f
