@@ -52,7 +52,7 @@ def wake(folder):
         well = trace(plot, "v(xdut.nw)")
         after = t >= t_enable
         bias = max(np.max(trace(plot, f"v(xdut.{node})")[after] - well[after])
-                   for node in ("ra", "rb", "q", "pm"))
+                   for node in ("ra", "rb", "xa", "xb", "q", "pm"))
         report(f"pfwd{gain}_mv", 1e3 * bias)
 
         # NW against VCM once settled, at the end of the record
