@@ -96,10 +96,13 @@ the worst over corners, common-mode ends and mismatch samples unless the row say
    * - R2-5
      - medium
      - Q, X and VC float in power-down, so wake-up starts from leakage.
-     - Power-down pulls Q to P, X to its terminal and VC to VSS.
+     - Power-down pulls Q to P, X to its terminal and VC to VSS. These nodes are parked on one group
+       that only rnet returned to VREF, so a transmission gate now ties NW, and the group with it, to
+       VREF while EN is low.
      - wake_ic: wake time from each rail
-     - review_wake_from_rails 1.09 us at tt_3v3_27, CI run
-     - open, pending
+     - review_wake_from_rails 1.09 us at tt_3v3_27 in the CI run; 0.017 us at tt_3v3_27 with the gate
+       (wake_ic with signoff sim on the cells of commit 351ba0b)
+     - closed
    * - R2-U
      - low
      - VREF was unstated; at 1.5 V A3's inputs come near the PMOS-input limit.
@@ -279,10 +282,12 @@ the worst over corners, common-mode ends and mismatch samples unless the row say
      - high
      - A range change while enabled connects VCPB from VCP to NW and the dummies, parked at the rails,
        to VCN and VCP; NW, VCN and VCP take the charge while the servo integrates the step.
-     - Not changed yet. Parking the off gates and the dummies on buffered copies of VCN, VCP and NW,
-       and re-arming the hold on a RANGE edge, are the candidates.
+     - Not changed. VCPB parked on a copy of NW, and the dummies on copies of VCN and VCP, were
+       tried (doc/failures.md, NW at a range change) and none brought NW within 200 mV. Re-arming the
+       hold on a RANGE edge was not tried.
      - supply: review_nw_range; func: function (reads after each range change)
-     - review_nw_range 702 mV at ff_3v6_105, CI run
+     - review_nw_range 702 mV at ff_3v6_105, CI run; best 373 mV with VCPB and the dummies on copies (copy of
+       the supply testbench with signoff sim at ff_3v6_105 on the cells of commit 360e48f)
      - open, pending
    * - N2
      - high
@@ -304,9 +309,11 @@ the worst over corners, common-mode ends and mismatch samples unless the row say
      - medium
      - The forward-bias reading covers RA, RB, Q and PM against NW only, not XA and XB, and not NW
        above the n+ nodes.
-     - Not changed yet; with the NMOS back at VSS there is no p-well to n+ junction at NW.
+     - The wake testbench now reads XA and XB too. With the NMOS back at VSS there is no p-well to n+
+       junction at NW, and NW above the n+ nodes is still not read.
      - wake: review_well_bias8/32
-     - review_well_bias32 514 mV at ff_3v6_105, CI run; XA and XB are not read
+     - review_well_bias32 514 mV at ff_3v6_105, CI run; XA and XB at most 193 mV at ff_3v6_105 vcm=1.1
+       (copy of the wake testbench with signoff sim on the cells of commit 360e48f), below Q
      - open
    * - N5
      - medium
@@ -328,7 +335,8 @@ the worst over corners, common-mode ends and mismatch samples unless the row say
      - medium
      - After EN falls the parked nodes form one group held only through rnet, and VCN and VCNB falling
        pull that group down.
-     - Not changed yet.
+     - The gate added for R2-5 ties NW, and the group with it, to VREF while EN is low. Its effect
+       after EN falls is by reading only.
      - supply: no row yet for the lowest parked voltage
      - no run
      - open

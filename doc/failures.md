@@ -97,3 +97,38 @@ With the start-up sequence in fres_ctrl, 8 of 160 mismatch samples of the gain t
 ## NW trim loop short of margin
 
 The first NW trim amplifier, with 0.22 pF on its output, crossed at 1.24 MHz with 42.7 degrees at gain 8 (loops testbench with the probe cut at the trim amplifier's NW input, tt_3v3_27). Its output capacitor is now 0.9 pF.
+
+## Well bias at wake-up
+
+review_well_bias8 and review_well_bias32 were 484 and 514 mV at ff_3v6_105 in the CI run of commit 697d580. We read the waveforms in a copy of the wake testbench that also saves RUN, bias_ok, P, RT, VC, VCN, VCP, VCPB, XA and XB (signoff sim on the cells of commit 360e48f at tt_3v3_27, ss_3v0_m40 and ff_3v6_105). Two events set the figure:
+
+- At bias_ok the VCP sink and its slew boost switch on, and VCP (with VCPB at gain 32) falls from its park at NW. While the unit PMOS are off, their gates couple almost fully into the wells, so NW followed VCP down by 140 mV within 20 ns at tt_3v3_27 (1.23 to 1.09 V) and the NW buffer took about 300 ns to recover. This is the worst point at tt_3v3_27 (268 mV, Q over NW at 1.50 us) and at ss_3v0_m40 (231 mV at 1.75 us).
+- At RUN the servo's preset VC is 2.07 V at ff_3v6_105 against 2.49 V settled, so VCP sits at 1.38 V, above NW, and the replica PMOS is off. Once Q is released the bridge current charges it to 1.60 V before the servo catches up, while VCP's fall pulls NW to 1.08 V. This is the worst point at ff_3v6_105 (514 mV at 1.95 us). At ss_3v0_m40 the preset lies about 0.2 V above the settled VC, so Q falls at RUN and does no harm.
+
+XA and XB were read as well. Their worst forward bias was 193 mV at ff_3v6_105, vcm 1.1, below Q's.
+
+Three attempts, each on the wake testbench copy with signoff sim:
+
+1. Push and pull devices of the NW buffer 64u/1u, with 1 pF on each level-shift node to hold the push device's gate against the dip. The 1 uA shifters could not charge the new capacitors, so NW fell to 0.77 V and stayed there for 1.5 us. At tt_3v3_27 the figures were 475 and 562 mV, and wake32 took 5.42 us.
+2. Push and pull devices 64u/1u and level shifters at 4 uA, without capacitors. The dip at bias_ok halved: 149 and 190 mV at tt_3v3_27 (233 mV at vcm 1.4), but 462 and 464 mV at ff_3v6_105, where Q at RUN still sets the figure.
+3. Attempt 2 with the servo amplifier's output follower at 1u/8u, which lifts the preset VC by about 0.3 V. At ff_3v6_105 the figures fell to 224 and 239 mV (275 mV at vcm 1.4), and at ss_3v0_m40 to 128 and 176 mV. Wake-up at ss_3v0_m40, vcm 1.4, went to 5.32 us (gain 8) and 5.91 us (gain 32), because VC now starts further above its settled level there, so this breaks the wake rows.
+
+None is kept. The preset VC would have to follow the corner (settled VC runs from 1.86 V at ss_3v0_m40 to 2.49 V at ff_3v6_105, while the preset stays near 2.1 V), and VCP would have to leave NW more slowly than the NW buffer can answer.
+
+## NW at a range change
+
+review_nw_range was 702 mV at ff_3v6_105 in the CI run of commit 697d580. A copy of the supply testbench that saves VCN, VCP, VCNB, VCPB, the dummy gates and the terminals (signoff sim at ff_3v6_105, cells of commit 360e48f) shows the cause at the step from gain 32 to gain 8. VCPB, at VCP (0.65 V), is switched onto NW and takes its charge from the wells, so NW fell to 0.58 V. At the same moment the dummies, parked at VSS, are connected to VCN and VCP and pull them to 1.33 V and 0.09 V, and VCNB falling from 2.99 V pulls both terminals down to 0.70 V. At the step back to gain 32 NW fell to 0.97 V.
+
+Three attempts, each on the supply testbench copy with signoff sim at ff_3v6_105:
+
+1. VCPB parked on its own copy of NW, a second diamond follower of nw_set that is tied to NW until bias_ok. 511 mV: the wells no longer supply VCPB, but VCNB and the dummies still pull the terminals, and NW with them, to 0.73 V.
+2. Attempt 1, with the dummies parked on quarter-size copies of the VCN and VCP drivers and VCNB parked on the NW copy instead of VSS. VCN, VCP and the terminals now stay within 0.1 V at the step to gain 8, but VCNB's charge lifts the NW copy, VCPB follows it to 1.49 V, and its gates push NW up to 1.71 V. 543 mV.
+3. Attempt 1 with the dummies on the VCN and VCP copies and VCNB back at VSS. 373 mV. At the step to gain 8 the terminals stay within 0.27 V, but VCPB's gates, rising to the NW copy, lift NW to 1.48 V. At the step back VCNB, coming up from VSS, pulls VCN to 1.83 V, and VCPB, leaving the NW copy, pulls NW to 0.98 V. The charge drawn after EN falls grew from 15.2 to 24.2 pC.
+
+None is kept: none meets the row, and the best (attempt 3) has not been through the other testbenches. What remains is the swing of section B's own gates, which any off level imposes at a range change. The next step is to re-arm the hold on Q at a RANGE edge and to bring VCNB and VCPB onto the copies before they meet VCN and VCP.
+
+## Wake-up from the rails
+
+review_wake_from_rails was 1.09 us at tt_3v3_27 in the CI run of commit 697d580 (3.06 us from VSS, 4.15 us from 3.3 V). A copy of the wake_ic testbench that saves the parked nodes (signoff sim at tt_3v3_27, cells of commit 360e48f) shows why. In power-down Q is tied to RT, XA and XB to their terminals, P, PM and VCP to NW, and NW to RA and RB, so these nodes form one group with the first stage's divider, and only rnet returns that group to VREF, over several microseconds. The initial conditions on Q, XA and XB moved the whole group, which still sat at 2.47 V (start at 3.3 V) or 0.59 V (start at VSS) when EN rose 0.5 us later. From 2.47 V the bridge and the terminals started about 1.2 V high, P fell to 0.99 V after RUN and the servo took a second swing.
+
+The attempt was a transmission gate (10u/0.5u each side) from NW to VREF while EN is low, in fres_ctrl, which now has a VREF port. The group then sits at VREF before every enable. The spread fell to 0.017 us (3.061 and 3.078 us, the same copy and corner), and the change is kept (commit 351ba0b). On the same cells the other testbenches stayed as in the CI run (signoff sim): gain errors 0.16 and 0.094 % at tt_3v3_27 without mismatch, wake8 and wake32 4.34 and 4.79 us at ss_3v0_m40 vcm 1.4, function 0.203 %FS at ss_3v0_105, and at ff_3v6_105 idd_powerdown 0.0301 uA, pm_a3 56.0 deg, review_pm_rt 53.3 deg and review_pm_nw_trim 76.3 deg. The time to settle after EN falls went from 3.03 to 0.36 us there. By reading, the same gate also holds the group that design review case N7 describes after EN falls; no run reads the lowest parked voltage yet.
