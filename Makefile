@@ -2,7 +2,7 @@
 CORNER ?= tt_3v3_27
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
-PACKAGES := numpy pytest gdstk
+PACKAGES := numpy pytest gdstk matplotlib
 
 # benches' post-processing calls python3, so the venv comes first on PATH
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
@@ -10,7 +10,7 @@ CONFIG := signoff/flovra.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := $(shell python3 -c "import tomllib; print(*(b['name'] for b in tomllib.load(open('$(CONFIG)', 'rb'))['bench']))")
 
-.PHONY: all venv tables rnet core gds layout sim crossings offset100 spread pytest signoff test clean
+.PHONY: all venv tables rnet core gds layout sim crossings offset100 spread datasheet pytest signoff test clean
 
 all: test
 
@@ -84,6 +84,13 @@ offset100: gds
 JOBS ?= 4
 spread: gds
 	signoff sim $(CONFIG) gain --corner ss_3v0_m40 --at vcm=1.4 --samples 100 -j $(JOBS) --out build/spread
+
+# the datasheet from the last signoff run of $(CONFIG), with the layout picture of make layout
+SIGNOFF_OUT ?= build/signoff/flovra
+DATASHEET_DIR ?= doc
+RUN ?= signoff run of commit $(shell git rev-parse --short HEAD)
+datasheet: venv
+	$(PYTHON) scripts/datasheet.py --signoff $(SIGNOFF_OUT) --out $(DATASHEET_DIR) --run "$(RUN)"
 
 pytest: venv
 	$(PYTHON) -m pytest -q tests
