@@ -109,8 +109,9 @@ make test                   # pytest, then signoff run on each configuration in 
 | `make crossings` | gain with 20 samples, lin, func and wake at the range crossings outside the sign-off corners (`crossings/crossings.toml`, results in `doc/crossings.md`) |
 | `make spread` | gain over 100 mismatch samples at ss_3v0_m40, vcm 1.4 |
 | `make offset100` | offset over 100 mismatch samples at tt_3v3_27 |
+| `make datasheet` | `doc/datasheet.md` and its plots in `doc/datasheet/` from the last signoff run; `DATASHEET_DIR=build/datasheet` writes them into build/ instead, and `RUN` names the run |
 | `make tables` | sg13_hv gm/ID tables in `build/tables/` |
 
-The behavioural model and the datasheet are not built yet; they are on the open list.
+The behavioural model is not built yet. `make datasheet` reads the model's figures from each corner's `spec/model/CORNER/model.json` in the run folder and stops when one is missing, so no datasheet has been made from a signoff run yet. Both are on the open list.
 
 Design failures met on the way are in `doc/failures.md`. `doc/design_review.rst` is the review table: every case found by reading the plan and the circuit, its fix, the run or row that covers it and where it stands.
