@@ -27,7 +27,7 @@ help:
 
 # the project's Python packages, made on first use
 venv: $(VENV)/.done
-$(VENV)/.done:
+$(VENV)/.done: Makefile
 	python3 -m venv $(VENV)
 	$(PYTHON) -m pip install -q --disable-pip-version-check $(PACKAGES)
 	touch $@

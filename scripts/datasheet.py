@@ -22,12 +22,12 @@ import matplotlib.pyplot as plt
 
 from flovra.loops import RUNS, TOP, loop_gain, probed_top
 from flovra.measure import MeasureError, edge_time, phase_margin
+from flovra.model_report import COMPARED, DIFFERENCE_LIMIT
 from flovra.raw import RawError, read_raw, trace
 
 TYPICAL = "tt_3v3_27"
 WAKE_CORNERS = ("tt_3v3_27", "ss_3v0_m40")
 PLOT_LIMIT_BYTES = 100_000
-DIFFERENCE_LIMIT = 0.2
 
 MODEL_KEYS = ("gain8", "gain32", "gain8_err_pct", "gain32_err_pct", "nonlin8_pct_fs", "nonlin32_pct_fs",
               "offset_sigma_mv", "noise_100k_nv", "wake8_us", "wake32_us", "idd_active_ma",
@@ -36,18 +36,6 @@ MODEL_KEYS = ("gain8", "gain32", "gain8_err_pct", "gain32_err_pct", "nonlin8_pct
 # curve, columns a point
 CURVES = {"nonlin8": 2, "nonlin32": 2, "noise": 2, "current_vs_rate": 2, "gain_vs_vcm": 3}
 
-# model figure, the row it is held against, words; gain32 is held as a gain, not as its error
-COMPARED = (
-    ("gain32", "gain32", "gain in the 32 range"),
-    ("nonlin8_pct_fs", "nonlin8", "nonlinearity at gain 8"),
-    ("nonlin32_pct_fs", "nonlin32", "nonlinearity at gain 32"),
-    ("offset_sigma_mv", "offset32", "offset sigma at gain 32"),
-    ("noise_100k_nv", "noise32", "input noise at 100 kHz"),
-    ("wake8_us", "wake8", "wake-up at gain 8"),
-    ("wake32_us", "wake32", "wake-up at gain 32"),
-    ("idd_active_ma", "idd_active", "active current"),
-    ("idd_powerdown_ua", "idd_powerdown", "power-down current"),
-)
 
 # loops on the plot: loop, its run in the loops bench, words
 PLOTTED_LOOPS = (
