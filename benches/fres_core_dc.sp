@@ -1,4 +1,5 @@
 * fres_core DC review: X error, r_x, section-to-replica ratios, headroom, standing currents
+.include cells/fres_nullator.spice
 .include benches/fres_block.inc
 .param vdd=3.3 vcm=1.25
 .csparam vdd={vdd}
@@ -258,32 +259,42 @@ foreach vc $vcmlist
     alter vcnb dc = 0
     alter vcpb dc = $&vdd
     op
+    * The drawn core's devices are renumbered by extraction, so Vdsat is read on the matched
+    * reference devices of fres_nullator, which carry the same 10 uA at the same gate voltage.
+    let vn = abs(@n.xdut.xnull.xmn5.nsg13_hv_nmos[vdss])
+    let vnc = abs(@n.xdut.xnull.xmn4.nsg13_hv_nmos[vdss])
+    let vp = abs(@n.xdut.xnull.xmp4.nsg13_hv_pmos[vdss])
+    let vpc = abs(@n.xdut.xnull.xmp5.nsg13_hv_pmos[vdss])
     let hn = vector(12)
     let hp = vector(12)
-    let hn[0] = @n.xdut.xcore.xmnsa.nsg13_hv_nmos[vds] - @n.xdut.xcore.xmnsa.nsg13_hv_nmos[vdss]
-    let hn[1] = @n.xdut.xcore.xmnka.nsg13_hv_nmos[vds] - @n.xdut.xcore.xmnka.nsg13_hv_nmos[vdss]
-    let hn[2] = @n.xdut.xcore.xmnya.nsg13_hv_nmos[vds] - @n.xdut.xcore.xmnya.nsg13_hv_nmos[vdss]
-    let hn[3] = @n.xdut.xcore.xmnza.nsg13_hv_nmos[vds] - @n.xdut.xcore.xmnza.nsg13_hv_nmos[vdss]
-    let hn[4] = @n.xdut.xcore.xmnta.nsg13_hv_nmos[vds] - @n.xdut.xcore.xmnta.nsg13_hv_nmos[vdss]
-    let hn[5] = @n.xdut.xcore.xmnua.nsg13_hv_nmos[vds] - @n.xdut.xcore.xmnua.nsg13_hv_nmos[vdss]
-    let hn[6] = @n.xdut.xcore.xmnsb.nsg13_hv_nmos[vds] - @n.xdut.xcore.xmnsb.nsg13_hv_nmos[vdss]
-    let hn[7] = @n.xdut.xcore.xmnkb.nsg13_hv_nmos[vds] - @n.xdut.xcore.xmnkb.nsg13_hv_nmos[vdss]
-    let hn[8] = @n.xdut.xcore.xmnyb.nsg13_hv_nmos[vds] - @n.xdut.xcore.xmnyb.nsg13_hv_nmos[vdss]
-    let hn[9] = @n.xdut.xcore.xmnzb.nsg13_hv_nmos[vds] - @n.xdut.xcore.xmnzb.nsg13_hv_nmos[vdss]
-    let hn[10] = @n.xdut.xcore.xmntb.nsg13_hv_nmos[vds] - @n.xdut.xcore.xmntb.nsg13_hv_nmos[vdss]
-    let hn[11] = @n.xdut.xcore.xmnub.nsg13_hv_nmos[vds] - @n.xdut.xcore.xmnub.nsg13_hv_nmos[vdss]
-    let hp[0] = @n.xdut.xcore.xmpba.nsg13_hv_pmos[vds] - @n.xdut.xcore.xmpba.nsg13_hv_pmos[vdss]
-    let hp[1] = @n.xdut.xcore.xmpca.nsg13_hv_pmos[vds] - @n.xdut.xcore.xmpca.nsg13_hv_pmos[vdss]
-    let hp[2] = @n.xdut.xcore.xmpma1.nsg13_hv_pmos[vds] - @n.xdut.xcore.xmpma1.nsg13_hv_pmos[vdss]
-    let hp[3] = @n.xdut.xcore.xmpna1.nsg13_hv_pmos[vds] - @n.xdut.xcore.xmpna1.nsg13_hv_pmos[vdss]
-    let hp[4] = @n.xdut.xcore.xmpma2.nsg13_hv_pmos[vds] - @n.xdut.xcore.xmpma2.nsg13_hv_pmos[vdss]
-    let hp[5] = @n.xdut.xcore.xmpna2.nsg13_hv_pmos[vds] - @n.xdut.xcore.xmpna2.nsg13_hv_pmos[vdss]
-    let hp[6] = @n.xdut.xcore.xmpbb.nsg13_hv_pmos[vds] - @n.xdut.xcore.xmpbb.nsg13_hv_pmos[vdss]
-    let hp[7] = @n.xdut.xcore.xmpcb.nsg13_hv_pmos[vds] - @n.xdut.xcore.xmpcb.nsg13_hv_pmos[vdss]
-    let hp[8] = @n.xdut.xcore.xmpmb1.nsg13_hv_pmos[vds] - @n.xdut.xcore.xmpmb1.nsg13_hv_pmos[vdss]
-    let hp[9] = @n.xdut.xcore.xmpnb1.nsg13_hv_pmos[vds] - @n.xdut.xcore.xmpnb1.nsg13_hv_pmos[vdss]
-    let hp[10] = @n.xdut.xcore.xmpmb2.nsg13_hv_pmos[vds] - @n.xdut.xcore.xmpmb2.nsg13_hv_pmos[vdss]
-    let hp[11] = @n.xdut.xcore.xmpnb2.nsg13_hv_pmos[vds] - @n.xdut.xcore.xmpnb2.nsg13_hv_pmos[vdss]
+
+    * shunt, copy and sink with their cascodes
+    let hn[0] = v(xdut.xcore.sa) - vn
+    let hn[1] = v(xdut.xa) - v(xdut.xcore.sa) - vnc
+    let hn[2] = v(xdut.xcore.ya) - vn
+    let hn[3] = v(xdut.xcore.mb) - v(xdut.xcore.ya) - vnc
+    let hn[4] = v(xdut.xcore.ua) - vn
+    let hn[5] = v(ra) - v(xdut.xcore.ua) - vnc
+    let hn[6] = v(xdut.xcore.sb) - vn
+    let hn[7] = v(xdut.xb) - v(xdut.xcore.sb) - vnc
+    let hn[8] = v(xdut.xcore.yb) - vn
+    let hn[9] = v(xdut.xcore.ma) - v(xdut.xcore.yb) - vnc
+    let hn[10] = v(xdut.xcore.ub) - vn
+    let hn[11] = v(rb) - v(xdut.xcore.ub) - vnc
+
+    * standing bias and both mirror devices with their cascodes
+    let hp[0] = v(vdd) - v(xdut.xcore.ba) - vp
+    let hp[1] = v(xdut.xcore.ba) - v(xdut.xa) - vpc
+    let hp[2] = v(vdd) - v(xdut.xcore.ha1) - vp
+    let hp[3] = v(xdut.xcore.ha1) - v(xdut.xcore.ma) - vpc
+    let hp[4] = v(vdd) - v(xdut.xcore.ha2) - vp
+    let hp[5] = v(xdut.xcore.ha2) - v(ra) - vpc
+    let hp[6] = v(vdd) - v(xdut.xcore.bb) - vp
+    let hp[7] = v(xdut.xcore.bb) - v(xdut.xb) - vpc
+    let hp[8] = v(vdd) - v(xdut.xcore.hb1) - vp
+    let hp[9] = v(xdut.xcore.hb1) - v(xdut.xcore.mb) - vpc
+    let hp[10] = v(vdd) - v(xdut.xcore.hb2) - vp
+    let hp[11] = v(xdut.xcore.hb2) - v(rb) - vpc
     print hn hp
     let h = vecmin(hn) * 1000
     if vecmin(hp) < vecmin(hn)
