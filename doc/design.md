@@ -1,0 +1,145 @@
+# Flovra design notes
+
+Flovra is a three-op-amp instrumentation amplifier. A1 and A2 are non-inverting stages whose inverting inputs RA and RB are joined by the gain resistor Rg, with Rf (7 rppd units of 5 kOhm, 35 kOhm) from V1 to RA and from V2 to RB. The first stage has a differential gain of 1 + 2 Rf/Rg, so Rg is 10 kOhm at gain 8 and 2.258 kOhm at gain 32. A3 takes V1 - V2 through four 40 kOhm resistors and refers it to VREF. V1 and V2 also feed a 100 kOhm + 100 kOhm divider whose midpoint VCM is the input common mode.
+
+What makes the design unusual is Rg. It is not a resistor but a floating MOS resistor (cells/fres_core.spice with the loops of cells/fres_nullator.spice), and fres_ctrl and servo_amp tune its gate voltages so that a replica of it equals an rppd reference. The gain is then a ratio of rppd units and does not move with MOS process, supply or temperature. Most of these notes are about that resistor.
+
+## The floating resistor
+
+### Half resistors
+
+The resistor is built from unit pairs: an NMOS 1u/13u with its gate at VCN and its body at VSS, in parallel with a PMOS 4.55u/13u with its gate at VCP and its n-well at NW. The PMOS is sized for Kp = Kn(1 + eta_n). When the common mode rises, the NMOS loses conductance (faster than its gate drive alone, because of its body effect) at the rate at which the PMOS gains it, so the pair's conductance stays flat over the 1.1 to 1.4 V input range as long as both devices conduct.
+
+Each side of the resistor is a half. Section A has 7 unit pairs a side, from RA to a far node XA and from RB to XB. Section B has 24 a side on the same nodes, with its gates on VCNB and VCPB. At gain 8 only section A conducts. At gain 32 section B is switched onto the same gate voltages, so each half holds 31 units and both ranges run at the same overdrive.
+
+### Nullator loops
+
+A half resistor alone would be driven from one end only. Instead, each far node is held at the opposite terminal: XA follows RB and XB follows RA. This is configuration II(a) of "VLSI Floating Resistors for Neural Type Cell Arrays" (Sellami et al., section 2), where matched mirror voltages act as a nullator. We close an explicit loop instead. On side A a PMOS pair (144u/1.5u) compares XA with RB, a folded cascode turns the difference into VGNA, and VGNA drives a shunt NMOS (12u/6u with a cascode) that sinks current out of XA. A 10 uA standing source feeds XA from VDD, so the shunt always carries 10 uA plus whatever half A delivers. Side B is the mirror image.
+
+Because XA sits at RB, half A sees exactly the input voltage V(RA) - V(RB), centred on the common mode. A MOS channel is symmetric in source and drain, so its current is odd in a voltage applied symmetrically about a fixed midpoint. The square-law term of each device therefore cancels within the half, and what remains is odd-order (mobility reduction), which the lin testbench measures.
+
+Each X is also tied to the opposite terminal by a 2 kOhm rppd. The section's channel capacitance makes X an RC line, and without this termination the nullator loop had no phase margin at gain 8. While the loop holds X, the termination carries almost no current.
+
+The devices of one side, all in fres_core except the loop amplifier:
+
+| Device | Size | Role |
+|---|---|---|
+| Unit pair | NMOS 1u/13u, PMOS 4.55u/13u | 7 (section A) or 24 (section B) a half |
+| Shunt MNSA, copy MNYA | 12u/6u, cascodes 12u/1u | sink 10 uA + I_A from XA, copy it to the other side's mirror |
+| Standing source MPBA | 24u/4u, cascode 12u/1u | 10 uA into XA |
+| Mirror MPMA1, MPMA2 | 24u/4u, cascodes 12u/1u | PMOS 1:1 cascode mirror, output into RA |
+| Sink MNTA | 12u/6u, cascode 12u/1u | 10 uA out of RA |
+| Loop pair MPIA1, MPIA2 (fres_nullator) | 144u/1.5u, 23 uA tail | XA against RB, folded cascode to VGNA |
+| Termination XRPA (fres_nullator) | rppd 1u/7.7u | 2 kOhm from XA to RB |
+
+### Mirrors and the terminal current
+
+The shunt on side A carries 10 uA + I_A, where I_A is the current of half A. A copy device with the shunt's gate (VGNA) pulls the same current out of the diode of side B's PMOS cascode mirror, and that mirror sources it into RB. A 10 uA cascode sink at RB takes out the standing part. Side B does the same into RA.
+
+The current into the resistor at RA is then half A's current minus half B's copy, I_A - I_B. With X at the opposite terminal, I_B = -I_A, so
+
+    I(RA) = -I(RB) = 2 g_half (V(RA) - V(RB))
+
+and Rg = 1/(2 g_half). Taking the difference of the two half currents also removes whatever is even in the input and common to both halves, such as the effect of a small X offset on both sides. The mirrors are high-swing cascodes with their own cascode biases (VCASN, VCASP) because a terminal can sit at 1.05 V at ss_3v0_m40, where a stacked cascode would need 1.11 V below it.
+
+### Replica, reference and servo
+
+The replica is seven more unit pairs in the same common-centroid column, with gates on VCN and VCP and no nullator, between Q and PM. Two matched PMOS cascode sources in fres_ctrl drive about 5 uA into P and Q. P returns to PM through Rref (two 5 kOhm units to the centre tap RT and two more to PM, 20 kOhm), and Q returns through the replica. servo_amp compares Q with P and drives VC.
+
+The sink at PM is set by the RT loop. Two PMOS pairs, RA against RT and RB against RT, each on its own 5 uA tail, sum their outputs into a diode whose 2x copy is the PM sink. That sum is linear in RA + RB - 2 RT, so the loop holds RT at the midpoint of the terminals and the replica works at the sections' common mode over the whole input range.
+
+fres_ctrl turns VC into two levels. An NMOS pair compares VC with a fixed vc_mid near 1.8 V and copies its two drain currents into two rppd loads (n_level and p_level). Their sum is fixed by the 4 uA tail, so when n_level rises p_level falls by the same amount. A PMOS follower lifts n_level to VCN, and an NMOS follower drops p_level to VCP. A higher VC therefore gives more overdrive to both unit devices, and VCN + VCP stays close to constant (2.89 V in the worked example below).
+
+At balance V(P) = V(Q), so the replica's conductance is 1/Rref = 1/20 kOhm. The replica has the same unit count as one half of section A, so g_half = 1/20 kOhm, Rg = 10 kOhm = 2 Rf/7, and the gain is 1 + 7 = 8, a ratio of rppd units. At gain 32 each half has 31/7 of that conductance and the gain is 1 + 31 = 32.
+
+### NW
+
+The unit PMOS wells (the sections and the replica, and nothing else) sit at NW. NW is driven by a diamond follower in fres_ctrl whose input nw_set is trimmed by a slow amplifier until NW equals the midpoint of RA and RB. The trim amplifier senses the terminals rather than VCM because VCM dips by several hundred mV while the first stage starts. Mirror, nullator and control PMOS have their wells at their sources or at VDD.
+
+## Worked example
+
+Here is the amplifier at gain 8 with +75 mV across the inputs (75 % of full scale), vcm 1.25 V, at tt_3v3_27. Every number comes from one run of benches/worked_example.sp on commit 66638a5, with the core extracted from its layout:
+
+    signoff sim benches/worked_example.toml worked_example --corner tt_3v3_27 --samples 0 -j 1 --out build/worked
+
+The testbench sweeps the input from zero to +75 mV so that the solver follows one operating point, and prints both ends. The terminal current is read in the last Rf unit on each side, which carries all the current that enters the resistor at that terminal.
+
+| Node or quantity | Zero input | +75 mV |
+|---|---|---|
+| V(INP) - V(INN) | 0 mV | 75.000 mV |
+| RA | 1.24997 V | 1.28747 V |
+| RB | 1.24997 V | 1.21247 V |
+| XA - RB | -26.3 uV | -24.6 uV |
+| XB - RA | -26.3 uV | -28.6 uV |
+| Current into RA | -0.033 uA | 7.466 uA |
+| Current into RB | -0.033 uA | -7.533 uA |
+| V1 | 1.24881 V | 1.54878 V |
+| V2 | 1.24881 V | 0.94879 V |
+| VCM | 1.24880 V | 1.24878 V |
+| OUT | 1.20000 V | 1.80096 V |
+| VREF at the pin | 1.20006 V | 1.20103 V |
+
+At +75 mV the terminals follow the inputs, and X sits within 30 uV of the opposite terminal. The two terminal currents carry a common standing part of -33 nA (the imbalance between the 10 uA sources, sinks and mirrors, the same at zero input), and without it each terminal carries 7.500 uA, into RA and out of RB. V1 - V2 is 0.59999 V, a first-stage gain of 7.9999, and OUT - VREF is 0.59993 V.
+
+| Servo and control | Zero input | +75 mV |
+|---|---|---|
+| VC | 2.12377 V | 2.12346 V |
+| VCN | 2.57132 V | 2.57059 V |
+| VCP | 0.32138 V | 0.32193 V |
+| VCNB, VCPB (gain 8) | 0 V, 1.23996 V | 0 V, 1.23803 V |
+| NW | 1.23996 V | 1.23803 V |
+| P, Q | 1.29862 V, 1.29869 V | 1.29860 V, 1.29868 V |
+| RT, PM | 1.24934 V, 1.20006 V | 1.24932 V, 1.20004 V |
+| Bridge current into Q | 4.928 uA | 4.928 uA |
+| Rref from its current | 20.001 kOhm | 20.001 kOhm |
+| Replica conductance | 49.960 uS | 49.960 uS |
+
+The servo holds P and Q within 0.074 mV, so the replica is at 1/20.016 kOhm. The bridge sources give 4.93 uA rather than 5, which does not matter because both sides carry the same current. RT is 0.6 mV below the terminals' midpoint, and the replica spans PM to Q, 1.200 to 1.299 V, centred on the sections' common mode. At gain 8 VCNB is held at VSS and VCPB is parked at NW, so section B is off. NW sits 10 mV below the terminals' midpoint, which is what the trim loop leaves (the review_nw_tracking rows allow 20 mV).
+
+The sections' conductance per half follows from the terminal current. Over the step from zero to +75 mV it is (7.466 + 0.033) uA / (2 x 75 mV) = 49.992 uS, within 0.07 % of the replica. Taken at +75 mV alone, with the standing -33 nA still in it, it reads 49.771 uS. The terminals therefore see Rg = 1/(2 x 49.992 uS) = 10.002 kOhm.
+
+## Power-down
+
+With EN low the bias reference is off and every block pulls its nodes to a rail or to a defined level, so no node floats and the supply draws only leakage. In the core the mirror gates and sources go to VDD and the shunt, copy and sink nodes to VSS, and each X is tied to its own terminal. In fres_ctrl VCN and VC go to VSS, and VCP and VCPB are parked at NW instead of VDD, so no gate swing couples into the wells. The start-up chain is reset, so PM, P and nw_set are parked at NW and NW itself is tied to RA and RB. In the CI run of commit 697d580 the settled power-down current was at most 0.030 uA (ff_3v6_105, limit 2 uA), and the supply testbench took at most 3.54 us to settle after EN fell and drew at most 15.1 pC on the way.
+
+## Wake-up
+
+EN high starts the bias reference. The servo must not move until the plant it controls is running, because a servo that integrates while the gate drivers are still on their way winds up. Before the sequence existed that took wake-up to 8.8 us at ss_3v0_m40 (Design failures, "Servo wound up at wake-up"). fres_ctrl therefore runs a short sequence from its own bias:
+
+| Step | Set by | What it releases |
+|---|---|---|
+| bias_low falls | bias_n up (1 uA against 0.1 uA) | the bridge cascode, so P and Q get their 5 uA, and the NW follower's level shifts |
+| bias_ok rises | 0.5 uA into a 6 x 6 um MIM capacitor | the parks of PM, P, nw_set and NW, the VCP sink, the slew-boost guides and section B at gain 32 |
+| RUN rises | 0.5 uA into a 13 x 13 um MIM capacitor | Q from the Rref tap, and servo_amp's second stage from its diode preset |
+
+Until RUN, Q is held at RT and the servo amplifier's second stage is a diode, so the Miller capacitor holds no charge and VC waits near its final level. Q is held at RT rather than at P so that the replica's p+ stays 100 mV lower while the replica is still off.
+
+The sequence was run at tt_3v3_27 at gain 8 with +18.75 mV across the inputs, vcm 1.25 V, EN rising at 0.5 us and RANGE rising at 8.5 us (benches/wake_sequence.sp as committed in bbd6e87, cells of commit 360e48f, core extracted). Times are from the EN edge, and the output is called settled once it stays within 1 % of its final step OUT - VREF.
+
+| Event | Time after EN | VC | VCN | VCP |
+|---|---|---|---|---|
+| bias_low falls | 0.725 us | | | |
+| bias_ok rises | 0.982 us | | | |
+| RUN rises | 1.680 us | 2.044 V | 2.430 V | 0.425 V |
+| OUT settled | 3.048 us | | | |
+| Settled | 7.9 us | 2.124 V | 2.571 V | 0.321 V |
+
+At RUN the preset leaves VC 80 mV below its final level, and the servo closes that gap while the first stage settles. The wake rows judge the same event at every corner with the wake testbench, which keeps its own definition of the settled output. The CI run of commit 697d580 gave at most 4.45 us at gain 8 and 4.79 us at gain 32 against the 5 us limit.
+
+## Range change
+
+RANGE high (gain 32) is gated with bias_ok. Transmission gates then connect VCNB to VCN and VCPB to VCP, and section B's 24 units a side join section A. At gain 8 VCNB is held at VSS and VCPB is parked at NW. A dummy gate load of the same area as section B's gates is then connected to VCN and VCP instead, so the servo loop sees the same capacitance and has one crossover in both ranges.
+
+Because section B is a copy of the replica's units on the same gate voltages, the servo does not need to move VC when the range changes. In the sequence run VC, VCN and VCP read the same at 7.9 us (gain 8) and 15.9 us (gain 32), and VCNB and VCPB then equal VCN and VCP. OUT came within 1 % of its gain-32 step 2.42 us after RANGE rose, from 1.350 V to 1.801 V.
+
+The range change while enabled is still an open case. At the change to gain 32, VCNB leaves VSS for VCN, VCPB leaves NW for VCP and the dummies leave VCN and VCP for VSS, and the charge of those gates lands on NW, VCN and VCP. Section B's PMOS gates swing by almost a volt over their own wells. In the sequence run NW fell from 1.240 V to 0.884 V after RANGE rose. The review_nw_range row (the largest NW excursion in the supply testbench, which toggles RANGE while enabled) read 702 mV at ff_3v6_105 in the CI run of commit 697d580 against 200 mV, and stands on the open list with design review case N1.
+
+## Rerunning the numbers
+
+The worked example and the sequence figures come from the configuration benches/worked_example.toml, which includes signoff/flovra.toml and is not part of sign-off:
+
+    make gds
+    signoff sim benches/worked_example.toml worked_example --corner tt_3v3_27 --samples 0 -j 1 --out build/worked
+    signoff sim benches/worked_example.toml wake_sequence --corner tt_3v3_27 --samples 0 -j 1 --out build/sequence
+
+Each takes under a minute on one core.
