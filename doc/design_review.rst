@@ -28,19 +28,21 @@ the worst over corners, common-mode ends and mismatch samples unless the row say
        copy could cancel the terminal current instead of doubling it.
      - A nullator loop per side holds X at the opposite terminal; side A's NMOS mirror feeds side B's
        PMOS mirror, so the copy doubles the terminal current.
-     - fres_core_dc: xerr_mv and ratio8
-     - worst X error 0.031 mV at tt_3v3_27 (fres_core_dc with signoff sim on the 1u/20u cells,
-       2026-12-25; not repeated for 1u/13u)
+     - fres_core_dc: xerr_mv (row xerr of signoff/fres_core.toml) and ratio8
+     - xerr 0.053 mV at ff_3v6_105, 0.030 mV at tt_3v3_27 and 0.017 mV at ss_3v0_m40 against 2 mV
+       (signoff run of signoff/fres_core.toml on commit 4a514c3, extracted core, vcm 1.25 V, no
+       mismatch); ratio8 1.0002 to 1.0004, printed without a row
      - closed
    * - R1-2
      - high
      - The output resistance r_x at X is in series with each half. The gain-32 section is 31/7 times
        more sensitive to it, and the replica has no X node at all.
      - r_x at most 15 Ohm from a loop with gain.
-     - fres_core_dc: rx_ohm and ratio32_8
-     - r_x 0.61 Ohm at tt_3v3_27 (same run); ratio32_8 0.99986 to 0.99994 in the CI run of
-       signoff/fres_core.toml
-     - closed
+     - fres_core_dc: rx_ohm (row rx of signoff/fres_core.toml) and ratio32_8
+     - rx 1.06 Ohm at ff_3v6_105, 0.62 Ohm at tt_3v3_27 and 0.45 Ohm at ss_3v0_m40 against 15 Ohm
+       (signoff run of signoff/fres_core.toml on commit 4a514c3); the extraction is capacitance only, so
+       the wire resistance of the X buses is not in it; ratio32_8 0.99986 to 0.99994 in the same run
+     - closed for the loop; wire resistance open
    * - R1-3
      - medium
      - A plain two-stage amplifier gives about 66 dB into the first stage's 16 kOhm load, a 1.6 % gain
@@ -69,7 +71,9 @@ the worst over corners, common-mode ends and mismatch samples unless the row say
        moved 15 %.
      - Rref split 2 + 2 with a centre tap RT held at the sections' common mode by the PM sink loop.
      - fres_ctrl_servo: rt_err_mv; fres_core_dc: rerr_vcm_pct
-     - superseded by the two-pair RT sense (V4): nonlin8 0.144 %FS at ss_3v0_105 vcm=1.1, CI run
+     - superseded by the two-pair RT sense (V4): nonlin8 0.144 %FS at ss_3v0_105 vcm=1.1, CI run;
+       rerr_vcm_pct at most 0.054 % over vcm 1.05 to 1.45 V (signoff run of signoff/fres_core.toml on
+       commit 4a514c3, printed without a row)
      - closed
    * - R2-2
      - medium
@@ -89,9 +93,12 @@ the worst over corners, common-mode ends and mismatch samples unless the row say
      - high
      - A stacked cascode needs 1.11 V below a terminal that can sit at 1.05 V.
      - High-swing cascodes with their own bias, about 0.4 V compliance.
-     - fres_core_dc: headroom_mv at ss_3v0_m40
-     - least mirror and sink Vds - Vdsat 150 mV at ss_3v0_m40 (fres_core_dc on the 1u/20u cells,
-       2026-12-25; not repeated)
+     - fres_core_dc: headroom_mv (row headroom of signoff/fres_core.toml), both terminals at 1.05 V
+     - least Vds - Vdsat 113 mV at ff_3v6_105 (mirror input cascode), 150 mV at ss_3v0_m40 (shunt) and
+       158 mV at tt_3v3_27 against at least 0 (signoff run of signoff/fres_core.toml on commit 4a514c3);
+       Vdsat is read on the matched reference devices of fres_nullator, which gave the device readings
+       within 0.2 mV on the schematic core at ss_3v0_m40 (signoff sim of a copy of the testbench, not
+       committed)
      - closed
    * - R2-5
      - medium
@@ -118,8 +125,9 @@ the worst over corners, common-mode ends and mismatch samples unless the row say
      - high
      - Small nullator pairs gave 2.2 mV input offset alone.
      - Nullator pairs of at least 81 um2 (PMOS) or 196 um2 (NMOS).
-     - offset; fres_core_dc: xerr_mv
-     - offset32 1.16 mV at tt_3v3_27, sigma of 30 samples, CI run
+     - offset; fres_core_dc: xerr_mv (row xerr)
+     - offset32 1.16 mV at tt_3v3_27, sigma of 30 samples, CI run; xerr 0.053 mV at ff_3v6_105
+       without mismatch (signoff run of signoff/fres_core.toml on commit 4a514c3)
      - closed
    * - R3-3
      - medium

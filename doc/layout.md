@@ -36,7 +36,7 @@ When `UNIT_N_BODY` in the generator names a net other than VSS, the script puts 
 
 `make layout` runs the script, the kit's KLayout DRC deck on one thread without density (`run_drc.py --mp=1 --no_density`), the kit's LVS deck against the schematic, `signoff extract signoff/fres_core.toml`, our own rule script and the picture. The kit's LVS script exits 0 on a mismatch, so the Makefile looks for the deck's match line, and it counts the items in the DRC report as well. The kit's netlist reader takes MOS only as M lines and stops at inline `$` comments, so the deck is given a copy of the schematic with both changed. `scripts/layout_rules.py` measures LU.b (every part of an N+ area outside an NWell within 20 um of a contacted p+ tap outside an NWell) and the wide-line spacing rules of the specification on the GDS. As the kit's deck is written, its own LU.b flags an N+ transistor area only when no part of it comes within 20 um of a tie, so a long transistor tied at one end would pass there and fail here (read in the deck, not run). Its tests are in `tests/test_layout_rules.py`, with the layouts described in `tests/cases/layout_rules/`.
 
-`signoff/fres_core.toml` judges the core on its own at tt_3v3_27, ss_3v0_m40 and ff_3v6_105. Its row is the terminal conductance at gain 32 over that at gain 8, against 31/7, with the replica servoed to 1/20 kOhm (`benches/fres_core_ratio.sp`, the nullator loops from `cells/fres_nullator.spice`). Its planted fault removes the via that joins the first replica row to the RPQ bus.
+`signoff/fres_core.toml` judges the core on its own at tt_3v3_27, ss_3v0_m40 and ff_3v6_105. One row is the terminal conductance at gain 32 over that at gain 8, against 31/7, with the replica servoed to 1/20 kOhm (`benches/fres_core_ratio.sp`, the nullator loops from `cells/fres_nullator.spice`). The DC testbench `benches/fres_core_dc.sp` adds rows for the X error, r_x and the mirror headroom. The configuration's planted fault removes the via that joins the first replica row to the RPQ bus.
 
 The kit's DRC and LVS, the extraction and the rule script ran in `make layout` on the cells of commit 13f7b3c, with the 1u/13u units, which the later commits leave unchanged in the core.
 
