@@ -26,6 +26,7 @@ GAIN_VD = {0: 0.075, 1: 0.01875}
 FULL_VD = {0: 0.1, 1: 0.025}
 LIN_POINTS = 41
 VCM_POINTS = (1.1, 1.2, 1.3, 1.4)
+NONLIN_VCM = (1.1, 1.4)
 
 # servo search: a coarse sweep of VC finds the balance, then each point sweeps close around it
 VC_COARSE_STEP = 0.02
@@ -152,9 +153,10 @@ class Corner:
         self.vcm = float(os.environ.get("SIGNOFF_VCM", VCM_DEFAULT))
         self.name = os.environ.get("SIGNOFF_CORNER", "")
         self.process = os.environ.get("SIGNOFF_PROCESS", "")
+        self.ibias = BIAS_CURRENT
 
     def values(self, **more):
-        values = dict(vdd=self.vdd, vcm=self.vcm, vref=VREF, ibias=BIAS_CURRENT, source=SOURCE_OHMS,
+        values = dict(vdd=self.vdd, vcm=self.vcm, vref=VREF, ibias=self.ibias, source=SOURCE_OHMS,
                       enable=self.vdd)
         values.update(more)
         return values
@@ -206,6 +208,13 @@ def echoed(text):
 
 # blocks
 
+def bias_current(corner):
+    """bias: one output's current at this corner, which every other block then takes as its own."""
+    figures = corner.run("bias_dc", BIAS.format(**corner.values()), "op\nlet ibn = i(vi1)\necho \"ibn_a = $&ibn\"",
+                         ("ibn_a",))
+    return figures["ibn_a"]
+
+
 def resistors(corner):
     """rnet: both Rf, the difference-stage Rd and Rref, each from its own current at the voltages it sees."""
     v2 = corner.vcm - 0.15
@@ -237,31 +246,40 @@ def plant_deck_values(corner, vc, enable=None):
     return values
 
 
+def common_modes(corner):
+    return sorted(set(VCM_POINTS) | {corner.vcm})
+
+
 def coarse_balance(corner):
-    """VC where the bridge balances with no offset, in each range, from one sweep of VC."""
+    """VC where the bridge balances with no offset, in each range and at each common mode, from one
+    sweep of VC each."""
     lines = []
     for rng in (0, 1):
-        lines.append(f"alter vrange dc = {rng * corner.vdd}\ndc VVC 0.6 {corner.vdd - 0.1:.3f} {VC_COARSE_STEP}\n"
-                     f"write plant_coarse_{rng}.raw v(vc) v(p) v(q)")
+        for vcm in common_modes(corner):
+            lines.append(f"alter vrange dc = {rng * corner.vdd}\nalter vcms dc = {vcm}\nalter vra dc = {vcm}\n"
+                         f"dc VVC 0.6 {corner.vdd - 0.1:.3f} {VC_COARSE_STEP}\n"
+                         f"write plant_coarse_{rng}_{vcm}.raw v(vc) v(p) v(q)")
     corner.run("plant_coarse", PLANT.format(**plant_deck_values(corner, 1.8)), "\n".join(lines))
     balance = {}
     for rng in (0, 1):
-        plot = corner.raw(f"plant_coarse_{rng}.raw")
-        bridge = trace(plot, "v(p)") - trace(plot, "v(q)")
-        if not bridge.min() < 0 < bridge.max():
-            raise SystemExit(f"the bridge does not cross zero over the VC sweep in range {rng}")
-        balance[rng] = model.servo_balance(trace(plot, "v(vc)"), bridge, 0.0)
+        for vcm in common_modes(corner):
+            plot = corner.raw(f"plant_coarse_{rng}_{vcm}.raw")
+            bridge = trace(plot, "v(p)") - trace(plot, "v(q)")
+            if not bridge.min() < 0 < bridge.max():
+                raise SystemExit(f"the bridge does not cross zero over the VC sweep, range {rng}, vcm {vcm}")
+            balance[rng, vcm] = model.servo_balance(trace(plot, "v(vc)"), bridge, 0.0)
     return balance
 
 
 def plant_grids(corner):
-    """(name, range, vcm, number of RA points) of every plant sweep: over full scale at the corner's
-    common mode for the nonlinearity, and at 75 % of full scale and zero at each common mode for the
-    gain against common mode. RA and RB move about vcm in opposite directions."""
+    """(name, range, vcm, largest input, number of RA points) of every plant sweep: over full scale
+    at both common-mode ends for the nonlinearity, and at 75 % of full scale and zero at each common
+    mode for the gain. RA and RB move about vcm in opposite directions."""
     grids = []
     for rng in (0, 1):
-        grids.append((f"{rng}_full", rng, corner.vcm, FULL_VD[rng], LIN_POINTS))
-        for vcm in VCM_POINTS:
+        for vcm in NONLIN_VCM:
+            grids.append((f"{rng}_full_{vcm}", rng, vcm, FULL_VD[rng], LIN_POINTS))
+        for vcm in common_modes(corner):
             grids.append((f"{rng}_{vcm}", rng, vcm, GAIN_VD[rng], 3))
     return grids
 
@@ -270,7 +288,7 @@ def plant_sweeps(corner, balance):
     """Bridge and terminal current on a grid of VC close to the balance and differential input."""
     lines = []
     for name, rng, vcm, vd_max, count in plant_grids(corner):
-        low, high = balance[rng] - VC_FINE_SPAN, balance[rng] + VC_FINE_SPAN
+        low, high = balance[rng, vcm] - VC_FINE_SPAN, balance[rng, vcm] + VC_FINE_SPAN
         ra_low, ra_high = vcm - vd_max / 2, vcm + vd_max / 2
         lines.append(f"alter vrange dc = {rng * corner.vdd}\nalter vcms dc = {vcm}\n"
                      f"dc VVC {low:.4f} {high:.4f} {VC_FINE_STEP} VRA {ra_low:.6f} {ra_high:.6f} "
@@ -283,7 +301,8 @@ def plant_sweeps(corner, balance):
         columns = {key: trace(plot, key).reshape(count, -1) for key in
                    ("v(vc)", "v(ra)", "v(rb)", "v(p)", "v(q)", "i(vma)", "v(vcn)", "v(vcp)")}
         vc = columns["v(vc)"]
-        if not (vc.min() < balance[rng] - 0.9 * VC_FINE_SPAN and vc.max() > balance[rng] + 0.9 * VC_FINE_SPAN):
+        centre = balance[rng, vcm]
+        if not (vc.min() < centre - 0.9 * VC_FINE_SPAN and vc.max() > centre + 0.9 * VC_FINE_SPAN):
             raise SystemExit(f"plant sweep {name} did not run over its whole VC span")
         sweeps[name] = [{"vc": vc[row], "bridge": columns["v(p)"][row] - columns["v(q)"][row],
                          "current": columns["i(vma)"][row], "vcn": columns["v(vcn)"][row],
@@ -306,7 +325,7 @@ def servo_block(corner, balance):
     bridge = corner.vcm + 0.05
     offsets = {}
     for rng in (0, 1):
-        body = SERVO.format(**corner.values(bridge=bridge, shift=balance[rng] - bridge))
+        body = SERVO.format(**corner.values(bridge=bridge, shift=balance[rng, corner.vcm] - bridge))
         figures = corner.run(f"servo_{rng}", body, "op\nlet vos = v(inn) - v(inp)\necho \"vos_v = $&vos\"\n"
                              "let idd = -i(vdd)\necho \"idd_a = $&idd\"", ("vos_v",))
         offsets[rng] = figures["vos_v"]
@@ -318,7 +337,7 @@ let gain = abs(v(out) / (v(inp) - v(fb)))
 meas ac gbw when gain=1 fall=1
 echo "gbw_hz = $&gbw"
 """
-    body = SERVO_AC.format(**corner.values(bridge=bridge, shift=balance[1] - bridge))
+    body = SERVO_AC.format(**corner.values(bridge=bridge, shift=balance[1, corner.vcm] - bridge))
     figures = corner.run("servo_ac", body, control, ("gbw_hz", "idd_a"))
     return {"vos": offsets, "gbw": figures["gbw_hz"], "idd": figures["idd_a"]}
 
@@ -397,7 +416,7 @@ def opamp_wake(corner):
 
 
 def servo_wake(corner, balance):
-    body = SERVO.format(**corner.values(bridge=corner.vcm + 0.05, shift=balance[1] - corner.vcm - 0.05,
+    body = SERVO.format(**corner.values(bridge=corner.vcm + 0.05, shift=balance[1, corner.vcm] - corner.vcm - 0.05,
                                         enable=corner.enable_pulse()))
     return supply_record(corner, "servo_tran", body)[1]
 
@@ -405,7 +424,7 @@ def servo_wake(corner, balance):
 def plant_wake(corner, balance):
     """The resistor plant from enable with VC at its balance: the start-up sequence's RUN, the
     preset level of VC, and the plant's supply record."""
-    body = PLANT.format(**plant_deck_values(corner, balance[1], corner.enable_pulse()))
+    body = PLANT.format(**plant_deck_values(corner, balance[1, corner.vcm], corner.enable_pulse()))
     plot, record = supply_record(corner, "plant_tran", body, "v(run) v(xctrl.vc_mid)")
     t = trace(plot, "time")
     record["t_run"] = edge_time(t, trace(plot, "v(run)"), corner.vdd / 2) - ENABLE_AT
@@ -493,7 +512,7 @@ def zero_row(rows):
 
 
 def small_signal_conductance(rows, vos_s):
-    """g at the smallest inputs either side of zero."""
+    """g from the inputs nearest zero on either side; the standing current cancels in their mean."""
     steps = sorted((row for row in rows if abs(row["vd"]) > 1e-9), key=lambda row: abs(row["vd"]))[:2]
     return float(np.mean([model.conductance_at_balance(row["vc"], row["bridge"], row["current"], row["vd"], vos_s)
                           for row in steps]))
@@ -506,12 +525,14 @@ def plant_gain(row, vc_balance):
 
 def main():
     corner = Corner()
-    parameters, figures, curves = {}, {}, {}
+    parameters, figures, curves, nonlin_vcm = {}, {}, {}, {}
 
     def parameter(name, value, unit, block, about):
         parameters[name] = {"value": float(value), "unit": unit, "block": block, "about": about}
 
-    # blocks
+    # blocks; the bias block's output current feeds the others, as it does in the amplifier
+    corner.ibias = bias_current(corner)
+    parameter("ibias_ua", 1e6 * corner.ibias, "uA", "bias", "output current of each bias branch")
     resistor = resistors(corner)
     balance = coarse_balance(corner)
     servo = servo_block(corner, balance)
@@ -529,23 +550,32 @@ def main():
         parameter(f"vos_servo{gain}_mv", 1e3 * servo["vos"][rng], "mV", "servo_amp",
                   f"offset V(P) - V(Q) with OUT at the balance of gain {gain}")
 
-    # gain
+    # gain at the corner's common mode, nonlinearity at both common-mode ends
     for rng, gain in NOMINAL.items():
         vos_s = servo["vos"][rng]
-        rows = sweeps[f"{rng}_full"]
+        rows = sweeps[f"{rng}_{corner.vcm}"]
         vc_balance = balanced(zero_row(rows), vos_s)
-        g0 = small_signal_conductance(rows, vos_s)
         parameter(f"vc{gain}_v", vc_balance, "V", "plant", f"VC at the servo's balance, gain {gain}")
-        parameter(f"g{gain}_us", 1e6 * g0, "uS", "plant", f"floating resistor conductance, gain {gain}")
+        parameter(f"g{gain}_us", 1e6 * small_signal_conductance(rows, vos_s), "uS", "plant",
+                  f"floating resistor conductance at 75 % of full scale, gain {gain}")
         parameter(f"k_plant{gain}", plant_gain(zero_row(rows), vc_balance), "V/V", "plant",
                   f"bridge slope against VC at the balance, gain {gain}")
         figures[f"gain{gain}"] = row_gain(rows, GAIN_VD[rng], vos_s, resistor, amp)
         figures[f"gain{gain}_err_pct"] = model.gain_error_pct(figures[f"gain{gain}"], gain)
-        coefficients, figures[f"nonlin{gain}_pct_fs"], curves[f"nonlin{gain}"] = nonlinearity(
-            rows, vos_s, resistor, amp, rng)
-        for order in (2, 3):
-            parameter(f"cubic{gain}_c{order}", coefficients[order], f"1/V^{order - 1}", "plant",
-                      f"order-{order} coefficient of the output against input, gain {gain}")
+        ends = []
+        for vcm in NONLIN_VCM:
+            coefficients, figure, curve = nonlinearity(sweeps[f"{rng}_full_{vcm}"], vos_s, resistor, amp, rng)
+            ends.append((figure, vcm, curve))
+            for order in (2, 3):
+                parameter(f"cubic{gain}_c{order}_vcm{vcm}", coefficients[order], f"1/V^{order - 1}", "plant",
+                          f"order-{order} coefficient of the output against input, gain {gain}, vcm {vcm} V")
+            parameter(f"nonlin{gain}_vcm{vcm}_pct_fs", figure, "%FS", "plant",
+                      f"nonlinearity of the cubic, gain {gain}, vcm {vcm} V")
+        # the figure is the mean of the two ends, as the datasheet holds it against the rows' mean
+        figures[f"nonlin{gain}_pct_fs"] = float(np.mean([figure for figure, _, _ in ends]))
+        worst = max(ends)
+        curves[f"nonlin{gain}"] = worst[2]
+        nonlin_vcm[str(gain)] = worst[1]
     curves["gain_vs_vcm"] = [
         [vcm] + [model.gain_error_pct(row_gain(sweeps[f"{rng}_{vcm}"], GAIN_VD[rng], servo["vos"][rng],
                                                resistor, amp), gain) for rng, gain in NOMINAL.items()]
@@ -583,13 +613,19 @@ def main():
     parameter("t_run_us", 1e6 * plant["t_run"], "us", "plant", "enable to RUN in the start-up sequence")
     parameter("t_amp_us", 1e6 * opamp["t_amp"], "us", "opamp", "follower from enable to 1 % of 0.6 V")
     parameter("vc_preset_v", plant["vc_preset"], "V", "plant", "VC held until RUN")
+    # the wake rows run at both common-mode ends, so the model does too and gives their mean
     for rng, gain in NOMINAL.items():
-        k_p = parameters[f"k_plant{gain}"]["value"]
-        f_c = model.servo_crossover(servo["gbw"], k_p)
-        t_servo = model.servo_settling(parameters[f"vc{gain}_v"]["value"] - plant["vc_preset"], k_p, f_c,
-                                       SERVO_BAND_V)
-        parameter(f"fc_servo{gain}_mhz", f_c / 1e6, "MHz", "servo_amp, plant", f"servo crossover, gain {gain}")
-        figures[f"wake{gain}_us"] = 1e6 * model.wake_time(bias["t_bias"], plant["t_run"], t_servo, opamp["t_amp"])
+        times = []
+        for vcm in NONLIN_VCM:
+            row = zero_row(sweeps[f"{rng}_{vcm}"])
+            vc_balance = balanced(row, servo["vos"][rng])
+            k_p = plant_gain(row, vc_balance)
+            f_c = model.servo_crossover(servo["gbw"], k_p)
+            t_servo = model.servo_settling(vc_balance - plant["vc_preset"], k_p, f_c, SERVO_BAND_V)
+            parameter(f"fc_servo{gain}_vcm{vcm}_mhz", f_c / 1e6, "MHz", "servo_amp, plant",
+                      f"servo crossover, gain {gain}, vcm {vcm} V")
+            times.append(model.wake_time(bias["t_bias"], plant["t_run"], t_servo, opamp["t_amp"]))
+        figures[f"wake{gain}_us"] = 1e6 * float(np.mean(times))
     blocks = {"bias": (bias, 1), "opamp": (opamp, 3), "servo_amp": (servo_record, 1), "plant": (plant, 1)}
     for key in ("i_active", "i_off", "q_enable", "q_off"):
         total = sum(count * record[key] for record, count in blocks.values())
@@ -617,7 +653,8 @@ def main():
     print(f"transistor gain32: {transistor:.6g}")
     report = {"corner": corner.name, "process": corner.process, "vdd": corner.vdd, "temp": corner.temp,
               "vcm": corner.vcm, "parameters": parameters, "model": figures,
-              "transistor": {"gain32": transistor}, "gain32_err_pct": error, "curves": curves}
+              "transistor": {"gain32": transistor}, "gain32_err_pct": error, "curves": curves,
+              "nonlin_curve_vcm": nonlin_vcm}
     (corner.folder / "model.json").write_text(json.dumps(report, indent=1))
     if not np.isfinite(error):
         raise SystemExit("gain32_err_pct is not a number")

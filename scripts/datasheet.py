@@ -250,6 +250,8 @@ def load_model(path, corner):
     for key in MODEL_KEYS:
         number(data["model"], key, f"{path}: model")
     number(data["transistor"], "gain32", f"{path}: transistor")
+    for gain in ("8", "32"):
+        number(data.get("nonlin_curve_vcm", {}), gain, f"{path}: nonlin_curve_vcm")
     curves = data.get("curves")
     if not isinstance(curves, dict):
         raise DatasheetError(f"{path}: no curves")
@@ -450,7 +452,8 @@ def plot_nonlinearity(plots, models, corners):
     for axis, gain in ((axes[0], 8), (axes[1], 32)):
         for name, model in models.items():
             curve = model["curves"][f"nonlin{gain}"]
-            axis.plot(curve[:, 0], curve[:, 1], color=colour[name], label=name)
+            vcm = model["nonlin_curve_vcm"][str(gain)]
+            axis.plot(curve[:, 0], curve[:, 1], color=colour[name], label=f"{name}, vcm {vcm:g} V")
         axis.set_title(f"gain {gain}")
         axis.set_xlabel("input (mV)")
         axis.grid(alpha=0.3)
@@ -459,7 +462,9 @@ def plot_nonlinearity(plots, models, corners):
     figure.tight_layout()
     plots.save(figure, "nonlinearity", "Nonlinearity against input",
                "Deviation from the best straight line against differential input, as a share of the "
-               "0.8 V full-scale output, from the model at each corner.")
+               "0.8 V full-scale output, from the model at each corner, at the common-mode end (1.1 or "
+               "1.4 V) where the model's nonlinearity is larger. The table's model figure is the mean of "
+               "both ends, as the rows are read at both.")
 
 
 def plot_wake(plots, rows):

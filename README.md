@@ -95,23 +95,30 @@ The benches in `benches/` are plain ngspice decks, one for each figure prefix of
 
 ## Setting up and running
 
-The project needs the sign-off command `signoff`, which is installed on the machine and is the project's sign-off: only a run whose last line is SIGNOFF PASS is signed off, and SIGNOFF OPEN means every failure is on the open list `signoff/pending`. It also needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11, KLayout and Magic. The Makefile makes a venv under `build/` with NumPy, pytest and gdstk on first use.
+The project needs the sign-off command `signoff`, which is installed on the machine and is the project's sign-off: only a run whose last line is SIGNOFF PASS is signed off, and SIGNOFF OPEN means every failure is on the open list `signoff/pending`. It also needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11, KLayout and Magic. The Makefile makes a venv under `build/` with NumPy, pytest, gdstk and Matplotlib on first use.
 
 ```
-make sim CORNER=tt_3v3_27   # every bench at one corner through signoff sim
-make test                   # pytest, then signoff run on each configuration in signoff/
+make help                               # the targets below, and the benches
+make test                               # pytest, then signoff run on each configuration in signoff/
+make bench BENCH=wake CORNER=ss_3v0_m40 # one bench at one corner through signoff sim
+make model CORNER=ss_3v0_105            # the behavioural model at one corner, beside the transistors
+make datasheet                          # doc/datasheet.md from the last signoff run
 ```
 
 | Target | What it does |
 |---|---|
+| `make sim` | every bench at one corner (`CORNER=...`) through signoff sim |
+| `make model` | the model bench at one corner; prints the model's parameters, its figures and the transistors' figures at that corner from the last signoff run (`build/signoff/flovra`), so run `make test` first |
+| `make datasheet` | `doc/datasheet.md` and its plots in `doc/datasheet/` from the last signoff run; `DATASHEET_DIR=build/datasheet` writes them into build/ instead, and `RUN` names the run |
 | `make gds` | types out fres_core and draws it into `build/gds/fres_core.gds` |
 | `make layout` | the drawing, the kit's KLayout DRC and LVS decks, `signoff extract`, our own LU.b and wide-line spacing check, and the picture `doc/fres_core_layout.png` |
 | `make crossings` | gain with 20 samples, lin, func and wake at the range crossings outside the sign-off corners (`crossings/crossings.toml`, results in `doc/crossings.md`) |
 | `make spread` | gain over 100 mismatch samples at ss_3v0_m40, vcm 1.4 |
 | `make offset100` | offset over 100 mismatch samples at tt_3v3_27 |
-| `make datasheet` | `doc/datasheet.md` and its plots in `doc/datasheet/` from the last signoff run; `DATASHEET_DIR=build/datasheet` writes them into build/ instead, and `RUN` names the run |
 | `make tables` | sg13_hv gm/ID tables in `build/tables/` |
 
-The behavioural model is not built yet. `make datasheet` reads the model's figures from each corner's `spec/model/CORNER/model.json` in the run folder and stops when one is missing, so no datasheet has been made from a signoff run yet. Both are on the open list.
+## Behavioural model
+
+`flovra/model.py` gives the amplifier's gain, nonlinearity, offset, noise, wake-up time and duty-cycled average current from the parameters of its blocks, one function a quantity. The command bench `model` (`flovra/model_bench.py`) finds those parameters at each corner from block runs only: the bias cell's output current, rnet's resistors, the op-amp's open-loop gain, noise, offset spread and wake-up, the servo amplifier's offset and unity-gain frequency, and the resistor plant (fres_ctrl, fres_core, fres_nullator and rnet with VC swept in place of the servo) for the floating resistor's conductance where the servo balances, its noise, its offset spread and the start-up sequence. It then runs the gain testbench on the whole amplifier and prints model.gain32_err_pct, the row model_gain32. The datasheet's records that are too long for CI come from the model and say so: the nonlinearity over the whole input range at every corner and the average current from one read per second to continuous.
 
 Design failures met on the way are in `doc/failures.md`. `doc/design_review.rst` is the review table: every case found by reading the plan and the circuit, its fix, the run or row that covers it and where it stands.
