@@ -3,11 +3,12 @@
 Symbols, once:
   rf1, rf2  feedback resistors of A1 and A2 (Ohm), rnet
   r3, r4  difference-stage input and feedback resistors of A3 (Ohm), rnet
-  g       terminal conductance of the floating resistor at the servo's balance (S), plant
+  g_a, g_b  terminal conductances of the floating resistor, I(RA) / vd and -I(RB) / vd, at the
+          servo's balance (S), plant
   a0      open-loop DC gain of one op-amp on its load (V/V), opamp
   vos_s   servo amplifier input offset, V(P) - V(Q) at balance (V), servo_amp
-  k_p     servo plant gain d(V(P) - V(Q))/dVC (V/V), plant
-  gbw_s   servo amplifier unity-gain frequency (Hz), servo_amp
+  k_p     servo plant gain d(V(P) - V(Q))/dVC (V/V), plant; k_p(f) its AC response
+  A_s(f)  servo amplifier open-loop gain (V/V), servo_amp
 """
 import numpy as np
 
@@ -16,20 +17,31 @@ BOLTZMANN = 1.380649e-23
 
 # gain
 
+def local_cubic(x, y, at, points=6):
+    """y at x = at, from a cubic through the points nearest it."""
+    near = np.argsort(np.abs(x - at))[:points]
+    return float(np.polyval(np.polyfit(x[near] - at, y[near], 3), 0.0))
+
+
 def servo_balance(vc, bridge, vos_s):
-    """VC at which the bridge V(P) - V(Q), swept against VC, equals the servo's offset."""
+    """VC at which the bridge V(P) - V(Q), swept against VC, equals the servo's offset: the root of
+    a cubic through the points nearest the crossing."""
     order = np.argsort(bridge)
-    return float(np.interp(vos_s, bridge[order], vc[order]))
+    first = float(np.interp(vos_s, bridge[order], vc[order]))
+    near = np.argsort(np.abs(vc - first))[:6]
+    roots = np.roots(np.polyfit(vc[near] - first, bridge[near] - vos_s, 3))
+    return first + min((root.real for root in roots if abs(root.imag) < 1e-9), key=abs)
 
 
 def conductance_at_balance(vc, bridge, current, vd, vos_s):
     """g = I(RA) / (V(RA) - V(RB)) where the servo holds the bridge, for one differential input vd."""
-    return float(np.interp(servo_balance(vc, bridge, vos_s), vc, current)) / vd
+    return local_cubic(vc, current, servo_balance(vc, bridge, vos_s)) / vd
 
 
-def first_stage_gain(rf1, rf2, g):
-    """A1 and A2 with the floating resistor between their inverting inputs: 1 + (Rf1 + Rf2) g."""
-    return 1.0 + (rf1 + rf2) * g
+def first_stage_gain(rf1, rf2, g_a, g_b):
+    """A1 and A2 with the floating resistor between their inverting inputs: each terminal current
+    flows through its own Rf, so V1 - V2 = vd (1 + Rf1 g_a + Rf2 g_b)."""
+    return 1.0 + rf1 * g_a + rf2 * g_b
 
 
 def closed_loop(ideal, a0):
@@ -43,9 +55,9 @@ def difference_gain(r3, r4, a0):
     return ratio / (1.0 + (1.0 + ratio) / a0)
 
 
-def amplifier_gain(rf1, rf2, g, r3, r4, a0):
+def amplifier_gain(rf1, rf2, g_a, g_b, r3, r4, a0):
     """Whole gain: the first stage closed on A1 and A2's finite gain, then A3, all op-amps alike."""
-    return closed_loop(first_stage_gain(rf1, rf2, g), a0) * difference_gain(r3, r4, a0)
+    return closed_loop(first_stage_gain(rf1, rf2, g_a, g_b), a0) * difference_gain(r3, r4, a0)
 
 
 def gain_error_pct(gain, nominal):
@@ -108,9 +120,16 @@ def flicker_fit(freq, density):
 
 # wake-up
 
-def servo_crossover(gbw_s, k_p):
-    """The servo loop crosses where the amplifier's gain times the plant's is one: f_c = GBW k_p."""
-    return gbw_s * k_p
+def servo_crossover(freq, amplifier, plant):
+    """The servo loop crosses where |A_s(f) k_p(f)|, the amplifier's gain times the plant's, falls
+    through one."""
+    loop = np.abs(amplifier * plant)
+    index = int(np.nonzero(loop < 1.0)[0][0])
+    if index == 0:
+        raise ValueError("the servo loop gain is below one at the lowest frequency")
+    x0, x1 = np.log10(freq[index - 1]), np.log10(freq[index])
+    y0, y1 = np.log10(loop[index - 1]), np.log10(loop[index])
+    return float(10 ** (x0 - y0 * (x1 - x0) / (y1 - y0)))
 
 
 def servo_settling(delta_vc, k_p, f_c, band):

@@ -58,9 +58,10 @@ BRB rb 0 v = 2 * v(cmref) - v(ra)
 VMA ra rac 0
 VMB rb rbc 0
 HIRA ira 0 VMA 1
+HIRB irb 0 VMB 1
 VN3 n3 0 {vref}
 * VC is let go in power-down, where the servo's pulls would otherwise fight the source
-VVC vcs 0 {vc}
+VVC vcs 0 dc {vc} ac 1
 BVC vcs vc i = v(vcs, vc) * (v(en) > {vdd} / 2 ? 1 : 1e-12)
 XCORE rac rbc xa xb vcn vcp vcnb vcpb nw q pm vgna vgnb vcasn vcasp vbn ibf en enb vdd 0 fres_core
 XNULL rac rbc xa xb vgna vgnb vcasn vcasp vbn ibf en enb vdd 0 fres_nullator
@@ -293,19 +294,19 @@ def plant_sweeps(corner, balance):
         lines.append(f"alter vrange dc = {rng * corner.vdd}\nalter vcms dc = {vcm}\n"
                      f"dc VVC {low:.4f} {high:.4f} {VC_FINE_STEP} VRA {ra_low:.6f} {ra_high:.6f} "
                      f"{(ra_high - ra_low) / (count - 1):.7f}\n"
-                     f"write plant_{name}.raw v(vc) v(ra) v(rb) v(p) v(q) i(vma) v(vcn) v(vcp)")
+                     f"write plant_{name}.raw v(vc) v(ra) v(rb) v(p) v(q) i(vma) i(vmb) v(vcn) v(vcp)")
     corner.run("plant", PLANT.format(**plant_deck_values(corner, 1.8)), "\n".join(lines))
     sweeps = {}
     for name, rng, vcm, vd_max, count in plant_grids(corner):
         plot = corner.raw(f"plant_{name}.raw")
         columns = {key: trace(plot, key).reshape(count, -1) for key in
-                   ("v(vc)", "v(ra)", "v(rb)", "v(p)", "v(q)", "i(vma)", "v(vcn)", "v(vcp)")}
+                   ("v(vc)", "v(ra)", "v(rb)", "v(p)", "v(q)", "i(vma)", "i(vmb)", "v(vcn)", "v(vcp)")}
         vc = columns["v(vc)"]
         centre = balance[rng, vcm]
         if not (vc.min() < centre - 0.9 * VC_FINE_SPAN and vc.max() > centre + 0.9 * VC_FINE_SPAN):
             raise SystemExit(f"plant sweep {name} did not run over its whole VC span")
         sweeps[name] = [{"vc": vc[row], "bridge": columns["v(p)"][row] - columns["v(q)"][row],
-                         "current": columns["i(vma)"][row], "vcn": columns["v(vcn)"][row],
+                         "current_a": columns["i(vma)"][row], "current_b": -columns["i(vmb)"][row], "vcn": columns["v(vcn)"][row],
                          "vcp": columns["v(vcp)"][row], "vd": columns["v(ra)"][row][0] - columns["v(rb)"][row][0]}
                         for row in range(count)]
     return sweeps
@@ -333,13 +334,31 @@ def servo_block(corner, balance):
 let idd = -i(vdd)
 echo "idd_a = $&idd"
 ac dec 20 1 100meg
+write servo_ac.raw v(out) v(inp) v(fb)
 let gain = abs(v(out) / (v(inp) - v(fb)))
 meas ac gbw when gain=1 fall=1
 echo "gbw_hz = $&gbw"
 """
     body = SERVO_AC.format(**corner.values(bridge=bridge, shift=balance[1, corner.vcm] - bridge))
     figures = corner.run("servo_ac", body, control, ("gbw_hz", "idd_a"))
-    return {"vos": offsets, "gbw": figures["gbw_hz"], "idd": figures["idd_a"]}
+    plot = corner.raw("servo_ac.raw")
+    gain = trace(plot, "v(out)") / (trace(plot, "v(inp)") - trace(plot, "v(fb)"))
+    return {"vos": offsets, "gbw": figures["gbw_hz"], "idd": figures["idd_a"],
+            "freq": np.real(trace(plot, "frequency")), "gain": gain}
+
+
+def plant_ac(corner, balances):
+    """The plant's AC answer, V(P) - V(Q) against VC, at the balance of each range and common mode."""
+    lines = []
+    for (rng, vcm), vc in balances.items():
+        lines.append(f"alter vrange dc = {rng * corner.vdd}\nalter vcms dc = {vcm}\nalter vra dc = {vcm}\n"
+                     f"alter vvc dc = {vc:.5f}\nac dec 20 1 100meg\nwrite plant_ac_{rng}_{vcm}.raw v(p) v(q)")
+    corner.run("plant_ac", PLANT.format(**plant_deck_values(corner, 1.8)), "\n".join(lines))
+    answers = {}
+    for rng, vcm in balances:
+        plot = corner.raw(f"plant_ac_{rng}_{vcm}.raw")
+        answers[rng, vcm] = (np.real(trace(plot, "frequency")), trace(plot, "v(p)") - trace(plot, "v(q)"))
+    return answers
 
 
 def opamp_block(corner):
@@ -443,9 +462,9 @@ def opamp_noise(corner):
 
 def plant_noise(corner, vc_balance):
     """The floating resistor's noise referred to the difference RA - RB: RB mirrors RA about vcm,
-    so the input source carries half the difference."""
+    so the input source carries half the difference, and the output is I(RA) - I(RB)."""
     corner.run("plant_noise", PLANT.format(**plant_deck_values(corner, vc_balance)),
-               "alter vrange dc = {}\nop\nnoise v(ira) VRA dec 10 100 10meg\nsetplot noise1\n"
+               "alter vrange dc = {}\nop\nnoise v(ira, irb) VRA dec 10 100 10meg\nsetplot noise1\n"
                "write plant_noise.raw inoise_spectrum".format(corner.vdd))
     plot = corner.raw("plant_noise.raw")
     return np.real(trace(plot, "frequency")), 2.0 * np.abs(trace(plot, "inoise_spectrum"))
@@ -464,17 +483,30 @@ def opamp_offsets(corner):
 
 
 def plant_offsets(corner, vc_balance, conductance):
-    """Input-referred offset of the floating resistor: its terminal current at zero input over g."""
+    """Input-referred offset of the floating resistor: half the difference of its terminal currents
+    at zero input, over g."""
     offsets = []
     for seed in range(1, SAMPLES + 1):
         figures = corner.run(f"plant_seed{seed}", PLANT.format(**plant_deck_values(corner, vc_balance)),
-                             f"alter vrange dc = {corner.vdd}\nop\nlet ira = i(vma)\necho \"ira_a = $&ira\"",
-                             ("ira_a",), corner.mismatch_header(seed))
-        offsets.append(-figures["ira_a"] / conductance)
+                             f"alter vrange dc = {corner.vdd}\nop\nlet idiff = i(vma) - i(vmb)\n"
+                             "echo \"idiff_a = $&idiff\"", ("idiff_a",), corner.mismatch_header(seed))
+        offsets.append(-figures["idiff_a"] / (2.0 * conductance))
     return np.array(offsets)
 
 
 # the model
+
+def conductances(row, vos_s):
+    """g_a = I(RA) / vd and g_b = -I(RB) / vd where the servo balances."""
+    balanced(row, vos_s)
+    return tuple(model.conductance_at_balance(row["vc"], row["bridge"], row[key], row["vd"], vos_s)
+                 for key in ("current_a", "current_b"))
+
+
+def output(row, vos_s, resistor, amp):
+    return model.amplifier_gain(resistor["rf1"], resistor["rf2"], *conductances(row, vos_s), resistor["r3"],
+                                resistor["r4"], amp["a0"]) * row["vd"]
+
 
 def row_gain(rows, vd, vos_s, resistor, amp):
     """Model gain between -vd and +vd, the gain testbench's two points."""
@@ -483,9 +515,7 @@ def row_gain(rows, vd, vos_s, resistor, amp):
         row = min(rows, key=lambda row: abs(row["vd"] - sign * vd))
         if abs(row["vd"] - sign * vd) > 1e-6:
             raise SystemExit(f"no plant point at {sign * vd} V")
-        balanced(row, vos_s)
-        g = model.conductance_at_balance(row["vc"], row["bridge"], row["current"], row["vd"], vos_s)
-        outputs.append(model.amplifier_gain(resistor["rf1"], resistor["rf2"], g, resistor["r3"], resistor["r4"], amp["a0"]) * row["vd"])
+        outputs.append(output(row, vos_s, resistor, amp))
     return (outputs[1] - outputs[0]) / (2.0 * vd)
 
 
@@ -495,10 +525,8 @@ def nonlinearity(rows, vos_s, resistor, amp, rng):
     for row in rows:
         if abs(row["vd"]) < 1e-9:
             continue
-        balanced(row, vos_s)
-        g = model.conductance_at_balance(row["vc"], row["bridge"], row["current"], row["vd"], vos_s)
         vd.append(row["vd"])
-        vout.append(model.amplifier_gain(resistor["rf1"], resistor["rf2"], g, resistor["r3"], resistor["r4"], amp["a0"]) * row["vd"])
+        vout.append(output(row, vos_s, resistor, amp))
     coefficients = model.cubic_fit(np.array(vd), np.array(vout))
     x = np.linspace(-FULL_VD[rng], FULL_VD[rng], LIN_POINTS)
     y = np.polynomial.polynomial.polyval(x, coefficients)
@@ -514,8 +542,7 @@ def zero_row(rows):
 def small_signal_conductance(rows, vos_s):
     """g from the inputs nearest zero on either side; the standing current cancels in their mean."""
     steps = sorted((row for row in rows if abs(row["vd"]) > 1e-9), key=lambda row: abs(row["vd"]))[:2]
-    return float(np.mean([model.conductance_at_balance(row["vc"], row["bridge"], row["current"], row["vd"], vos_s)
-                          for row in steps]))
+    return float(np.mean([conductances(row, vos_s) for row in steps]))
 
 
 def plant_gain(row, vc_balance):
@@ -582,7 +609,7 @@ def main():
         for vcm in VCM_POINTS]
 
     # offset, at gain 32
-    g1 = model.first_stage_gain(resistor["rf1"], resistor["rf2"], parameters["g32_us"]["value"] * 1e-6)
+    g1 = model.first_stage_gain(resistor["rf1"], resistor["rf2"], *2 * [parameters["g32_us"]["value"] * 1e-6])
     sigma_amp = float(np.std(opamp_offsets(corner), ddof=1))
     sigma_core = float(np.std(plant_offsets(corner, parameters["vc32_v"]["value"],
                                             parameters["g32_us"]["value"] * 1e-6), ddof=1))
@@ -614,16 +641,22 @@ def main():
     parameter("t_amp_us", 1e6 * opamp["t_amp"], "us", "opamp", "follower from enable to 1 % of 0.6 V")
     parameter("vc_preset_v", plant["vc_preset"], "V", "plant", "VC held until RUN")
     # the wake rows run at both common-mode ends, so the model does too and gives their mean
+    balances = {(rng, vcm): balanced(zero_row(sweeps[f"{rng}_{vcm}"]), servo["vos"][rng])
+                for rng in NOMINAL for vcm in NONLIN_VCM}
+    answers = plant_ac(corner, balances)
     for rng, gain in NOMINAL.items():
         times = []
         for vcm in NONLIN_VCM:
-            row = zero_row(sweeps[f"{rng}_{vcm}"])
-            vc_balance = balanced(row, servo["vos"][rng])
-            k_p = plant_gain(row, vc_balance)
-            f_c = model.servo_crossover(servo["gbw"], k_p)
-            t_servo = model.servo_settling(vc_balance - plant["vc_preset"], k_p, f_c, SERVO_BAND_V)
+            freq, k_p = answers[rng, vcm]
+            if not np.allclose(freq, servo["freq"]):
+                raise SystemExit("the servo amplifier's and the plant's AC runs do not share their frequencies")
+            f_c = model.servo_crossover(freq, servo["gain"], k_p)
+            k_dc = plant_gain(zero_row(sweeps[f"{rng}_{vcm}"]), balances[rng, vcm])
+            t_servo = model.servo_settling(balances[rng, vcm] - plant["vc_preset"], k_dc, f_c, SERVO_BAND_V)
             parameter(f"fc_servo{gain}_vcm{vcm}_mhz", f_c / 1e6, "MHz", "servo_amp, plant",
                       f"servo crossover, gain {gain}, vcm {vcm} V")
+            parameter(f"t_servo{gain}_vcm{vcm}_us", 1e6 * t_servo, "us", "servo_amp, plant",
+                      f"servo settling from its preset to 1 mV, gain {gain}, vcm {vcm} V")
             times.append(model.wake_time(bias["t_bias"], plant["t_run"], t_servo, opamp["t_amp"]))
         figures[f"wake{gain}_us"] = 1e6 * float(np.mean(times))
     blocks = {"bias": (bias, 1), "opamp": (opamp, 3), "servo_amp": (servo_record, 1), "plant": (plant, 1)}

@@ -6,8 +6,8 @@ from flovra import model
 
 def test_first_stage_gain_at_the_design_values():
     # 35 kOhm either side and 10 kOhm between the terminals give gain 8
-    assert model.first_stage_gain(35e3, 35e3, 1 / 10e3) == pytest.approx(8.0)
-    assert model.first_stage_gain(35e3, 35e3, 1 / 2.258e3) == pytest.approx(32.0, rel=1e-3)
+    assert model.first_stage_gain(35e3, 35e3, 1 / 10e3, 1 / 10e3) == pytest.approx(8.0)
+    assert model.first_stage_gain(35e3, 35e3, 1 / 2.258e3, 1 / 2.258e3) == pytest.approx(32.0, rel=1e-3)
 
 
 def test_finite_open_loop_gain_lowers_the_gain():
@@ -24,6 +24,18 @@ def test_servo_balance_reads_the_crossing_at_the_offset():
     assert model.servo_balance(vc, bridge, 1e-3) == pytest.approx(2.002)
     current = 1e-4 * vc
     assert model.conductance_at_balance(vc, bridge, current, 0.01, 0.0) == pytest.approx(2e-4 / 0.01)
+
+
+def test_servo_balance_is_exact_on_a_cubic_bridge():
+    vc = np.linspace(1.9, 2.1, 21)
+    bridge = 0.5 * (vc - 2.0) + 3 * (vc - 2.0) ** 3
+    assert model.servo_balance(vc, bridge, 0.0) == pytest.approx(2.0, abs=1e-12)
+
+
+def test_servo_crossover_of_an_integrator():
+    freq = np.logspace(3, 8, 101)
+    amplifier = 1e6 / (1j * freq)
+    assert model.servo_crossover(freq, amplifier, 0.5 * np.ones_like(freq)) == pytest.approx(5e5, rel=1e-6)
 
 
 def test_cubic_of_a_line_has_no_nonlinearity():
