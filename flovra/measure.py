@@ -79,6 +79,26 @@ def edge_time(t, y, level, rising=True):
     return t[k] + (level - y[k]) * (t[k + 1] - t[k]) / (y[k + 1] - y[k])
 
 
+def last_rise(t, y, level):
+    """Time of the last rise of y through level, after which y stays above it.
+
+    level may be a waveform of its own, such as half a ramping supply. The first
+    crossing is no use for logic on a ramping supply, which follows the ramp
+    while the supply is below a threshold voltage.
+    """
+    t = np.asarray(t, dtype=float)
+    margin = np.asarray(y, dtype=float) - np.asarray(level, dtype=float)
+    if t.shape != margin.shape or t.size < 3:
+        raise MeasureError("need a waveform of at least three points")
+    low = np.nonzero(margin < 0)[0]
+    if low.size == 0:
+        raise MeasureError("never below the level")
+    k = low[-1]
+    if k == t.size - 1:
+        raise MeasureError("still below the level at the end of the record")
+    return t[k] - margin[k] * (t[k + 1] - t[k]) / (margin[k + 1] - margin[k])
+
+
 def worst(values):
     """The value of largest magnitude, keeping its sign."""
     values = list(values)

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from flovra.measure import (MeasureError, edge_time, gain_error_pct, power_down_tail,
+from flovra.measure import (MeasureError, edge_time, gain_error_pct, last_rise, power_down_tail,
                             nonlinearity_pct, settling_time, worst)
 from flovra.raw import RawError, read_raw, trace
 
@@ -145,3 +145,27 @@ def test_power_down_tail_needs_a_settled_record():
         power_down_tail(t, current, 9e-6, 5e-6, 0.1e-6)
     with pytest.raises(MeasureError):
         power_down_tail(t, current, 58e-6, 5e-6, 0.1e-6)
+
+
+# logic on a ramping supply
+
+def ramp_logic():
+    t = np.linspace(0, 10e-6, 1001)
+    supply = 3.3 * t / 10e-6
+    # follows the ramp at first, held low from 1 us, released at 5 us
+    logic = np.where(t < 1e-6, 0.8 * supply, np.where(t < 5e-6, 0.0, supply))
+    return t, logic, supply
+
+
+def test_last_rise_skips_the_early_follow():
+    t, logic, supply = ramp_logic()
+    assert logic[50] > 0.5 * supply[50]
+    assert last_rise(t, logic, 0.5 * supply) == pytest.approx(5e-6, abs=0.02e-6)
+
+
+def test_last_rise_needs_a_release():
+    t, logic, supply = ramp_logic()
+    with pytest.raises(MeasureError):
+        last_rise(t, np.zeros_like(t), 0.5 * supply)
+    with pytest.raises(MeasureError):
+        last_rise(t, supply, 0.5 * supply)
