@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from flovra.measure import (edge_time, gain_error_pct, nonlinearity_pct, power_down_tail,
+from flovra.measure import (edge_time, gain_error_pct, last_rise, nonlinearity_pct, power_down_tail,
                             settling_time, worst)
 from flovra.raw import read_raw, trace
 
@@ -78,6 +78,26 @@ def wake_ic(folder):
     report("spread_us", 1e6 * abs(times["high"] - times["low"]))
 
 
+def wake_ramp(folder):
+    for gain in (8, 32):
+        times = []
+        for speed in ("slow", "fast"):
+            plot = read_raw(folder / f"wake_ramp{gain}_{speed}.raw")
+            t = trace(plot, "time")
+            supply = trace(plot, "v(supply)")
+
+            # from VDD at 90 % of its final value to the output within 1 % of its final step
+            t_supply = edge_time(t, supply, 0.9 * supply[-1])
+            signal = trace(plot, "v(out)") - trace(plot, "v(vref)")
+            times.append(settling_time(t, signal, t_supply, WAKE_BAND * abs(signal[-1])))
+            report(f"t{gain}_{speed}_us", 1e6 * times[-1])
+
+            # supply at which RUN released the servo
+            t_run = last_rise(t, trace(plot, "v(xdut.run)"), 0.5 * supply)
+            report(f"run_vdd{gain}_{speed}_v", np.interp(t_run, t, supply))
+        report(f"t{gain}_us", 1e6 * max(times))
+
+
 # read times and nominal gains of the duty-cycled sequence in func.sp
 FUNC_READS = ((7.9e-6, 8), (15.4e-6, 8), (22.9e-6, 32), (30.4e-6, 32))
 
@@ -125,7 +145,7 @@ def supply(folder):
     report("nw_range_mv", 1e3 * np.max(np.abs(well[toggles] - before)))
 
 
-STEPS = {"lin": lin, "wake": wake, "wake_ic": wake_ic, "func": func, "supply": supply}
+STEPS = {"lin": lin, "wake": wake, "wake_ic": wake_ic, "wake_ramp": wake_ramp, "func": func, "supply": supply}
 
 
 def main(argv):
