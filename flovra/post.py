@@ -89,8 +89,13 @@ def wake_ramp(folder):
             # from VDD at 90 % of its final value to the output within 1 % of its final step
             t_supply = edge_time(t, supply, 0.9 * supply[-1])
             signal = trace(plot, "v(out)") - trace(plot, "v(vref)")
-            times.append(settling_time(t, signal, t_supply, WAKE_BAND * abs(signal[-1])))
+            band = WAKE_BAND * abs(signal[-1])
+            times.append(settling_time(t, signal, t_supply, band))
             report(f"t{gain}_{speed}_us", 1e6 * times[-1])
+
+            # the same from the end of the ramp, for reading a miss
+            t_end = edge_time(t, supply, 0.999 * supply[-1])
+            report(f"t{gain}_{speed}_end_us", 1e6 * settling_time(t, signal, t_end, band))
 
             # supply at which RUN released the servo
             t_run = last_rise(t, trace(plot, "v(xdut.run)"), 0.5 * supply)
