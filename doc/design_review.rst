@@ -327,18 +327,32 @@ the worst over corners, common-mode ends and mismatch samples unless the row say
      - medium
      - Until bias_ok the NW park ties NW to both RA and RB through about 3 kOhm, across the 10 kOhm
        gain resistor, while A1 and A2 are already in loop.
-     - Not changed yet.
-     - wake: wake8 at ss_3v0_m40 and ss_3v0_105
-     - not run separately; wake8 4.45 us at ss_3v0_105 vcm=1.1, CI run
-     - open
+     - Not changed. The shunt lasts only until bias_ok, 0.7 to 0.9 us before RUN, and wake-up is no
+       slower for it. With the park legs held off NW floats until bias_ok, wake-up was 0.01 to 0.39 us
+       slower in seven of the eight cases, and the p+ to NW forward bias rose from 261 to 512 mV
+       (ss_3v0_m40 vcm=1.4, gain 32).
+     - copies of the wake testbench at ss_3v0_m40 and ss_3v0_105, vcm 1.1 and 1.4, one with an
+       ammeter in each park leg and one with the legs held off
+     - shunt current from RA to RB at most 14.4 uA before bias_ok (ss_3v0_m40 vcm=1.4, gain 8), against
+       7.5 uA of signal current in the gain resistor; wake8 4.34 us and wake32 4.79 us there with the
+       ammeters, as without them, and 4.36 and 4.63 us with the legs held off (generated wake decks
+       of commit 4f0b252 edited and run with ngspice, not committed)
+     - closed
    * - N6
      - medium
      - RUN comes from a fixed delay and the preset VC is fixed, so nothing checks that VCN and VCP have
        reached their levels; a slow supply ramp with EN tied high may release RUN at 2 to 2.5 V.
-     - Not changed yet. No hang was found by reading: every stage resets from EN.
-     - wake rows; a supply-ramp wake-up testbench is not built
-     - wake32 4.79 us at ss_3v0_m40 vcm=1.4, CI run; no supply-ramp testbench
-     - open
+     - Not changed. On a 10 us ramp RUN rises at 1.40 V (ff_3v6_105) to 1.74 V (ss_3v0_m40). At
+       ss_3v0_105, vcm 1.1, VCN then cannot reach its level, the servo takes VC up with the supply to
+       2.96 V against a settled 2.45 V and VCP to 0 V, and the output settles only 4.2 to 4.5 us after
+       the ramp ends. A fix must hold RUN until VCN and VCP are at their levels or until the supply is
+       up. That is not a small change, and none was tried.
+     - wake_ramp: review_wake_ramp8/32, EN tied to VDD, 10 us and 1 us ramps from 0 V
+     - review_wake_ramp32 5.52 us and review_wake_ramp8 5.17 us at ss_3v0_105 vcm=1.1 on the 10 us
+       ramp (4.53 and 4.18 us from the end of the ramp); at most 4.36 us elsewhere (ss_3v0_m40
+       vcm=1.4, 1 us ramp); signoff sim of wake_ramp on commit 4f0b252 at the four sign-off corners
+       and both common-mode ends
+     - open, pending
    * - N7
      - medium
      - After EN falls the parked nodes form one group held only through rnet, and VCN and VCNB falling

@@ -126,6 +126,10 @@ The sequence was run at tt_3v3_27 at gain 8 with +18.75 mV across the inputs, vc
 
 At RUN the preset leaves VC 80 mV below its final level, and the servo closes that gap while the first stage settles. The wake rows judge the same event at every corner with the wake testbench, which keeps its own definition of the settled output. The CI run of commit 697d580 gave at most 4.45 us at gain 8 and 4.79 us at gain 32 against the 5 us limit.
 
+### Supply ramp
+
+With EN tied to VDD the sequence starts as soon as the bias reference does, while the supply is still rising. The wake_ramp testbench ramps VDD from 0 V to the corner's supply in 10 us and in 1 us and times the output from VDD at 90 % of its final value to 1 % of the final step. On the 10 us ramp RUN rises at 1.40 V (ff_3v6_105) to 1.74 V (ss_3v0_m40), long before VCN can reach its settled level, because RUN comes from a fixed delay. Where the settled VCN is close to VDD (ss_3v0_105, vcm 1.1, 2.89 V at 3.0 V), the servo then takes VC up with the supply to 2.96 V and VCP down to 0 V, and once the ramp ends VC must come back to 2.45 V. That gave 5.17 us at gain 8 and 5.52 us at gain 32 against 5 us, and both rows are open (design review case N6). The 1 us ramp behaves like an EN edge at full supply and gave at most 4.36 us (ss_3v0_m40, vcm 1.4). All figures are from signoff sim of wake_ramp on commit 4f0b252 at the four sign-off corners and both common-mode ends.
+
 ## Range change
 
 RANGE high (gain 32) is gated with bias_ok. Transmission gates then connect VCNB to VCN and VCPB to VCP, and section B's 24 units a side join section A. At gain 8 VCNB is held at VSS and VCPB is parked at NW. A dummy gate load of the same area as section B's gates is then connected to VCN and VCP instead, so the servo loop sees the same capacitance and has one crossover in both ranges.
