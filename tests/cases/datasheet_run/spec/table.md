@@ -35,3 +35,5 @@
 | Crossover of the resistor servo loop, both ranges | at least 0.5 | 1 | MHz | tt_3v3_27 | 1 | 1 | met on the schematic |
 | Crossover of the PM sink loop, above the servo's highest crossover | at least 1.7 | 2 | MHz | tt_3v3_27 | 2 | 2 | met on the schematic |
 | Spread of wake-up time with Q, X and VC started at either rail, gain 32 | at most 0.2 | 0.1 | us | tt_3v3_27 | 0.1 | 0.1 | met on the schematic |
+| Wake-up on a supply ramp from 0 with EN tied to VDD, from VDD at 90 % to 1% of final output, gain 8 | at most 5 | 3.6 | us | ss_3v0_105 vcm=1.1 | 2.2 | 3.6 | met on the schematic |
+| Wake-up on a supply ramp from 0 with EN tied to VDD, from VDD at 90 % to 1% of final output, gain 32 | at most 5 | 4.2 | us | ss_3v0_105 vcm=1.1 | 2.4 | 4.2 | met on the schematic |
