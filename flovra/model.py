@@ -111,11 +111,13 @@ def input_noise(e_amp, e_core, rf1, rf2, r3, r4, r_source, g1, temp_c):
 
 
 def flicker_fit(freq, density):
-    """density^2 = white^2 (1 + f_corner / f), fitted in least squares on the power."""
-    design = np.column_stack((np.ones_like(freq), 1.0 / freq))
-    (white2, corner2), *_ = np.linalg.lstsq(design, density ** 2, rcond=None)
-    white = np.sqrt(max(white2, 0.0))
-    return white, corner2 / white2 if white2 > 0 else np.inf
+    """density^2 = white^2 (1 + f_corner / f), fitted in least squares on the power's relative error."""
+    power = density ** 2
+    design = np.column_stack((np.ones_like(freq), 1.0 / freq)) / power[:, None]
+    (white2, corner2), *_ = np.linalg.lstsq(design, np.ones_like(freq), rcond=None)
+    if white2 <= 0:
+        raise ValueError("the noise density has no white floor to fit")
+    return float(np.sqrt(white2)), float(corner2 / white2)
 
 
 # wake-up

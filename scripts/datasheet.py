@@ -668,9 +668,20 @@ def pins():
 def model_section(rows, models, run):
     differ, missing = model_differences(rows, models)
     lines = ["## Model against transistors", "",
-             "The behavioural model is held against the transistor rows at each corner, taking the mean of a "
-             "row's values there over common mode and samples. The gain row's error is turned into a gain "
-             "for this. Rows run at another temperature or supply than the corner's own are not compared.", ""]
+             "The behavioural model (flovra/model.py) takes its parameters from block runs at each corner, "
+             "never from a run of the whole amplifier. Its figures at the corners' own common mode "
+             "(nonlinearity and wake-up as the mean of the 1.1 and 1.4 V ends) are:", ""]
+    names = list(models)
+    lines += ["| Figure | " + " | ".join(names) + " |", "|---" * (len(names) + 1) + "|"]
+    for key in MODEL_KEYS:
+        lines.append(f"| {key} | " + " | ".join(text(models[name]["model"][key]) for name in names) + " |")
+    lines.append("| gain 32 on the whole amplifier | "
+                 + " | ".join(text(models[name]["transistor"]["gain32"]) for name in names) + " |")
+    lines.append("| model against it, % (`model_gain32`) | "
+                 + " | ".join(text(models[name]["gain32_err_pct"]) for name in names) + " |")
+    lines += ["", "It is then held against the transistor rows at each corner, taking the mean of a "
+              "row's values there over common mode and samples. The gain row's error is turned into a gain "
+              "for this. Rows run at another temperature or supply than the corner's own are not compared.", ""]
     if differ:
         lines += ["These figures differ by more than a fifth:", ""] + differ
     else:
