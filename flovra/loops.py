@@ -43,6 +43,11 @@ RUNS = (
     ("nw", {"nw": 0}),
 )
 
+# the servo and RT loops again at full-scale input, where the RT pairs' gain falls; VSEQ carries
+# half the differential input, +100 mV at gain 8 and +25 mV at gain 32
+FULL_SCALE_RUNS = ("servo", "rt")
+FULL_SCALE_SEQ = {0: 0.05, 1: 0.0125}
+
 
 def probed_top(text):
     """The top level with each probed net split into a driver side NET_D and the load side NET,
@@ -96,19 +101,32 @@ def probed_netlist(text):
     return "\n".join(lines) + "\n", nodes, paths
 
 
+def ac_runs(rng, run, drives, nets, paths):
+    saves = " ".join(f"v({nets[loop]}) i(v.{paths[loop]}vi_{loop})".lower() for loop in drives)
+    runs = []
+    for kind in ("v", "i"):
+        probe = "vi" if kind == "v" else "ii"
+        source = {loop: f"{kind}.{paths[loop]}{probe}_{loop}" for loop in drives}
+        on = "\n".join(f"alter @{source[loop]}[acmag]=1\nalter @{source[loop]}[acphase]={phase}"
+                       for loop, phase in drives.items())
+        off = "\n".join(f"alter @{source[loop]}[acmag]=0" for loop in drives)
+        runs.append(f"{on}\nac dec 10 10 1g\nwrite loops_{rng}_{run}_{kind}.raw {saves}\n{off}")
+    return runs
+
+
 def deck(header, netlist, top, nets, paths, vdd, vcm):
     runs = []
+    drives = dict(RUNS)
     for rng in (0, 1):
         runs.append(f"alterparam rng={rng}\nreset\nalter @vdp[acmag]=0")
-        for run, drives in RUNS:
-            saves = " ".join(f"v({nets[loop]}) i(v.{paths[loop]}vi_{loop})".lower() for loop in drives)
-            for kind in ("v", "i"):
-                probe = "vi" if kind == "v" else "ii"
-                source = {loop: f"{kind}.{paths[loop]}{probe}_{loop}" for loop in drives}
-                on = "\n".join(f"alter @{source[loop]}[acmag]=1\nalter @{source[loop]}[acphase]={phase}"
-                               for loop, phase in drives.items())
-                off = "\n".join(f"alter @{source[loop]}[acmag]=0" for loop in drives)
-                runs.append(f"{on}\nac dec 10 10 1g\nwrite loops_{rng}_{run}_{kind}.raw {saves}\n{off}")
+        for run, loops in RUNS:
+            runs += ac_runs(rng, run, loops, nets, paths)
+
+        runs.append(f"alter @vseq[dc]={FULL_SCALE_SEQ[rng]}\nop\nlet out_fs = v(out) - v(vref)\n"
+                    f"echo \"out_fs_{rng} = $&out_fs\"")
+        for run in FULL_SCALE_RUNS:
+            runs += ac_runs(rng, f"{run}_fs", drives[run], nets, paths)
+        runs.append("alter @vseq[dc]=0")
     control = "\n".join(runs)
     return f"""Flovra loop stability, Tian probes on the top level
 .include {header}
@@ -125,7 +143,7 @@ VSEQ seq cm 0
 set num_threads=1
 optran 1 1 1 50n 30u 10u
 {control}
-echo "loop_runs = {2 * 2 * len(RUNS)}"
+echo "loop_runs = {2 * 2 * (len(RUNS) + len(FULL_SCALE_RUNS))}"
 .endc
 .end
 """
@@ -147,15 +165,32 @@ def report(name, value):
     print(f"{name} = {value:.6g}")
 
 
+def full_scale_output(log, rng, gain):
+    """The output's operating point in the full-scale runs; it must sit at the nominal 0.8 V."""
+    values = [line.split("=")[1] for line in log.splitlines() if line.startswith(f"out_fs_{rng} =")]
+    if len(values) != 1:
+        raise SystemExit(f"no operating point of the full-scale runs at gain {gain} in loops.log")
+    out = float(values[0])
+    nominal = 2 * gain * FULL_SCALE_SEQ[rng]
+    if abs(out - nominal) > 0.05 * nominal:
+        raise SystemExit(f"output at {out:.3f} V in the full-scale runs at gain {gain}, not {nominal:.2f} V")
+    print(f"full-scale runs at gain {gain}: output {out:.4f} V")
+
+
 def figures(folder, nets, paths):
+    full_scale = [(f"{run}_fs", drives) for run, drives in RUNS if run in FULL_SCALE_RUNS]
+    log = (folder / "loops.log").read_text()
     for rng, gain in ((0, 8), (1, 32)):
-        for run, drives in RUNS:
+        full_scale_output(log, rng, gain)
+        for run, drives in list(RUNS) + full_scale:
             for loop, phase in drives.items():
                 drive = -1.0 if phase == 180 else 1.0
                 freq, loop_t = loop_gain(folder, rng, run, loop, nets, paths, drive)
                 crossover, margin = phase_margin(freq, loop_t)
                 name = loop.split("_")[0]
-                print(f"{loop} {run} at gain {gain}: crossover {crossover / 1e6:.3g} MHz")
+                where = ", full-scale input" if run.endswith("_fs") else ""
+                print(f"{loop} {run} at gain {gain}{where}: crossover {crossover / 1e6:.3g} MHz, "
+                      f"margin {margin:.3g} deg")
                 report(f"pm_{name}_deg", margin)
                 if name in ("servo", "rt"):
                     report(f"fc_{name}_mhz", crossover / 1e6)

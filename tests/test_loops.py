@@ -96,3 +96,34 @@ def test_inner_probe_on_a_missing_device_fails():
     text = (CASES / "probe_netlist.spice").read_text().replace("XM123", "XM124")
     with pytest.raises(SystemExit, match="XM123"):
         probed_netlist(text)
+
+
+def full_scale_deck(monkeypatch):
+    from flovra.loops import INNER_PROBES, PROBES, deck
+    monkeypatch.chdir(CASES.parent.parent)
+    nets = {probe[0]: f"n_{probe[0]}" for probe in PROBES + INNER_PROBES}
+    return deck("header.spice", "netlist.spice", "", nets, {loop: "xdut." for loop in nets}, 3.3, 1.25)
+
+
+def test_full_scale_runs_follow_each_range(monkeypatch):
+    from flovra.loops import FULL_SCALE_RUNS, RUNS
+    text = full_scale_deck(monkeypatch)
+    assert text.count("ac dec") == 2 * 2 * (len(RUNS) + len(FULL_SCALE_RUNS))
+    assert f'echo "loop_runs = {2 * 2 * (len(RUNS) + len(FULL_SCALE_RUNS))}"' in text
+    # +100 mV at gain 8 and +25 mV at gain 32, after the zero-input runs of the range
+    gain8 = text.index("alter @vseq[dc]=0.05\n")
+    assert text.index("write loops_0_nw_i.raw") < gain8 < text.index("write loops_0_rt_fs_v.raw")
+    assert text.index("write loops_0_servo_fs_i.raw") < text.index("alterparam rng=1")
+    gain32 = text.index("alter @vseq[dc]=0.0125\n")
+    assert text.index("write loops_1_nw_i.raw") < gain32 < text.index("write loops_1_rt_fs_i.raw")
+    assert text.count("alter @vseq[dc]=0\n") == 2
+
+
+def test_full_scale_output_is_checked(capsys):
+    from flovra.loops import full_scale_output
+    full_scale_output("out_fs_1 = 7.9950e-01\n", 1, 32)
+    assert "0.7995 V" in capsys.readouterr().out
+    with pytest.raises(SystemExit, match="not 0.80 V"):
+        full_scale_output("out_fs_0 = 1.0e-03\n", 0, 8)
+    with pytest.raises(SystemExit, match="no operating point"):
+        full_scale_output("out_fs_0 = 0.8\n", 1, 32)
