@@ -9,9 +9,9 @@ VSEQ seq cm 0
 XDUT inp inn out vref en range vdd 0 flovra
 
 .control
-save i(vsup) v(en) v(vdd) v(xdut.nw)
+save i(vsup) v(en) v(vdd) v(xdut.nw) v(xdut.ra) v(xdut.rb) v(xdut.q) v(xdut.p) v(xdut.pm)
 tran 5n 40u
-write supply.raw i(vsup) v(en) v(vdd) v(xdut.nw)
+write supply.raw i(vsup) v(en) v(vdd) v(xdut.nw) v(xdut.ra) v(xdut.rb) v(xdut.q) v(xdut.p) v(xdut.pm)
 meas tran ion avg i(vsup) from=4u to=5u
 meas tran ioff avg i(vsup) from=35u to=40u
 let idd_on = -ion * 1e3

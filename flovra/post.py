@@ -101,6 +101,7 @@ SUPPLY_OFF = 9e-6
 SUPPLY_RANGE = (5e-6, 9e-6)
 SUPPLY_TAIL = 5e-6
 SUPPLY_BAND = 0.1e-6
+SUPPLY_PARKED = ("nw", "ra", "rb", "q", "p", "pm")
 
 
 def supply(folder):
@@ -118,6 +119,12 @@ def supply(folder):
     # NW above VDD after EN falls, zero when it stays below
     rise = np.max(well[off] - trace(plot, "v(vdd)")[off])
     report("nw_over_vdd_mv", 1e3 * max(rise, 0.0))
+
+    # parked group after EN falls: its lowest and highest voltage, and how far it rises over VDD
+    group = np.array([trace(plot, f"v(xdut.{node})")[off] for node in SUPPLY_PARKED])
+    report("parked_low_v", np.min(group))
+    report("parked_high_v", np.max(group))
+    report("parked_over_vdd_mv", 1e3 * max(np.max(group - trace(plot, "v(vdd)")[off]), 0.0))
 
     # largest NW move away from its level before the range toggles
     toggles = (t >= SUPPLY_RANGE[0]) & (t <= SUPPLY_RANGE[1])

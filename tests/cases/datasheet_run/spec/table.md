@@ -32,6 +32,8 @@
 | NW against VCM, settled after wake-up, gain 32 | at most 20 | 10 | mV | tt_3v3_27 | 10 | 10 | met on the schematic |
 | NW above VDD after EN falls (zero when below) | at most 200 | 0 | mV | tt_3v3_27 | 0 | 0 | met on the schematic |
 | Largest NW move at a range change, gain 32 to 8 and back | at most 200 | 450 | mV | ff_3v6_105 | 300 | 450 | missed on the schematic |
+| Lowest voltage of the parked group (NW, RA, RB, Q, P, PM) after EN falls | at least -0.3 | 1.1 | V | ss_3v0_m40 | 1.1 | 1.2 | met on the schematic |
+| Parked group above VDD after EN falls (zero when below) | at most 300 | 0 | mV | tt_3v3_27 | 0 | 0 | met on the schematic |
 | Crossover of the resistor servo loop, both ranges | at least 0.5 | 1 | MHz | tt_3v3_27 | 1 | 1 | met on the schematic |
 | Crossover of the PM sink loop, above the servo's highest crossover | at least 1.7 | 2 | MHz | tt_3v3_27 | 2 | 2 | met on the schematic |
 | Spread of wake-up time with Q, X and VC started at either rail, gain 32 | at most 0.2 | 0.1 | us | tt_3v3_27 | 0.1 | 0.1 | met on the schematic |
