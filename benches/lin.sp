@@ -19,17 +19,17 @@ XDUT inp inn out vref en range vdd 0 flovra
 * when the usual steps fail, the operating point comes from a 30 us transient with the supplies
 * ramped over 10 us, as at power-up with EN high
 optran 1 1 1 50n 30u 10u
-save v(inp) v(inn) v(out) v(vref)
+save v(inp) v(inn) v(out) v(vref) v(xdut.nw) v(xdut.ra) v(xdut.rb)
 * +-100 mV at gain 8
 dc VSWEEP 0 42 1
-write lin8.raw v(inp) v(inn) v(out) v(vref)
+write lin8.raw v(inp) v(inn) v(out) v(vref) v(xdut.nw) v(xdut.ra) v(xdut.rb)
 
 alterparam rng=1
 reset
-save v(inp) v(inn) v(out) v(vref)
+save v(inp) v(inn) v(out) v(vref) v(xdut.nw) v(xdut.ra) v(xdut.rb)
 * +-25 mV at gain 32
 dc VSWEEP 0 42 1
-write lin32.raw v(inp) v(inn) v(out) v(vref)
+write lin32.raw v(inp) v(inn) v(out) v(vref) v(xdut.nw) v(xdut.ra) v(xdut.rb)
 echo "lin_sweeps = 2"
 .endc
 .end

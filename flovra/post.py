@@ -41,6 +41,11 @@ def lin(folder):
             raise SystemExit(f"lin{gain}.raw holds {x.size + LIN_FIRST} points, not {LIN_POINTS + LIN_FIRST}")
         report(f"nl{gain}_pct", nonlinearity_pct(x, y, FULL_SCALE_V))
 
+        # NW against the terminals' midpoint, largest over the sweep; the trim pair's square law
+        # shows at the ends of the sweep
+        midpoint = 0.5 * (trace(plot, "v(xdut.ra)") + trace(plot, "v(xdut.rb)"))[LIN_FIRST:]
+        report(f"nwmid{gain}_mv", 1e3 * np.max(np.abs(trace(plot, "v(xdut.nw)")[LIN_FIRST:] - midpoint)))
+
 
 def wake(folder):
     for gain in (8, 32):
