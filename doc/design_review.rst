@@ -317,12 +317,17 @@ the worst over corners, common-mode ends and mismatch samples unless the row say
      - medium
      - The forward-bias reading covers RA, RB, Q and PM against NW only, not XA and XB, and not NW
        above the n+ nodes.
-     - The wake testbench now reads XA and XB too. With the NMOS back at VSS there is no p-well to n+
-       junction at NW, and NW above the n+ nodes is still not read.
-     - wake: review_well_bias8/32
+     - The wake testbench now reads XA and XB too. Every NMOS in the cells has its body at VSS, and
+       the only devices in a well at NW are the 69 resistor and replica PMOS of fres_core and the NW
+       buffer's pull device (XM120) in fres_ctrl. A PMOS well holds n+ only as its own tie, so no n+
+       node sits in a well at NW and NW above an n+ node is no junction. The one junction left on NW
+       is its well to the substrate, which conducts only below VSS and is read by review_parked_low.
+     - wake: review_well_bias8/32; reading cells/*.spice and the drawn core
      - review_well_bias32 514 mV at ff_3v6_105, CI run; XA and XB at most 193 mV at ff_3v6_105 vcm=1.1
-       (copy of the wake testbench with signoff sim on the cells of commit 360e48f), below Q
-     - open
+       (copy of the wake testbench with signoff sim on the cells of commit 360e48f), below Q; in
+       build/gds/fres_core.gds from make gds on commit 3511a2e, every n+ shape inside the two NWell
+       shapes is a 0.5 um tie strip (72 pieces) and there is no nBuLay
+     - closed for n+ by reading; the p+ forward bias stays pending under review_well_bias8/32
    * - N5
      - medium
      - Until bias_ok the NW park ties NW to both RA and RB through about 3 kOhm, across the 10 kOhm
@@ -343,11 +348,16 @@ the worst over corners, common-mode ends and mismatch samples unless the row say
      - medium
      - After EN falls the parked nodes form one group held only through rnet, and VCN and VCNB falling
        pull that group down.
-     - The gate added for R2-5 ties NW, and the group with it, to VREF while EN is low. Its effect
-       after EN falls is by reading only.
-     - supply: no row yet for the lowest parked voltage
-     - no run
-     - open
+     - The gate added for R2-5 (XM167 and XM168 in fres_ctrl) ties NW, and the group with it, to VREF
+       while EN is low. The supply testbench now reads the lowest and highest voltage of NW, RA, RB,
+       Q, P and PM after EN falls, against the junction limits of 0.3 V below VSS and above VDD.
+     - supply: parked_low_v (review_parked_low), parked_over_vdd_mv (review_parked_high),
+       parked_high_v printed without a row
+     - parked_low_v 0.233 V at ff_3v6_105 (RA and RB, 5 ns after EN falls, back within 50 mV of VREF
+       after 52 ns) and 0.791 V at ss_3v0_m40; parked_high_v 1.325 V at ff_3v6_105 (P) and 1.295 V at
+       ss_3v0_m40; parked_over_vdd_mv 0 at both (signoff sim of supply on commit 2677ef6). The
+       105 C run that ss_3v0_m40 adds for idd_powerdown gave 0.383 V, which the row does not judge
+     - closed
    * - N8
      - low
      - The two-pair RT sense is linear, but its loop gain falls at full-scale input, where its
@@ -360,10 +370,15 @@ the worst over corners, common-mode ends and mismatch samples unless the row say
      - low
      - The NW trim amplifier senses RA and RB with one split pair, which answers to the square of RA -
        RB.
-     - Not changed yet; the servo cancels the common shift to first order.
-     - wake: review_nw_tracking8/32
-     - review_nw_tracking8 12.1 mV at ss_3v0_m40, CI run
-     - open, low
+     - Not changed. The lin testbench now reads NW against the midpoint of RA and RB over its sweep,
+       which ends at full scale in both ranges. The square law adds at most 4.5 mV at full scale at
+       gain 8 and 0.3 mV at gain 32 to the error at zero input.
+     - lin: nwmid8_mv and nwmid32_mv, printed without a row, against the 20 mV of
+       review_nw_tracking8/32
+     - nwmid8 15.6 mV at ss_3v0_m40 vcm=1.4 (11.2 mV at zero input) and 12.2 mV at ff_3v6_105
+       vcm=1.4; nwmid32 11.4 mV at ss_3v0_m40 vcm=1.4 and 9.8 mV at ff_3v6_105 vcm=1.4 (signoff sim of
+       lin on commit 52b02c2, both common-mode ends)
+     - closed
    * - N10
      - low
      - The dummy gate load did not match section B (PMOS 3360 against 4368 um2), and dummy_p sits at
