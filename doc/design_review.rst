@@ -354,18 +354,27 @@ the worst over corners, common-mode ends and mismatch samples unless the row say
      - supply: parked_low_v (review_parked_low), parked_over_vdd_mv (review_parked_high),
        parked_high_v printed without a row
      - parked_low_v 0.233 V at ff_3v6_105 (RA and RB, 5 ns after EN falls, back within 50 mV of VREF
-       after 52 ns) and 0.791 V at ss_3v0_m40; parked_high_v 1.325 V at ff_3v6_105 (P) and 1.295 V at
-       ss_3v0_m40; parked_over_vdd_mv 0 at both (signoff sim of supply on commit 2677ef6). The
-       105 C run that ss_3v0_m40 adds for idd_powerdown gave 0.383 V, which the row does not judge
+       after 52 ns), 0.383 V at ss_3v0_105, 0.524 V at tt_3v3_27 and 0.791 V at ss_3v0_m40;
+       parked_high_v at most 1.325 V (P, ff_3v6_105); parked_over_vdd_mv 0 at every corner. Signoff
+       sim of supply at ff_3v6_105 and ss_3v0_m40 on commit 52b02c2, at tt_3v3_27 and ss_3v0_105 on
+       commit 7ace14a
      - closed
    * - N8
      - low
      - The two-pair RT sense is linear, but its loop gain falls at full-scale input, where its
        crossover was read only at zero input.
-     - Not changed yet.
-     - loops at zero input only
-     - loops at zero input only
-     - open
+     - Not changed. The loops testbench now repeats the servo and RT probes in each range with the
+       input at full scale (+100 mV at gain 8, +25 mV at gain 32) and checks that the output sits at
+       0.8 V there. It prints them under the same figure names, so each row takes the worse of zero
+       and full-scale input.
+     - loops: pm_rt_deg (review_pm_rt), fc_rt_mhz (review_rt_crossover), pm_servo_deg (pm_servo),
+       fc_servo_mhz (review_servo_crossover)
+     - At full scale the RT crossover at gain 8 falls from 2.28 to 2.11 MHz at ss_3v0_m40, from 2.38
+       to 2.30 MHz at tt_3v3_27 and from 2.98 to 2.92 MHz at ff_3v6_105, and by 1 % or less at gain
+       32. The RT margin moves by 0.6 deg or less (review_pm_rt 53.3 deg at ff_3v6_105, gain 32, zero
+       input), and the servo crossover and margin by under 1 %. Signoff sim of loops on commit
+       52b02c2
+     - closed
    * - N9
      - low
      - The NW trim amplifier senses RA and RB with one split pair, which answers to the square of RA -

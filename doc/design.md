@@ -102,7 +102,7 @@ The sections' conductance per half follows from the terminal current. Over the s
 
 With EN low the bias reference is off and every block pulls its nodes to a rail or to a defined level, so no node floats and the supply draws only leakage. In the core the mirror gates and sources go to VDD and the shunt, copy and sink nodes to VSS, and each X is tied to its own terminal. In fres_ctrl VCN and VC go to VSS, and VCP and VCPB are parked at NW instead of VDD, so no gate swing couples into the wells. The start-up chain is reset, so PM, P and nw_set are parked at NW and NW itself is tied to RA and RB. In the CI run of commit 697d580 the settled power-down current was at most 0.030 uA (ff_3v6_105, limit 2 uA), and the supply testbench took at most 3.54 us to settle after EN fell and drew at most 15.1 pC on the way.
 
-While EN is low a switch in fres_ctrl (XM167, XM168) also ties NW to VREF, and with it the group that the parks join to NW: RA, RB, Q, P and PM. The group is pulled down briefly when EN falls, because VCN and VCNB drop to VSS and their gate charge lands on the terminals. In the supply testbench at ff_3v6_105 RA and RB fell to 0.233 V 5 ns after EN fell and were back within 50 mV of VREF after 52 ns. At ss_3v0_m40 the group stayed above 0.791 V (signoff sim of supply on commit 2677ef6). The review_parked_low and review_parked_high rows keep the group within 0.3 V of the rails, so no well or substrate junction on it conducts.
+While EN is low a switch in fres_ctrl (XM167, XM168) also ties NW to VREF, and with it the group that the parks join to NW: RA, RB, Q, P and PM. The group is pulled down briefly when EN falls, because VCN and VCNB drop to VSS and their gate charge lands on the terminals. In the supply testbench at ff_3v6_105 RA and RB fell to 0.233 V 5 ns after EN fell and were back within 50 mV of VREF after 52 ns. At the other corners the group stayed above 0.383 V (signoff sim of supply at every corner on commits 52b02c2 and 7ace14a). The review_parked_low and review_parked_high rows keep the group within 0.3 V of the rails, so no well or substrate junction on it conducts.
 
 ## Wake-up
 

@@ -131,4 +131,4 @@ None is kept: none meets the row, and the best (attempt 3) has not been through 
 
 review_wake_from_rails was 1.09 us at tt_3v3_27 in the CI run of commit 697d580 (3.06 us from VSS, 4.15 us from 3.3 V). A copy of the wake_ic testbench that saves the parked nodes (signoff sim at tt_3v3_27, cells of commit 360e48f) shows why. In power-down Q is tied to RT, XA and XB to their terminals, P, PM and VCP to NW, and NW to RA and RB, so these nodes form one group with the first stage's divider, and only rnet returns that group to VREF, over several microseconds. The initial conditions on Q, XA and XB moved the whole group, which still sat at 2.47 V (start at 3.3 V) or 0.59 V (start at VSS) when EN rose 0.5 us later. From 2.47 V the bridge and the terminals started about 1.2 V high, P fell to 0.99 V after RUN and the servo took a second swing.
 
-The attempt was a transmission gate (10u/0.5u each side) from NW to VREF while EN is low, in fres_ctrl, which now has a VREF port. The group then sits at VREF before every enable. The spread fell to 0.017 us (3.061 and 3.078 us, the same copy and corner), and the change is kept (commit 351ba0b). On the same cells the other testbenches stayed as in the CI run (signoff sim): gain errors 0.16 and 0.094 % at tt_3v3_27 without mismatch, wake8 and wake32 4.34 and 4.79 us at ss_3v0_m40 vcm 1.4, function 0.203 %FS at ss_3v0_105, and at ff_3v6_105 idd_powerdown 0.0301 uA, pm_a3 56.0 deg, review_pm_rt 53.3 deg and review_pm_nw_trim 76.3 deg. The time to settle after EN falls went from 3.03 to 0.36 us there. By reading, the same gate also holds the group that design review case N7 describes after EN falls; no run reads the lowest parked voltage yet.
+The attempt was a transmission gate (10u/0.5u each side) from NW to VREF while EN is low, in fres_ctrl, which now has a VREF port. The group then sits at VREF before every enable. The spread fell to 0.017 us (3.061 and 3.078 us, the same copy and corner), and the change is kept (commit 351ba0b). On the same cells the other testbenches stayed as in the CI run (signoff sim): gain errors 0.16 and 0.094 % at tt_3v3_27 without mismatch, wake8 and wake32 4.34 and 4.79 us at ss_3v0_m40 vcm 1.4, function 0.203 %FS at ss_3v0_105, and at ff_3v6_105 idd_powerdown 0.0301 uA, pm_a3 56.0 deg, review_pm_rt 53.3 deg and review_pm_nw_trim 76.3 deg. The time to settle after EN falls went from 3.03 to 0.36 us there. The same gate also holds the group that design review case N7 describes after EN falls. The supply testbench now reads that group's lowest voltage (review_parked_low), at least 0.233 V at ff_3v6_105 on commit 52b02c2.
