@@ -369,11 +369,12 @@ the worst over corners, common-mode ends and mismatch samples unless the row say
        and full-scale input.
      - loops: pm_rt_deg (review_pm_rt), fc_rt_mhz (review_rt_crossover), pm_servo_deg (pm_servo),
        fc_servo_mhz (review_servo_crossover)
-     - At full scale the RT crossover at gain 8 falls from 2.28 to 2.11 MHz at ss_3v0_m40, from 2.38
-       to 2.30 MHz at tt_3v3_27 and from 2.98 to 2.92 MHz at ff_3v6_105, and by 1 % or less at gain
-       32. The RT margin moves by 0.6 deg or less (review_pm_rt 53.3 deg at ff_3v6_105, gain 32, zero
-       input), and the servo crossover and margin by under 1 %. Signoff sim of loops on commit
-       52b02c2
+     - At full scale the RT crossover at gain 8 falls from 2.28 to 2.11 MHz at ss_3v0_m40, from 2.27
+       to 2.22 MHz at ss_3v0_105, from 2.38 to 2.30 MHz at tt_3v3_27 and from 2.98 to 2.92 MHz at
+       ff_3v6_105, and by 1 % or less at gain 32. The RT margin moves by 0.6 deg or less
+       (review_pm_rt 53.3 deg at ff_3v6_105, gain 32, zero input), and the servo crossover and margin
+       by under 1 % (review_servo_crossover 0.615 MHz at ss_3v0_105). Signoff sim of loops at
+       tt_3v3_27, ss_3v0_m40 and ff_3v6_105 on commit 52b02c2 and at ss_3v0_105 on commit 7ace14a
      - closed
    * - N9
      - low
