@@ -317,12 +317,17 @@ the worst over corners, common-mode ends and mismatch samples unless the row say
      - medium
      - The forward-bias reading covers RA, RB, Q and PM against NW only, not XA and XB, and not NW
        above the n+ nodes.
-     - The wake testbench now reads XA and XB too. With the NMOS back at VSS there is no p-well to n+
-       junction at NW, and NW above the n+ nodes is still not read.
-     - wake: review_well_bias8/32
+     - The wake testbench now reads XA and XB too. Every NMOS in the cells has its body at VSS, and
+       the only devices in a well at NW are the 69 resistor and replica PMOS of fres_core and the NW
+       buffer's pull device (XM120) in fres_ctrl. A PMOS well holds n+ only as its own tie, so no n+
+       node sits in a well at NW and NW above an n+ node is no junction. The one junction left on NW
+       is its well to the substrate, which conducts only below VSS and is read by review_parked_low.
+     - wake: review_well_bias8/32; reading cells/*.spice and the drawn core
      - review_well_bias32 514 mV at ff_3v6_105, CI run; XA and XB at most 193 mV at ff_3v6_105 vcm=1.1
-       (copy of the wake testbench with signoff sim on the cells of commit 360e48f), below Q
-     - open
+       (copy of the wake testbench with signoff sim on the cells of commit 360e48f), below Q; in
+       build/gds/fres_core.gds from make gds on commit 3511a2e, every n+ shape inside the two NWell
+       shapes is a 0.5 um tie strip (72 pieces) and there is no nBuLay
+     - closed for n+ by reading; the p+ forward bias stays pending under review_well_bias8/32
    * - N5
      - medium
      - Until bias_ok the NW park ties NW to both RA and RB through about 3 kOhm, across the 10 kOhm
@@ -357,27 +362,47 @@ the worst over corners, common-mode ends and mismatch samples unless the row say
      - medium
      - After EN falls the parked nodes form one group held only through rnet, and VCN and VCNB falling
        pull that group down.
-     - The gate added for R2-5 ties NW, and the group with it, to VREF while EN is low. Its effect
-       after EN falls is by reading only.
-     - supply: no row yet for the lowest parked voltage
-     - no run
-     - open
+     - The gate added for R2-5 (XM167 and XM168 in fres_ctrl) ties NW, and the group with it, to VREF
+       while EN is low. The supply testbench now reads the lowest and highest voltage of NW, RA, RB,
+       Q, P and PM after EN falls, against the junction limits of 0.3 V below VSS and above VDD.
+     - supply: parked_low_v (review_parked_low), parked_over_vdd_mv (review_parked_high),
+       parked_high_v printed without a row
+     - parked_low_v 0.233 V at ff_3v6_105 (RA and RB, 5 ns after EN falls, back within 50 mV of VREF
+       after 52 ns), 0.383 V at ss_3v0_105, 0.524 V at tt_3v3_27 and 0.791 V at ss_3v0_m40;
+       parked_high_v at most 1.325 V (P, ff_3v6_105); parked_over_vdd_mv 0 at every corner. Signoff
+       sim of supply at ff_3v6_105 and ss_3v0_m40 on commit 52b02c2, at tt_3v3_27 and ss_3v0_105 on
+       commit 7ace14a
+     - closed
    * - N8
      - low
      - The two-pair RT sense is linear, but its loop gain falls at full-scale input, where its
        crossover was read only at zero input.
-     - Not changed yet.
-     - loops at zero input only
-     - loops at zero input only
-     - open
+     - Not changed. The loops testbench now repeats the servo and RT probes in each range with the
+       input at full scale (+100 mV at gain 8, +25 mV at gain 32) and checks that the output sits at
+       0.8 V there. It prints them under the same figure names, so each row takes the worse of zero
+       and full-scale input.
+     - loops: pm_rt_deg (review_pm_rt), fc_rt_mhz (review_rt_crossover), pm_servo_deg (pm_servo),
+       fc_servo_mhz (review_servo_crossover)
+     - At full scale the RT crossover at gain 8 falls from 2.28 to 2.11 MHz at ss_3v0_m40, from 2.27
+       to 2.22 MHz at ss_3v0_105, from 2.38 to 2.30 MHz at tt_3v3_27 and from 2.98 to 2.92 MHz at
+       ff_3v6_105, and by 1 % or less at gain 32. The RT margin moves by 0.6 deg or less
+       (review_pm_rt 53.3 deg at ff_3v6_105, gain 32, zero input), and the servo crossover and margin
+       by under 1 % (review_servo_crossover 0.615 MHz at ss_3v0_105). Signoff sim of loops at
+       tt_3v3_27, ss_3v0_m40 and ff_3v6_105 on commit 52b02c2 and at ss_3v0_105 on commit 7ace14a
+     - closed
    * - N9
      - low
      - The NW trim amplifier senses RA and RB with one split pair, which answers to the square of RA -
        RB.
-     - Not changed yet; the servo cancels the common shift to first order.
-     - wake: review_nw_tracking8/32
-     - review_nw_tracking8 12.1 mV at ss_3v0_m40, CI run
-     - open, low
+     - Not changed. The lin testbench now reads NW against the midpoint of RA and RB over its sweep,
+       which ends at full scale in both ranges. The square law adds at most 4.5 mV at full scale at
+       gain 8 and 0.3 mV at gain 32 to the error at zero input.
+     - lin: nwmid8_mv and nwmid32_mv, printed without a row, against the 20 mV of
+       review_nw_tracking8/32
+     - nwmid8 15.6 mV at ss_3v0_m40 vcm=1.4 (11.2 mV at zero input) and 12.2 mV at ff_3v6_105
+       vcm=1.4; nwmid32 11.4 mV at ss_3v0_m40 vcm=1.4 and 9.8 mV at ff_3v6_105 vcm=1.4 (signoff sim of
+       lin on commit 52b02c2, both common-mode ends)
+     - closed
    * - N10
      - low
      - The dummy gate load did not match section B (PMOS 3360 against 4368 um2), and dummy_p sits at
