@@ -136,3 +136,7 @@ The attempt was a transmission gate (10u/0.5u each side) from NW to VREF while E
 ## Model gain off at slow and cold
 
 The first version of the model bench fed every block with ideal 10 uA bias currents. At ss_3v0_m40 its gain at 32 came out 0.58 % below the whole amplifier's (signoff sim of the model bench at ss_3v0_m40, commit 3511a2e), while at the other corners the two agreed within 0.32 %. The bias block's own output at that corner is 7.66 uA (10.0 uA at tt_3v3_27, 14.1 uA at ff_3v6_105), so in the amplifier the bridge carries less current and the replica works at a 77 mV drop rather than 100 mV; its conductance then differs from the sections' by a different share of the unit's cubic term. The bench now reads the bias block's output current first and gives it to every other block run, as the bias cell does in the amplifier. The same run then gave -0.15 %.
+
+## Two of 100 gain samples without an operating point
+
+`make spread` (gain over 100 mismatch samples at ss_3v0_m40, vcm 1.4, on the cells of commit 2e52a79) gave no figure for samples 29 and 83. In both the usual operating-point steps failed and so did ngspice's transient fallback (`optran 1 1 1 50n 30u 10u`, the supplies ramped over 10 us), with "timestep too small". The same deck of sample 29 with the fallback's ramp slowed to 20 us over 60 us and a 20 ns step (run by hand in that run's folder) found its operating point and gave 0.70 % (gain 8) and 0.61 % (gain 32), inside the spread of the other 98 samples, so the sample itself is sound. The testbenches keep the faster fallback, which every sample of the sign-off rows passes (20 seeds at each corner and common mode); a slower fallback would cost its time only in the runs that need it, and is the next step if a sign-off sample ever fails the same way.
