@@ -61,6 +61,19 @@ XM177 run_b ramp VSS VSS sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u 
 XM178 RUN run_b VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM179 RUN run_b VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
+* VCN reach hold
+* A small copy of the VCN follower runs from the same gate. While its source cannot reach its level
+* under VDD (a slow supply ramp), its current stops and the RUN ramp is held reset, so the servo keeps
+* its preset instead of winding VC up to the rail. Once RUN is high the hold no longer acts.
+XM190 reach_source drive_p VDD VDD sg13_hv_pmos w=2.5u l=1u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u  $ 0.2 uA, copy of the VCN source
+XM191 reach_sense n_level reach_source reach_source sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ copy of the follower
+XM192 reach_sense reach_sense VSS VSS sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM193 reach_low reach_sense VSS VSS sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ 0.2 uA in reach
+XM194 reach_low IBC VDD VDD sg13_hv_pmos w=0.4u l=20u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u  $ 0.05 uA, trips at a quarter
+XM195 ramp reach_low reach_stack VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ reset
+XM196 reach_stack run_b VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ only before RUN
+XM197 reach_low EN VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ pull
+
 * bridge cascode gates
 XM180 cascode_bridge bias_up cascode_p VSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XM181 cascode_bridge bias_low cascode_p VDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
