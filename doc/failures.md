@@ -136,3 +136,27 @@ The attempt was a transmission gate (10u/0.5u each side) from NW to VREF while E
 ## Model gain off at slow and cold
 
 The first version of the model bench fed every block with ideal 10 uA bias currents. At ss_3v0_m40 its gain at 32 came out 0.58 % below the whole amplifier's (signoff sim of the model bench at ss_3v0_m40, commit 3511a2e), while at the other corners the two agreed within 0.32 %. The bias block's own output at that corner is 7.66 uA (10.0 uA at tt_3v3_27, 14.1 uA at ff_3v6_105), so in the amplifier the bridge carries less current and the replica works at a 77 mV drop rather than 100 mV; its conductance then differs from the sections' by a different share of the unit's cubic term. The bench now reads the bias block's output current first and gives it to every other block run, as the bias cell does in the amplifier. The same run then gave -0.15 %.
+
+## Servo wound up on a slow supply ramp
+
+review_wake_ramp8 and review_wake_ramp32 were 5.17 and 5.52 us at ss_3v0_105, vcm 1.1, on the 10 us ramp (signoff sim of wake_ramp on commit 4f0b252, and the same figures on commit 38acbc3). RUN comes from a fixed delay after bias_ok, so on that ramp it rose at VDD = 1.53 V. The settled VCN there is 2.89 V on a 3.0 V supply, so VCN could not reach its level while VDD was still rising. The servo took VC up with the supply to 2.96 V and VCP down to 0 V, where the plant returns almost no error, and once the ramp ended VC needed about 3.5 us to come back to 2.45 V.
+
+The attempt was a hold on RUN for as long as VCN is out of reach. A small copy of the VCN follower (1u/1u at 0.2 uA, fed from drive_p and gated by n_level) sits beside the real one, and its current is compared with a quarter of its nominal value. While the copy has lost its current, the RUN ramp is held reset. A second device in series with the reset, gated by run_b, stops the hold from acting once RUN is high, so the servo's own overshoot after RUN cannot pull RUN down again. On the 10 us ramp at ss_3v0_105, vcm 1.1, RUN now rises at 2.58 V, VC peaks at 2.72 V (gain 8) and 2.59 V (gain 32) with VCP no lower than 0.15 V, and the slow ramp gives 2.99 and 2.92 us. The 1 us ramp, unchanged at 4.08 and 4.12 us, now sets both rows (signoff sim of wake_ramp on commit 229b5ba).
+
+The change is kept. The other runs on commit 229b5ba, each with signoff sim at one corner and no mismatch, are compared below with the same runs on the cells of commit 38acbc3:
+
+| Testbench | Corner | Figure | Before |
+|---|---|---|---|
+| wake_ramp | ss_3v0_m40, vcm 1.4 | 3.92 and 4.45 us | 4.36 us at most (commit 4f0b252) |
+| wake_ramp | tt_3v3_27, vcm 1.1 | 2.59 and 2.34 us | |
+| wake | ss_3v0_m40, vcm 1.4 | 4.38 and 4.93 us | 4.34 and 4.79 us |
+| wake | ss_3v0_m40, vcm 1.1 | 3.67 and 4.28 us | |
+| wake | ff_3v6_105, vcm 1.1 | 2.83 and 3.14 us, well bias 486 and 526 mV | 2.83 and 3.13 us, 486 and 526 mV |
+| gain | tt_3v3_27, vcm 1.1 and 1.4 | err8 0.063 and 0.200 %, err32 -0.098 and 0.142 % | the same to 1e-5 % |
+| supply | ff_3v6_105, vcm 1.1 | idd_powerdown 0.0304 uA, t_off 0.44 us | 0.0302 uA, 0.44 us |
+| startup | ss_3v0_105 | 0.105 us (bias cell only) | |
+| loops | ff_3v6_105, vcm 1.1 | servo 67.1 deg, A3 56.0 deg, RT loop 40.7 deg | the same within 0.02 deg |
+
+Wake-up at ss_3v0_m40, vcm 1.4, lost 0.14 us at gain 32, so it keeps only 0.07 us against 5 us. A copy of the wake testbench that also saves RUN, the RUN ramp and the hold flag (the generated deck edited and run with ngspice, not committed) shows why. At that corner the preset VC lies above its settled level, and the copy of the follower comes into reach only about 0.2 us after bias_ok, so the RUN ramp starts that much later.
+
+The RT loop's 40.7 deg is below the 45 deg of review_pm_rt on both commits, so it does not come from this change. The CI run of commit 697d580 gave 53.3 deg, and we have not yet looked for the cause.
