@@ -342,17 +342,17 @@ the worst over corners, common-mode ends and mismatch samples unless the row say
      - medium
      - RUN comes from a fixed delay and the preset VC is fixed, so nothing checks that VCN and VCP have
        reached their levels; a slow supply ramp with EN tied high may release RUN at 2 to 2.5 V.
-     - Not changed. On a 10 us ramp RUN rises at 1.40 V (ff_3v6_105) to 1.74 V (ss_3v0_m40). At
-       ss_3v0_105, vcm 1.1, VCN then cannot reach its level, the servo takes VC up with the supply to
-       2.96 V against a settled 2.45 V and VCP to 0 V, and the output settles only 4.2 to 4.5 us after
-       the ramp ends. A fix must hold RUN until VCN and VCP are at their levels or until the supply is
-       up. That is not a small change, and none was tried.
-     - wake_ramp: review_wake_ramp8/32, EN tied to VDD, 10 us and 1 us ramps from 0 V
-     - review_wake_ramp32 5.52 us and review_wake_ramp8 5.17 us at ss_3v0_105 vcm=1.1 on the 10 us
-       ramp (4.53 and 4.18 us from the end of the ramp); at most 4.36 us elsewhere (ss_3v0_m40
-       vcm=1.4, 1 us ramp); signoff sim of wake_ramp on commit 4f0b252 at the four sign-off corners
-       and both common-mode ends
-     - open, pending
+     - fres_ctrl holds the RUN ramp at zero while a small copy of the VCN follower, on the same gate,
+       cannot reach its level under VDD, and only while RUN is low. On the 10 us ramp at ss_3v0_105,
+       vcm 1.1, RUN now rises at 2.58 V rather than 1.53 V, VC peaks at 2.72 V rather than 2.98 V and
+       VCP stays above 0.15 V. VCP's own reach is not sensed, because it was not what limited any run.
+     - wake_ramp: review_wake_ramp8/32, EN tied to VDD, 10 us and 1 us ramps from 0 V; wake, gain,
+       supply, startup and loops at one corner each for the side effects
+     - review_wake_ramp8 4.08 us and review_wake_ramp32 4.45 us at worst (ss_3v0_105 vcm=1.1 and
+       ss_3v0_m40 vcm=1.4, both on the 1 us ramp), against 5.17 and 5.52 us before; signoff sim of
+       wake_ramp on commit 229b5ba at the four sign-off corners and both common-mode ends. wake32 went
+       from 4.79 to 4.93 us at ss_3v0_m40 vcm=1.4 (signoff sim of wake on commits 38acbc3 and 229b5ba)
+     - closed
    * - N7
      - medium
      - After EN falls the parked nodes form one group held only through rnet, and VCN and VCNB falling

@@ -110,7 +110,7 @@ EN high starts the bias reference. The servo must not move until the plant it co
 |---|---|---|
 | bias_low falls | bias_n up (1 uA against 0.1 uA) | the bridge cascode, so P and Q get their 5 uA, and the NW follower's level shifts |
 | bias_ok rises | 0.5 uA into a 6 x 6 um MIM capacitor | the parks of PM, P, nw_set and NW, the VCP sink, the slew-boost guides and section B at gain 32 |
-| RUN rises | 0.5 uA into a 13 x 13 um MIM capacitor | Q from the Rref tap, and servo_amp's second stage from its diode preset |
+| RUN rises | 0.5 uA into a 13 x 13 um MIM capacitor, held at zero while VCN is out of reach | Q from the Rref tap, and servo_amp's second stage from its diode preset |
 
 Until RUN, Q is held at RT and the servo amplifier's second stage is a diode, so the Miller capacitor holds no charge and VC waits near its final level. Q is held at RT rather than at P so that the replica's p+ stays 100 mV lower while the replica is still off.
 
@@ -128,7 +128,26 @@ At RUN the preset leaves VC 80 mV below its final level, and the servo closes th
 
 ### Supply ramp
 
-With EN tied to VDD the sequence starts as soon as the bias reference does, while the supply is still rising. The wake_ramp testbench ramps VDD from 0 V to the corner's supply in 10 us and in 1 us and times the output from VDD at 90 % of its final value to 1 % of the final step. On the 10 us ramp RUN rises at 1.40 V (ff_3v6_105) to 1.74 V (ss_3v0_m40), long before VCN can reach its settled level, because RUN comes from a fixed delay. Where the settled VCN is close to VDD (ss_3v0_105, vcm 1.1, 2.89 V at 3.0 V), the servo then takes VC up with the supply to 2.96 V and VCP down to 0 V, and once the ramp ends VC must come back to 2.45 V. That gave 5.17 us at gain 8 and 5.52 us at gain 32 against 5 us, and both rows are open (design review case N6). The 1 us ramp behaves like an EN edge at full supply and gave at most 4.36 us (ss_3v0_m40, vcm 1.4). All figures are from signoff sim of wake_ramp on commit 4f0b252 at the four sign-off corners and both common-mode ends.
+With EN tied to VDD the sequence starts as soon as the bias reference does, while the supply is still rising. The wake_ramp testbench ramps VDD from 0 V to the corner's supply in 10 us and in 1 us and times the output from VDD at 90 % of its final value to 1 % of the final step.
+
+A fixed delay alone releases RUN far too early on the slow ramp (1.53 V at ss_3v0_105 before the hold below existed). Where the settled VCN is close to VDD (ss_3v0_105, vcm 1.1, 2.89 V at 3.0 V), VCN then cannot reach its level while the supply rises, the servo takes VC up with the supply to 2.96 V and VCP down to 0 V, and VC needs about 3.5 us to come back once the ramp ends. That gave 5.17 us at gain 8 and 5.52 us at gain 32 against 5 us (Design failures, "Servo wound up on a slow supply ramp").
+
+fres_ctrl therefore holds the RUN ramp at zero while VCN is out of reach. A small copy of the VCN follower runs from the same gate (n_level) and the same kind of source, and when its current falls below a quarter of its nominal 0.2 uA the ramp is reset. The hold acts only while RUN is low. Once the servo runs, its own overshoot often takes VCN to the rail for a moment, and that must not stop the servo again. After an EN edge at full supply the hold costs little where the preset VC lies below its settled level (wake testbench at ff_3v6_105, vcm 1.1, under 0.01 us slower). At ss_3v0_m40, where the preset lies above it, the copy comes into reach about 0.2 us after bias_ok, and wake-up at gain 32 there went from 4.79 to 4.93 us (vcm 1.4, signoff sim of wake on commits 38acbc3 and 229b5ba).
+
+The figures below are from signoff sim of wake_ramp on commit 229b5ba, one corner and common-mode end per run, without mismatch. Each time is the worse of the two ramps, and the last column is the supply at which RUN rose on the 10 us ramp.
+
+| Corner | vcm | Gain 8 | Gain 32 | RUN at |
+|---|---|---|---|---|
+| tt_3v3_27 | 1.1 | 2.59 us | 2.34 us | 2.59 V |
+| tt_3v3_27 | 1.4 | 2.57 us | 2.45 us | 2.53 V |
+| ss_3v0_m40 | 1.1 | 3.23 us | 3.78 us | 3.0 V |
+| ss_3v0_m40 | 1.4 | 3.92 us | 4.45 us | 3.0 V |
+| ss_3v0_105 | 1.1 | 4.08 us | 4.12 us | 2.58 V |
+| ss_3v0_105 | 1.4 | 3.68 us | 3.89 us | 2.58 V |
+| ff_3v6_105 | 1.1 | 2.41 us | 2.69 us | 2.48 V |
+| ff_3v6_105 | 1.4 | 2.21 us | 2.59 us | 2.50 V |
+
+In every case the 1 us ramp sets the figure, and it behaves like an EN edge at full supply. At ss_3v0_105, vcm 1.1, the 10 us ramp now gives 2.99 us at gain 8 and 2.92 us at gain 32, and VC peaks at 2.72 V. At ss_3v0_m40 the copy stays out of reach until the ramp ends, so RUN waits for the full supply there. Both rows are met, and design review case N6 is closed.
 
 ## Range change
 
