@@ -351,7 +351,8 @@ the worst over corners, common-mode ends and mismatch samples unless the row say
      - review_wake_ramp8 4.08 us and review_wake_ramp32 4.45 us at worst (ss_3v0_105 vcm=1.1 and
        ss_3v0_m40 vcm=1.4, both on the 1 us ramp), against 5.17 and 5.52 us before; signoff sim of
        wake_ramp on commit 229b5ba at the four sign-off corners and both common-mode ends. wake32 went
-       from 4.79 to 4.93 us at ss_3v0_m40 vcm=1.4 (signoff sim of wake on commits 38acbc3 and 229b5ba)
+       from 4.79 to 4.93 us at ss_3v0_m40 vcm=1.4 and from 3.99 to 4.28 us at vcm=1.1 (signoff sim of
+       wake on commits 38acbc3 and 229b5ba)
      - closed
    * - N7
      - medium

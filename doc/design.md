@@ -132,7 +132,7 @@ With EN tied to VDD the sequence starts as soon as the bias reference does, whil
 
 A fixed delay alone releases RUN far too early on the slow ramp (1.53 V at ss_3v0_105 before the hold below existed). Where the settled VCN is close to VDD (ss_3v0_105, vcm 1.1, 2.89 V at 3.0 V), VCN then cannot reach its level while the supply rises, the servo takes VC up with the supply to 2.96 V and VCP down to 0 V, and VC needs about 3.5 us to come back once the ramp ends. That gave 5.17 us at gain 8 and 5.52 us at gain 32 against 5 us (Design failures, "Servo wound up on a slow supply ramp").
 
-fres_ctrl therefore holds the RUN ramp at zero while VCN is out of reach. A small copy of the VCN follower runs from the same gate (n_level) and the same kind of source, and when its current falls below a quarter of its nominal 0.2 uA the ramp is reset. The hold acts only while RUN is low. Once the servo runs, its own overshoot often takes VCN to the rail for a moment, and that must not stop the servo again. After an EN edge at full supply the hold costs little where the preset VC lies below its settled level (wake testbench at ff_3v6_105, vcm 1.1, under 0.01 us slower). At ss_3v0_m40, where the preset lies above it, the copy comes into reach about 0.2 us after bias_ok, and wake-up at gain 32 there went from 4.79 to 4.93 us (vcm 1.4, signoff sim of wake on commits 38acbc3 and 229b5ba).
+fres_ctrl therefore holds the RUN ramp at zero while VCN is out of reach. A small copy of the VCN follower runs from the same gate (n_level) and the same kind of source, and when its current falls below a quarter of its nominal 0.2 uA the ramp is reset. The hold acts only while RUN is low. Once the servo runs, its own overshoot often takes VCN to the rail for a moment, and that must not stop the servo again. After an EN edge at full supply the hold costs little where the preset VC lies below its settled level (wake testbench at ff_3v6_105, vcm 1.1, under 0.01 us slower). At ss_3v0_m40, where the preset lies above it, the copy comes into reach about 0.2 us after bias_ok, and wake-up at gain 32 there went from 4.79 to 4.93 us at vcm 1.4 and from 3.99 to 4.28 us at vcm 1.1 (signoff sim of wake on commits 38acbc3 and 229b5ba).
 
 The figures below are from signoff sim of wake_ramp on commit 229b5ba, one corner and common-mode end per run, without mismatch. Each time is the worse of the two ramps, and the last column is the supply at which RUN rose on the 10 us ramp.
 

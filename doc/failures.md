@@ -150,13 +150,14 @@ The change is kept. The other runs on commit 229b5ba, each with signoff sim at o
 | wake_ramp | ss_3v0_m40, vcm 1.4 | 3.92 and 4.45 us | 4.36 us at most (commit 4f0b252) |
 | wake_ramp | tt_3v3_27, vcm 1.1 | 2.59 and 2.34 us | |
 | wake | ss_3v0_m40, vcm 1.4 | 4.38 and 4.93 us | 4.34 and 4.79 us |
-| wake | ss_3v0_m40, vcm 1.1 | 3.67 and 4.28 us | |
+| wake | ss_3v0_m40, vcm 1.1 | 3.67 and 4.28 us | 3.67 and 3.99 us |
+| wake | ss_3v0_105, vcm 1.1 | 4.46 and 4.56 us | 4.45 and 4.54 us |
 | wake | ff_3v6_105, vcm 1.1 | 2.83 and 3.14 us, well bias 486 and 526 mV | 2.83 and 3.13 us, 486 and 526 mV |
 | gain | tt_3v3_27, vcm 1.1 and 1.4 | err8 0.063 and 0.200 %, err32 -0.098 and 0.142 % | the same to 1e-5 % |
 | supply | ff_3v6_105, vcm 1.1 | idd_powerdown 0.0304 uA, t_off 0.44 us | 0.0302 uA, 0.44 us |
 | startup | ss_3v0_105 | 0.105 us (bias cell only) | |
 | loops | ff_3v6_105, vcm 1.1 | servo 67.1 deg, A3 56.0 deg, RT loop 40.7 deg | the same within 0.02 deg |
 
-Wake-up at ss_3v0_m40, vcm 1.4, lost 0.14 us at gain 32, so it keeps only 0.07 us against 5 us. A copy of the wake testbench that also saves RUN, the RUN ramp and the hold flag (the generated deck edited and run with ngspice, not committed) shows why. At that corner the preset VC lies above its settled level, and the copy of the follower comes into reach only about 0.2 us after bias_ok, so the RUN ramp starts that much later.
+Wake-up at ss_3v0_m40 lost 0.14 us at gain 32 at vcm 1.4, where it keeps only 0.07 us against 5 us, and 0.29 us at vcm 1.1. A copy of the wake testbench that also saves RUN, the RUN ramp and the hold flag (the generated deck edited and run with ngspice, not committed) shows why. At that corner the preset VC lies above its settled level, and the copy of the follower comes into reach only about 0.2 us after bias_ok, so the RUN ramp starts that much later.
 
 The RT loop's 40.7 deg is below the 45 deg of review_pm_rt on both commits, so it does not come from this change. The CI run of commit 697d580 gave 53.3 deg, and we have not yet looked for the cause.
