@@ -100,7 +100,7 @@ VQ inp 0 {bridge}
 * INN follows OUT less the balance level, so OUT settles at VC
 EFB inn_s 0 out 0 1
 VSHIFT inn_s inn {shift}
-XDUT inp inn out ibias en en vdd 0 servo_amp
+XDUT inp inn out ibias en {run} vdd 0 servo_amp
 CL out 0 2p
 """
 
@@ -321,12 +321,12 @@ def balanced(sweep, vos_s):
 
 
 def servo_block(corner, balance):
-    """servo_amp: its offset with OUT held at each range's balance level, its unity-gain frequency,
-    and its supply current on and off."""
+    """servo_amp: its offset with OUT held at each range's balance level, its open-loop answer, its
+    supply current, and the level it holds VC at until RUN."""
     bridge = corner.vcm + 0.05
     offsets = {}
     for rng in (0, 1):
-        body = SERVO.format(**corner.values(bridge=bridge, shift=balance[rng, corner.vcm] - bridge))
+        body = SERVO.format(**corner.values(bridge=bridge, shift=balance[rng, corner.vcm] - bridge, run="en"))
         figures = corner.run(f"servo_{rng}", body, "op\nlet vos = v(inn) - v(inp)\necho \"vos_v = $&vos\"\n"
                              "let idd = -i(vdd)\necho \"idd_a = $&idd\"", ("vos_v",))
         offsets[rng] = figures["vos_v"]
@@ -341,9 +341,13 @@ echo "gbw_hz = $&gbw"
 """
     body = SERVO_AC.format(**corner.values(bridge=bridge, shift=balance[1, corner.vcm] - bridge))
     figures = corner.run("servo_ac", body, control, ("gbw_hz", "idd_a"))
+
+    # the level VC is held at until RUN
+    body = SERVO.format(**corner.values(bridge=bridge, shift=balance[1, corner.vcm] - bridge, run="0"))
+    preset = corner.run("servo_preset", body, "op\nlet vc = v(out)\necho \"preset_v = $&vc\"", ("preset_v",))
     plot = corner.raw("servo_ac.raw")
     gain = trace(plot, "v(out)") / (trace(plot, "v(inp)") - trace(plot, "v(fb)"))
-    return {"vos": offsets, "gbw": figures["gbw_hz"], "idd": figures["idd_a"],
+    return {"vos": offsets, "gbw": figures["gbw_hz"], "idd": figures["idd_a"], "preset": preset["preset_v"],
             "freq": np.real(trace(plot, "frequency")), "gain": gain}
 
 
@@ -436,18 +440,16 @@ def opamp_wake(corner):
 
 def servo_wake(corner, balance):
     body = SERVO.format(**corner.values(bridge=corner.vcm + 0.05, shift=balance[1, corner.vcm] - corner.vcm - 0.05,
-                                        enable=corner.enable_pulse()))
+                                        enable=corner.enable_pulse(), run="en"))
     return supply_record(corner, "servo_tran", body)[1]
 
 
-def plant_wake(corner, balance):
-    """The resistor plant from enable with VC at its balance: the start-up sequence's RUN, the
-    preset level of VC, and the plant's supply record."""
-    body = PLANT.format(**plant_deck_values(corner, balance[1, corner.vcm], corner.enable_pulse()))
-    plot, record = supply_record(corner, "plant_tran", body, "v(run) v(xctrl.vc_mid)")
-    t = trace(plot, "time")
-    record["t_run"] = edge_time(t, trace(plot, "v(run)"), corner.vdd / 2) - ENABLE_AT
-    record["vc_preset"] = float(np.interp(DISABLE_AT - 1e-7, t, trace(plot, "v(xctrl.vc_mid)")))
+def plant_wake(corner, vc_preset):
+    """The resistor plant from enable with VC at the servo's preset, as it is until RUN: the time to
+    RUN, and the plant's supply record."""
+    body = PLANT.format(**plant_deck_values(corner, vc_preset, corner.enable_pulse()))
+    plot, record = supply_record(corner, "plant_tran", body, "v(run)")
+    record["t_run"] = edge_time(trace(plot, "time"), trace(plot, "v(run)"), corner.vdd / 2) - ENABLE_AT
     return record
 
 
@@ -635,11 +637,11 @@ def main():
     bias = bias_wake(corner)
     opamp = opamp_wake(corner)
     servo_record = servo_wake(corner, balance)
-    plant = plant_wake(corner, balance)
+    plant = plant_wake(corner, servo["preset"])
     parameter("t_bias_us", 1e6 * bias["t_bias"], "us", "bias", "enable to 90 % of an output current")
     parameter("t_run_us", 1e6 * plant["t_run"], "us", "plant", "enable to RUN in the start-up sequence")
     parameter("t_amp_us", 1e6 * opamp["t_amp"], "us", "opamp", "follower from enable to 1 % of 0.6 V")
-    parameter("vc_preset_v", plant["vc_preset"], "V", "plant", "VC held until RUN")
+    parameter("vc_preset_v", servo["preset"], "V", "servo_amp", "VC held until RUN")
     # the wake rows run at both common-mode ends, so the model does too and gives their mean
     balances = {(rng, vcm): balanced(zero_row(sweeps[f"{rng}_{vcm}"]), servo["vos"][rng])
                 for rng in NOMINAL for vcm in NONLIN_VCM}
@@ -652,7 +654,7 @@ def main():
                 raise SystemExit("the servo amplifier's and the plant's AC runs do not share their frequencies")
             f_c = model.servo_crossover(freq, servo["gain"], k_p)
             k_dc = plant_gain(zero_row(sweeps[f"{rng}_{vcm}"]), balances[rng, vcm])
-            t_servo = model.servo_settling(balances[rng, vcm] - plant["vc_preset"], k_dc, f_c, SERVO_BAND_V)
+            t_servo = model.servo_settling(balances[rng, vcm] - servo["preset"], k_dc, f_c, SERVO_BAND_V)
             parameter(f"fc_servo{gain}_vcm{vcm}_mhz", f_c / 1e6, "MHz", "servo_amp, plant",
                       f"servo crossover, gain {gain}, vcm {vcm} V")
             parameter(f"t_servo{gain}_vcm{vcm}_us", 1e6 * t_servo, "us", "servo_amp, plant",
