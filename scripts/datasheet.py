@@ -434,16 +434,30 @@ def plot_gain(plots, rows, models, corners):
                 axis.errorbar(vcm + 0.008 * (index - 1.5), mean,
                               yerr=[[mean - min(values)], [max(values) - mean]],
                               fmt="o", ms=3, capsize=2, color=colour[name])
-        axis.set_title(f"gain {gain}")
-        axis.set_xlabel("input common mode (V)")
-        axis.grid(alpha=0.3)
-    axes[0].set_ylabel("gain error (%)")
-    axes[1].legend(fontsize=7)
-    figure.tight_layout()
+    finish_ranges(figure, axes, "input common mode (V)", "gain error (%)")
     plots.save(figure, "gain_vs_vcm", "Gain error against common mode",
                "Gain error against input common mode at each corner. Lines are the model. Points are the "
                "transistor gain rows at vcm 1.1 and 1.4 V, the mean of the mismatch samples with bars "
                "to their least and greatest.")
+
+
+def finish_ranges(figure, axes, xlabel, ylabel):
+    """Titles, labels and legend of a pair of panels, gain 8 on the left and gain 32 on the right."""
+    for axis, gain in zip(axes, (8, 32)):
+        axis.set_title(f"gain {gain}")
+        axis.set_xlabel(xlabel)
+        axis.grid(alpha=0.3)
+    axes[0].set_ylabel(ylabel)
+    axes[1].legend(fontsize=7)
+    figure.tight_layout()
+
+
+def finish_log(figure, axis, xlabel, ylabel):
+    axis.set_xlabel(xlabel)
+    axis.set_ylabel(ylabel)
+    axis.grid(alpha=0.3, which="both")
+    axis.legend(fontsize=7)
+    figure.tight_layout()
 
 
 def plot_nonlinearity(plots, models, corners):
@@ -454,12 +468,7 @@ def plot_nonlinearity(plots, models, corners):
             curve = model["curves"][f"nonlin{gain}"]
             vcm = model["nonlin_curve_vcm"][str(gain)]
             axis.plot(curve[:, 0], curve[:, 1], color=colour[name], label=f"{name}, vcm {vcm:g} V")
-        axis.set_title(f"gain {gain}")
-        axis.set_xlabel("input (mV)")
-        axis.grid(alpha=0.3)
-    axes[0].set_ylabel("error from best line (% FS)")
-    axes[1].legend(fontsize=7)
-    figure.tight_layout()
+    finish_ranges(figure, axes, "input (mV)", "error from best line (% FS)")
     plots.save(figure, "nonlinearity", "Nonlinearity against input",
                "Deviation from the best straight line against differential input, as a share of the "
                "0.8 V full-scale output, from the model at each corner, at the common-mode end (1.1 or "
@@ -510,11 +519,7 @@ def plot_noise(plots, rows, models, corners):
         if not points:
             raise DatasheetError(f"row noise32 has no value at {name}")
         axis.plot([1e5] * len(points), points, "o", ms=4, color=colour[name])
-    axis.set_xlabel("frequency (Hz)")
-    axis.set_ylabel("input noise (nV/rtHz)")
-    axis.grid(alpha=0.3, which="both")
-    axis.legend(fontsize=7)
-    figure.tight_layout()
+    finish_log(figure, axis, "frequency (Hz)", "input noise (nV/rtHz)")
     plots.save(figure, "noise", "Input noise density",
                "Input-referred noise density from the model at each corner. Dots are the noise32 row "
                "(.noise at 100 kHz, gain 32) from the transistors.")
@@ -560,11 +565,7 @@ def plot_current(plots, models, corners):
         curve = model["curves"]["current_vs_rate"]
         axis.loglog(curve[:, 0], curve[:, 1], color=colour[name], label=name)
     axis.set_xlim(left=1)
-    axis.set_xlabel("reads per second")
-    axis.set_ylabel("average supply current (uA)")
-    axis.grid(alpha=0.3, which="both")
-    axis.legend(fontsize=7)
-    figure.tight_layout()
+    finish_log(figure, axis, "reads per second", "average supply current (uA)")
     plots.save(figure, "current_vs_rate", "Average current against read rate",
                "Average supply current against read rate from the model at each corner, from 1 read/s to "
                "continuous operation.")
