@@ -238,17 +238,18 @@ the worst over corners, common-mode ends and mismatch samples unless the row say
        1.4); make crossings
      - nonlin8 0.144 %FS at ss_3v0_105 vcm=1.1; gain8 1.72 % at ss_3v0_m40 vcm=1.4 sample 1; gain32
        1.85 % at ss_3v0_m40 vcm=1.4 sample 1, CI run; gain sigma over 20 samples at ss_3v0_m40, vcm
-       1.4, 0.73 % at gain 8 and 0.80 % at gain 32 (CI run, against about 0.5 % aimed); make spread was
-       started and stopped after 3 of its 100 samples for lack of time, so no 100-sample figure is
-       recorded for the present cells
-     - rows closed; the 0.5 % spread aim and the 100-sample record are open
+       1.4, 0.73 % at gain 8 and 0.80 % at gain 32 (CI run); make spread on the cells of commit 2e52a79
+       gave 0.58 % and 0.63 % sigma over 98 of 100 samples, worst 1.63 % and 1.81 %, with two samples
+       that found no operating point in that run (doc/records.md)
+     - rows closed; the spread stays above the 0.5 % sigma aimed, which is a budget of the plan and not a
+       limit
    * - V5
      - medium
      - Offset margin: 1.38 mV sigma from 30 samples, with a 95 % upper bound near 1.77 mV.
      - Fold sinks and load mirror of the op-amp enlarged.
      - offset: offset32; make offset100
-     - offset32 1.16 mV at tt_3v3_27, sigma of 30 samples, CI run; make offset100 gave 1.059 mV sigma
-       over 100 samples on the cells of commit df9448d, with the op-amps and bias as now; not repeated
+     - offset32 1.16 mV at tt_3v3_27, sigma of 30 samples, CI run; make offset100 gave 1.068 mV sigma
+       over 100 samples on the cells of commit 2e52a79 (doc/records.md)
      - closed
    * - V6
      - medium
