@@ -145,14 +145,14 @@ XM91 minus RA rt_tail rt_tail sg13_hv_pmos w=32u l=4u ng=1 as=10.88p ad=10.88p p
 XM93 plus RT rt_tail rt_tail sg13_hv_pmos w=32u l=4u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u  $ 128 um2
 XM92 minus RB rt_tail_b rt_tail_b sg13_hv_pmos w=32u l=4u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u  $ 128 um2
 XM94 plus RT rt_tail_b rt_tail_b sg13_hv_pmos w=32u l=4u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u  $ 128 um2
-XM95 minus minus VSS VSS sg13_hv_nmos w=8u l=6u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  $ load diode, 2.5 uA, 48 um2 at W/L 4/3, which puts the minus pole near twice the RT crossover
-XM102 minus minus VSS VSS sg13_hv_nmos w=8u l=6u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  $ load diode
-XM96 plus plus VSS VSS sg13_hv_nmos w=8u l=6u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  $ load diode
-XM103 plus plus VSS VSS sg13_hv_nmos w=8u l=6u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  $ load diode
-XM97 PM minus VSS VSS sg13_hv_nmos w=8u l=6u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  $ sink, x2 of the diode
-XM98 PM minus VSS VSS sg13_hv_nmos w=8u l=6u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  $ sink
-XM99 PM minus VSS VSS sg13_hv_nmos w=8u l=6u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  $ sink
-XM100 PM minus VSS VSS sg13_hv_nmos w=8u l=6u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  $ sink
+XM95 minus minus VSS VSS sg13_hv_nmos w=6u l=8u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u  $ load diode, 2.5 uA, 48 um2 at W/L 3/4, which puts the minus pole well above the RT crossover
+XM102 minus minus VSS VSS sg13_hv_nmos w=6u l=8u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u  $ load diode
+XM96 plus plus VSS VSS sg13_hv_nmos w=6u l=8u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u  $ load diode
+XM103 plus plus VSS VSS sg13_hv_nmos w=6u l=8u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u  $ load diode
+XM97 PM minus VSS VSS sg13_hv_nmos w=6u l=8u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u  $ sink, x2 of the diode
+XM98 PM minus VSS VSS sg13_hv_nmos w=6u l=8u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u  $ sink
+XM99 PM minus VSS VSS sg13_hv_nmos w=6u l=8u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u  $ sink
+XM100 PM minus VSS VSS sg13_hv_nmos w=6u l=8u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u  $ sink
 XM166 rt_tail_b enb VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ pull
 
 
