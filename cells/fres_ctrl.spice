@@ -145,7 +145,7 @@ XM91 minus RA rt_tail rt_tail sg13_hv_pmos w=32u l=4u ng=1 as=10.88p ad=10.88p p
 XM93 plus RT rt_tail rt_tail sg13_hv_pmos w=32u l=4u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u  $ 128 um2
 XM92 minus RB rt_tail_b rt_tail_b sg13_hv_pmos w=32u l=4u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u  $ 128 um2
 XM94 plus RT rt_tail_b rt_tail_b sg13_hv_pmos w=32u l=4u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u  $ 128 um2
-XM95 minus minus VSS VSS sg13_hv_nmos w=6u l=8u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u  $ load diode, 2.5 uA, 48 um2 at W/L 3/4, which puts the minus pole well above the RT crossover
+XM95 minus minus VSS VSS sg13_hv_nmos w=6u l=8u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u  $ load diode, 2.5 uA, 48 um2 at W/L 3/4 to lift the minus pole over the RT crossover. A shorter L offsets RT through the sink's output conductance.
 XM102 minus minus VSS VSS sg13_hv_nmos w=6u l=8u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u  $ load diode
 XM96 plus plus VSS VSS sg13_hv_nmos w=6u l=8u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u  $ load diode
 XM103 plus plus VSS VSS sg13_hv_nmos w=6u l=8u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u  $ load diode
