@@ -164,4 +164,33 @@ The change is kept. The other runs on commit 229b5ba, each with signoff sim at o
 
 Wake-up at ss_3v0_m40 lost 0.14 us at gain 32 at vcm 1.4, where it keeps only 0.07 us against 5 us, and 0.29 us at vcm 1.1. A copy of the wake testbench that also saves RUN, the RUN ramp and the hold flag (the generated deck edited and run with ngspice, not committed) shows why. At that corner the preset VC lies above its settled level, and the copy of the follower comes into reach only about 0.2 us after bias_ok, so the RUN ramp starts that much later.
 
-The RT loop's 40.7 deg is below the 45 deg of review_pm_rt on both commits, so it does not come from this change. The CI run of commit 697d580 gave 53.3 deg, and we have not yet looked for the cause.
+The RT loop's 40.7 deg is below the 45 deg of review_pm_rt on both commits, so it does not come from this change. The CI run of commit 697d580 gave 53.3 deg at the loops testbench's default vcm of 1.25 V. The cause is in the next entry.
+
+## RT loop margin at low common mode
+
+review_pm_rt was 40.7 deg at ff_3v6_105, vcm 1.1 (gain 32, crossover 3.88 MHz), against 53.3 deg at 2.93 MHz at the loops testbench's default vcm of 1.25 V (signoff sim of loops at each common mode on commit b197e7e). The sign-off rows run that testbench at 1.25 V only, so the low end of the common-mode range had not been judged.
+
+The RT loop integrates at PM, where the sink meets the two bridge sources, so its crossover is the sink's transconductance over the capacitance of the group P, RT, PM and Q. We read the loop gain against frequency and the operating points in a copy of the loops deck that keeps only the RT runs and prints the devices' operating points (run with ngspice on the same models, not committed). The pairs, tails, load diodes and sink sit at the same point at both common modes (pair gm 28.9 uS, diodes and sink 13.0 uS each, all within 0.1 %). What moves is the replica. At vcm 1.1 VCP sits at 0.69 V and PM at 1.04 V, so the replica PMOS have 0.35 V of gate drive and are nearly off, and their channel capacitance leaves the PM group. The mid-band loop gain rises by 3 dB and the crossover walks up a phase curve that hardly changes with common mode (-120 deg at 2.5 MHz and -150 deg at 5 MHz at both). That curve is set by the pole at the minus node, where two 4u/12u diodes (26 uS together) drive six 48 um2 gates (about 0.9 pF), which puts it near 4.4 MHz, right at the crossover.
+
+Both attempts raise that pole and leave the mid-band gain where it was. The load diodes and the sink (XM95 to XM100, XM102, XM103) keep their 48 um2 of gate area, and so their threshold matching, at a higher W/L, and the sink-to-diode ratio that sets the mid-band gain is unchanged. The figures, the worse of the two ranges:
+
+| Corner, vcm | Run | 4u/12u | 8u/6u | 6u/8u |
+|---|---|---|---|---|
+| ff_3v6_105, 1.1 | signoff sim of loops | 40.7 deg, 3.81 MHz | 54.4 deg, 4.39 MHz | 48.9 deg, 4.19 MHz |
+| ff_3v6_105, 1.1 | RT-only copy | 40.7 deg, 3.88 MHz | 54.4 deg, 4.44 MHz | 48.9 deg, 4.25 MHz |
+| ff_3v6_105, 1.25 | signoff sim of loops (4u/12u), RT-only copy | 53.3 deg, 2.92 MHz | 66.5 deg, 3.30 MHz | 61.8 deg, 3.19 MHz |
+| ff_3v6_105, 1.4 | RT-only copy | not run | 69.5 deg, 2.82 MHz | |
+| ss_3v0_m40, 1.1 | RT-only copy | 58.2 deg, 2.40 MHz | 69.1 deg, 2.70 MHz | |
+| ss_3v0_m40, 1.4 | RT-only copy | not run | 66.5 deg, 2.63 MHz | 62.4 deg, 2.51 MHz |
+| tt_3v3_27, 1.1, gain | signoff sim of gain | err8 0.063 %, err32 -0.098 % | 0.129 %, -0.027 % | 0.092 %, -0.067 % |
+| tt_3v3_27, 1.4, gain | signoff sim of gain | err8 0.200 %, err32 0.142 % | 0.414 %, 0.372 % | 0.296 %, 0.245 % |
+| ss_3v0_m40, 1.4, wake | signoff sim of wake | 4.38 and 4.93 us | 4.38 and 4.92 us | 4.38 and 4.93 us |
+
+The 4u/12u gain and wake figures are those of the previous entry (commit 229b5ba, the same cells). The RT-only copy has no full-scale runs. Its figures at ff_3v6_105 were within 0.1 deg of the signoff runs' at both common modes.
+
+1. 8u/6u (commit 945b819). The diodes' gm went from 13.0 to 23.2 uS, the margin rose by 11 to 14 deg everywhere it was run, and the crossover rose a little, because the loop gain no longer falls early at the minus pole. The cost is in gain. The sink works at VDS = PM, about 1.0 to 1.35 V, and the diodes at their own VGS of 0.71 V, and the shorter sink has more channel-length modulation, so the loop settles with RT 1.7 mV below the midpoint at ff_3v6_105, vcm 1.1 (0.6 mV with 4u/12u), and 2.4 mV at vcm 1.4. That moved the gain error by up to +0.23 % at tt_3v3_27, vcm 1.4.
+2. 6u/8u (commit 4df5b63). RT sits 1.1 mV below the midpoint at ff_3v6_105, vcm 1.1, and the gain error moves by at most +0.10 %, for 48.9 deg there.
+
+The 6u/8u sizing is kept. It meets review_pm_rt with 3.9 deg to spare at ff_3v6_105, vcm 1.1, and costs half the gain shift of 8u/6u. On the kept cells the other loops at ff_3v6_105, vcm 1.1, stayed within 0.9 deg (A1 67.0 deg against 67.8 deg, servo 67.1 deg, nullator 66.4 deg, NW trim 77.4 deg), and review_well_bias32 was 256 mV at ss_3v0_m40, vcm 1.4 (wake run above, no run before the change). ss_3v0_105, where review_rt_crossover was lowest in the CI run of commit 697d580 (2.24 MHz), was not run for either attempt. The crossover rose at every point that was run. A signoff sim of loops at ss_3v0_m40, vcm 1.4, on 8u/6u was stopped before it finished, to free its core.
+
+Note that the mirror's current mismatch grows with its gm/ID (3.7 per volt at 4u/12u, 6.7 at 8u/6u) at the same threshold spread, which moves RT further from the midpoint in a mismatch sample. No mismatch samples were run for either attempt.
