@@ -179,8 +179,8 @@ Both attempts raise that pole and leave the mid-band gain where it was. The load
 | ff_3v6_105, 1.1 | signoff sim of loops | 40.7 deg, 3.81 MHz | 54.4 deg, 4.39 MHz | 48.9 deg, 4.19 MHz |
 | ff_3v6_105, 1.1 | RT-only copy | 40.7 deg, 3.88 MHz | 54.4 deg, 4.44 MHz | 48.9 deg, 4.25 MHz |
 | ff_3v6_105, 1.25 | signoff sim of loops (4u/12u), RT-only copy | 53.3 deg, 2.92 MHz | 66.5 deg, 3.30 MHz | 61.8 deg, 3.19 MHz |
-| ff_3v6_105, 1.4 | RT-only copy | not run | 69.5 deg, 2.82 MHz | |
-| ss_3v0_m40, 1.1 | RT-only copy | 58.2 deg, 2.40 MHz | 69.1 deg, 2.70 MHz | |
+| ff_3v6_105, 1.4 | RT-only copy | not run | 69.5 deg, 2.82 MHz | 64.6 deg, 2.71 MHz |
+| ss_3v0_m40, 1.1 | RT-only copy | 58.2 deg, 2.40 MHz | 69.1 deg, 2.70 MHz | 65.1 deg, 2.59 MHz |
 | ss_3v0_m40, 1.4 | RT-only copy | not run | 66.5 deg, 2.63 MHz | 62.4 deg, 2.51 MHz |
 | tt_3v3_27, 1.1, gain | signoff sim of gain | err8 0.063 %, err32 -0.098 % | 0.129 %, -0.027 % | 0.092 %, -0.067 % |
 | tt_3v3_27, 1.4, gain | signoff sim of gain | err8 0.200 %, err32 0.142 % | 0.414 %, 0.372 % | 0.296 %, 0.245 % |
