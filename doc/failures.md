@@ -164,13 +164,11 @@ The change is kept. The other runs on commit 229b5ba, each with signoff sim at o
 
 Wake-up at ss_3v0_m40 lost 0.14 us at gain 32 at vcm 1.4, where it keeps only 0.07 us against 5 us, and 0.29 us at vcm 1.1. A copy of the wake testbench that also saves RUN, the RUN ramp and the hold flag (the generated deck edited and run with ngspice, not committed) shows why. At that corner the preset VC lies above its settled level, and the copy of the follower comes into reach only about 0.2 us after bias_ok, so the RUN ramp starts that much later.
 
-The RT loop's 40.7 deg is below the 45 deg of review_pm_rt on both commits, so it does not come from this change. The CI run of commit 697d580 gave 53.3 deg, and we have not yet looked for the cause.
+The RT loop's 40.7 deg is below the 45 deg of review_pm_rt on both commits, so it does not come from this change. The CI run of commit 697d580 gave 53.3 deg at the loops testbench's default vcm of 1.25 V. The cause is in the entry RT loop margin at low common mode.
 
 ## Layout: wire resistance of the section buses
 
 The rows of the drawn core are judged on a capacitance-only extraction, in signoff/fres_core.toml and in every bench of signoff/flovra.toml. To read r_x with the wiring, signoff/fres_core.toml was run once by hand with `parasitics = "rc"` (signoff run on the cells of commit 7c8d5f6, 1549 s for its spec check). r_x at the ports stayed small (0.64 Ohm at tt_3v3_27, 0.46 Ohm at ss_3v0_m40, 1.09 Ohm at ff_3v6_105) and the X error and headroom rows held, but the gain-32 to gain-8 conductance ratio fell to 0.9887 to 0.9893 of 31/7 at the three corners, against 0.9999 on the capacitance-only extraction and a row of 0.995 to 1.005. With the wiring, section B, which lies further along the buses than section A, delivers about 1.1 % less than its unit count, so the gain at 32 would read about 1 % lower than the sign-off runs show. No attempt has been made yet. Wider or doubled RA, RB, XA and XB buses, or feeding them from the middle of the column, are the candidates; the resistance extraction also makes the spec check of that configuration about five times slower, which is why CI keeps the capacitance-only one.
-
-The RT loop's 40.7 deg is below the 45 deg of review_pm_rt on both commits, so it does not come from this change. The CI run of commit 697d580 gave 53.3 deg at the loops testbench's default vcm of 1.25 V. The cause is in the next entry.
 
 ## RT loop margin at low common mode
 
