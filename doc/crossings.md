@@ -1,11 +1,13 @@
 # Crossings outside the sign-off corners
 
-`make crossings` runs the gain, linearity, function and wake testbenches at three crossings of the specification's ranges that the sign-off corners do not cover (`crossings/crossings.toml`). The figures below come from the same benches run one by one with `signoff sim crossings/crossings.toml BENCH --corner CROSSING --samples 0` on the cells of commit 697d580 (2026-12-25), with the floating-resistor core extracted from its layout. Note that the target runs gain with 20 mismatch samples at both common-mode ends, and that part was not run for these cells: the gain figures here are without mismatch, at the testbench's default common mode of 1.25 V. Linearity and wake-up ran at vcm 1.1 and 1.4.
+`make crossings` runs the gain, linearity, function and wake testbenches at three crossings of the specification's ranges that the sign-off corners do not cover (`crossings/crossings.toml`). The figures below come from `make crossings` on the cells of commit d619b9c (2026-12-25), with the floating-resistor core extracted from its layout (capacitance only). Gain ran with 20 fixed-seed mismatch samples at both common-mode ends, the other testbenches without mismatch at vcm 1.1 and 1.4.
 
-| Crossing | err8 % | err32 % | nl8 %FS (vcm 1.1 / 1.4) | nl32 %FS (vcm 1.1 / 1.4) | func err %FS | wake t8 / t32 us, worst |
+| Crossing | err8 %, least / greatest (sigma) | err32 %, least / greatest (sigma) | nl8 %FS (vcm 1.1 / 1.4) | nl32 %FS (vcm 1.1 / 1.4) | func err %FS | wake t8 / t32 us, worst |
 |---|---|---|---|---|---|---|
-| ss MOS, 3.0 V, -40 C, rppd low (ss_3v0_m40_rlow) | 0.164 | 0.106 | 0.067 / 0.045 | 0.0052 / 0.0036 | 0.055 | 2.76 / 2.32 |
-| ff MOS, 3.0 V, 105 C (ff_3v0_105) | -0.074 | -0.270 | 0.143 / 0.024 | 0.0097 / 0.0017 | 0.357 | 3.75 / 3.91 |
-| ff MOS, 3.6 V, -40 C, rppd high (ff_3v6_m40_rhigh) | 0.377 | 0.125 | 0.070 / 0.038 | 0.0095 / 0.0061 | 0.216 | 3.43 / 4.03 |
+| ss MOS, 3.0 V, -40 C, rppd low (ss_3v0_m40_rlow) | -0.40 / 1.16 (0.45) | -0.64 / 1.22 (0.51) | 0.067 / 0.045 | 0.0052 / 0.0036 | 0.055 | 2.69 / 3.15 |
+| ff MOS, 3.0 V, 105 C (ff_3v0_105) | -1.03 / 0.54 (0.35) | -1.56 / 0.46 (0.44) | 0.143 / 0.024 | 0.0097 / 0.0017 | 0.357 | 3.77 / 3.93 |
+| ff MOS, 3.6 V, -40 C, rppd high (ff_3v6_m40_rhigh) | -0.67 / 1.11 (0.41) | -0.94 / 1.06 (0.46) | 0.070 / 0.039 | 0.0095 / 0.0061 | 0.216 | 3.43 / 4.03 |
 
-Every figure is inside the specification's limits. The two cases that were open at ff_3v6_m40_rhigh on earlier cells (0.61 %FS gain-8 nonlinearity at vcm 1.4, and a function testbench that stopped at the range change) are gone. At the slow, cold crossing with rppd low, which asks most of the unit pairs, the settled gain-8 state has VCN at 2.59 V and VCP at 0.162 V at vcm 1.1 (2.51 V and 0.216 V at vcm 1.4), inside the 0.1 V floor and VDD - 0.25 V ceiling. That reading comes from a copy of the wake testbench that also saves VCN and VCP, run on the cells of commit 5d39918, which differ from these only in the servo's Miller capacitor; the copy is not committed. The wake testbench at the crossings also reads the p+ to NW forward bias, which reaches 510 mV at ff_3v0_105 (gain 32, vcm 1.1), as at ff_3v6_105 in the sign-off run.
+Every figure is inside the specification's limits. The linearity testbench found no operating point at ss_3v0_m40_rlow, vcm 1.4, in that run, even with its transient fallback, as two gain samples did in `make spread` (`doc/failures.md`). Its deck, run again by hand in the same folder with the fallback's supply ramp slowed to 20 us over 60 us, gave the figures in the table (0.045 and 0.0036 %FS). The wake testbench at the crossings also reads the p+ to NW forward bias, which reaches 510 mV at ff_3v0_105 (gain 32, vcm 1.1), as at ff_3v6_105 in the sign-off run, and 291 mV and 250 mV at the two cold crossings.
+
+The present cells differ from those of commit d619b9c by the hold on the RUN ramp (commit 229b5ba) and the RT loop's diodes and sink at 6u/8u (commit 4df5b63); the crossings were not run again on them.

@@ -17,7 +17,7 @@ These runs take too long for every CI run, so they are made by hand with the Mak
 
 Every figure lies inside the specification's 3 %, and the mean plus three sigma is 2.13 % and 2.25 %. The spread is above the 0.5 % sigma that the plan budgets. Samples 29 and 83 found no operating point in that run, even with the testbench's transient fallback. Run again by hand with a slower fallback (the supplies ramped over 20 us in a 60 us transient), they gave 0.70 % and 0.61 % (sample 29) and 0.33 % and 0.28 % (sample 83). `doc/failures.md` has the details.
 
-The cells of commit 2e52a79 differ from the present ones only by the hold on the RUN ramp in fres_ctrl (commit 229b5ba), which acts during start-up alone; on the gain testbench at tt_3v3_27 the two agreed to 1e-5 % (signoff sim on both, recorded in `doc/failures.md`).
+The cells of commit 2e52a79 differ from the present ones by the hold on the RUN ramp in fres_ctrl (commit 229b5ba), which acts during start-up alone (on the gain testbench at tt_3v3_27 the two agreed to 1e-5 %, signoff sim on both), and by the RT loop's diodes and sink at 6u/8u (commit 4df5b63), which moved the gain error at tt_3v3_27 by up to +0.10 % without mismatch (`doc/failures.md`). Neither record was made again on the present cells.
 
 ## Crossings
 
