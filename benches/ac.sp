@@ -10,9 +10,9 @@ VSEQ seq cm 0
 XDUT inp inn out vref en range vdd 0 flovra
 
 .control
-* when the usual steps fail, the operating point comes from a 30 us transient with the supplies
-* ramped over 10 us, as at power-up with EN high
-optran 1 1 1 50n 30u 10u
+* when the usual steps fail, the operating point comes from a 60 us transient with the supplies
+* ramped over 20 us, as at power-up with EN high
+optran 1 1 1 20n 60u 20u
 ac dec 20 1k 100meg
 let gain8 = db((v(out) - v(vref)) / (v(inp) - v(inn)))
 meas ac g8_low find gain8 at=1k

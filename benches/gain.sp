@@ -16,9 +16,9 @@ BSEQ seq cm v=pwl(v(sweep), 0, 0, 2, -{fs}, 6, {fs})
 XDUT inp inn out vref en range vdd 0 flovra
 
 .control
-* when the usual steps fail, the operating point comes from a 30 us transient with the supplies
-* ramped over 10 us, as at power-up with EN high
-optran 1 1 1 50n 30u 10u
+* when the usual steps fail, the operating point comes from a 60 us transient with the supplies
+* ramped over 20 us, as at power-up with EN high
+optran 1 1 1 20n 60u 20u
 * 75 % of full scale: +-75 mV at gain 8, at sweep points 2 and 6
 dc VSWEEP 0 6 1
 let g8 = (v(out)[6] - v(out)[2]) / (v(inp)[6] - v(inn)[6] - v(inp)[2] + v(inn)[2])

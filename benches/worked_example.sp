@@ -19,7 +19,7 @@ set num_threads=1
 * P's the reference
 save all @n.xdut.xrnet.xrf1_6.nr1[ibody] @n.xdut.xrnet.xrf2_6.nr1[ibody]
 save @n.xdut.xrnet.xrref1_0.nr1[ibody] @n.xdut.xctrl.xm33.nsg13_hv_pmos[ids]
-optran 1 1 1 50n 30u 10u
+optran 1 1 1 20n 60u 20u
 dc VSWEEP 0 2 1
 
 let vd = v(inp) - v(inn)

@@ -141,7 +141,7 @@ VSEQ seq cm 0
 
 .control
 set num_threads=1
-optran 1 1 1 50n 30u 10u
+optran 1 1 1 20n 60u 20u
 {control}
 echo "loop_runs = {2 * 2 * (len(RUNS) + len(FULL_SCALE_RUNS))}"
 .endc

@@ -121,4 +121,4 @@ make datasheet                          # doc/datasheet.md from the last signoff
 
 `flovra/model.py` gives the amplifier's gain, nonlinearity, offset, noise, wake-up time and duty-cycled average current from the parameters of its blocks, one function a quantity. The command bench `model` (`flovra/model_bench.py`) finds those parameters at each corner from block runs only: the bias cell's output current, rnet's resistors, the op-amp's open-loop gain, noise, offset spread and wake-up, the servo amplifier's offset and unity-gain frequency, and the resistor plant (fres_ctrl, fres_core, fres_nullator and rnet with VC swept in place of the servo) for the floating resistor's conductance where the servo balances, its noise, its offset spread and the start-up sequence. It then runs the gain testbench on the whole amplifier and prints model.gain32_err_pct, the row model_gain32. The datasheet's records that are too long for CI come from the model and say so: the nonlinearity over the whole input range at every corner and the average current from one read per second to continuous.
 
-Design failures met on the way are in `doc/failures.md`. `doc/design_review.rst` is the review table: every case found by reading the plan and the circuit, its fix, the run or row that covers it and where it stands.
+The datasheet is `doc/datasheet.md`, made by `make datasheet` from a signoff run. Records too long for CI (offset and gain spread over 100 samples, the crossings) are in `doc/records.md` and `doc/crossings.md`, and `doc/design.md` explains the circuit with a worked example. Design failures met on the way are in `doc/failures.md`. `doc/design_review.rst` is the review table: every case found by reading the plan and the circuit, its fix, the run or row that covers it and where it stands.

@@ -139,7 +139,7 @@ The first version of the model bench fed every block with ideal 10 uA bias curre
 
 ## Two of 100 gain samples without an operating point
 
-`make spread` (gain over 100 mismatch samples at ss_3v0_m40, vcm 1.4, on the cells of commit 2e52a79) gave no figure for samples 29 and 83. In both the usual operating-point steps failed and so did ngspice's transient fallback (`optran 1 1 1 50n 30u 10u`, the supplies ramped over 10 us), with "timestep too small". The same deck of sample 29 with the fallback's ramp slowed to 20 us over 60 us and a 20 ns step (run by hand in that run's folder) found its operating point and gave 0.70 % (gain 8) and 0.61 % (gain 32), inside the spread of the other 98 samples, so the sample itself is sound. The testbenches keep the faster fallback, which every sample of the sign-off rows passes (20 seeds at each corner and common mode); a slower fallback would cost its time only in the runs that need it, and is the next step if a sign-off sample ever fails the same way.
+`make spread` (gain over 100 mismatch samples at ss_3v0_m40, vcm 1.4, on the cells of commit 2e52a79) gave no figure for samples 29 and 83. In both the usual operating-point steps failed and so did ngspice's transient fallback (`optran 1 1 1 50n 30u 10u`, the supplies ramped over 10 us), with "timestep too small". The same deck of sample 29 with the fallback's ramp slowed to 20 us over 60 us and a 20 ns step (run by hand in that run's folder) found its operating point and gave 0.70 % (gain 8) and 0.61 % (gain 32), inside the spread of the other 98 samples, so the sample itself is sound. On the cells with the RT loop at 6u/8u the same happened to two sign-off samples (gain at tt_3v3_27 vcm 1.1 sample 3 and ss_3v0_m40 vcm 1.4 sample 20, in the CI run of commit 2b5f93e), and in that run's folders the slower fallback gave 0.45 and 0.38 % and 0.85 and 0.82 %. The DC testbenches (gain, lin, ac, noise, offset) and the loops bench now use the slower fallback, which costs its time only in the runs that need it. The same CI run also stopped the loops bench at ss_3v0_m40 after its 30-minute time-out, with the machine shared; that bench now has 60 minutes and is listed first, so it starts with the gain samples.
 
 ## Servo wound up on a slow supply ramp
 
@@ -168,7 +168,9 @@ The RT loop's 40.7 deg is below the 45 deg of review_pm_rt on both commits, so i
 
 ## Layout: wire resistance of the section buses
 
-The rows of the drawn core are judged on a capacitance-only extraction, in signoff/fres_core.toml and in every bench of signoff/flovra.toml. To read r_x with the wiring, signoff/fres_core.toml was run once by hand with `parasitics = "rc"` (signoff run on the cells of commit 7c8d5f6, 1549 s for its spec check). r_x at the ports stayed small (0.64 Ohm at tt_3v3_27, 0.46 Ohm at ss_3v0_m40, 1.09 Ohm at ff_3v6_105) and the X error and headroom rows held, but the gain-32 to gain-8 conductance ratio fell to 0.9887 to 0.9893 of 31/7 at the three corners, against 0.9999 on the capacitance-only extraction and a row of 0.995 to 1.005. With the wiring, section B, which lies further along the buses than section A, delivers about 1.1 % less than its unit count, so the gain at 32 would read about 1 % lower than the sign-off runs show. No attempt has been made yet. Wider or doubled RA, RB, XA and XB buses, or feeding them from the middle of the column, are the candidates; the resistance extraction also makes the spec check of that configuration about five times slower, which is why CI keeps the capacitance-only one.
+The rows of the drawn core are judged on a capacitance-only extraction, in signoff/fres_core.toml and in every bench of signoff/flovra.toml. To read r_x with the wiring, signoff/fres_core.toml was run once by hand with `parasitics = "rc"` (signoff run on the cells of commit 7c8d5f6, 1549 s for its spec check). r_x at the ports stayed small (0.64 Ohm at tt_3v3_27, 0.46 Ohm at ss_3v0_m40, 1.09 Ohm at ff_3v6_105) and the X error and headroom rows held, but the gain-32 to gain-8 conductance ratio fell to 0.9887 to 0.9893 of 31/7 at the three corners, against 0.9999 on the capacitance-only extraction and a row of 0.995 to 1.005. With the wiring, section B, which lies further along the buses than section A, delivers about 1.1 % less than its unit count, so the gain at 32 would read about 1 % lower than the sign-off runs show. The resistance extraction also makes the spec check of that configuration about five times slower, which is why CI keeps the capacitance-only one.
+
+One attempt so far, on branch `buses` (commit cd5741c, not on main): a 1 um Metal3 strap and a 1 um Metal4 strap along every RA, RB, XA, XB, RPQ and RPM bus, joined to the Metal2 at every row by two Via2 and two Via3. The kit's DRC and LVS and our own layout rules were clean (`make layout`). With wire resistance the ratio came to 0.99713 at tt_3v3_27, 0.99721 at ss_3v0_m40 and 0.99692 at ff_3v6_105 (signoff run of a copy of signoff/fres_core.toml with `parasitics = "rc"` and only the ratio testbench), and the capacitance-only configuration still passed. The straps more than double the capacitance of those nets (RA 101 to 230 fF, XA 149 to 403 fF, RPM 123 to 502 fF). On the whole amplifier with the strapped core, bw8 and bw32 at tt_3v3_27, the loop margins at ff_3v6_105 and wake-up at ss_3v0_m40, vcm 1.4 (4.37 and 4.92 us against 4.38 and 4.93 us) moved little (signoff sim, one corner each). The change is not on main, because the whole sign-off run has not been made on it.
 
 ## RT loop margin at low common mode
 
