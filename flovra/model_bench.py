@@ -602,7 +602,7 @@ def main():
                       f"nonlinearity of the cubic, gain {gain}, vcm {vcm} V")
         # the figure is the mean of the two ends, as the datasheet holds it against the rows' mean
         figures[f"nonlin{gain}_pct_fs"] = float(np.mean([figure for figure, _, _ in ends]))
-        worst = max(ends)
+        worst = max(ends, key=lambda end: end[0])
         curves[f"nonlin{gain}"] = worst[2]
         nonlin_vcm[str(gain)] = worst[1]
     curves["gain_vs_vcm"] = [
