@@ -15,7 +15,7 @@ OUT = ROOT / "build" / "gds" / "fres_core.gds"
 
 LAYER = {"nBuLay": (32, 0), "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal2": (10, 0),
          "pSD": (14, 0), "Via1": (19, 0), "Via2": (29, 0), "Metal3": (30, 0), "NWell": (31, 0),
-         "ThickGateOx": (44, 0)}
+         "ThickGateOx": (44, 0), "Via3": (49, 0), "Metal4": (50, 0)}
 TEXT = {"Metal2": (10, 25), "Metal3": (30, 25)}
 
 # device rules (um), from the kit's sg13_hv PCells
@@ -26,6 +26,7 @@ ENDCAP = 0.18       # gate past Activ
 TAB = 0.48          # gate past Activ on the contact side
 WELL = 0.62         # NWell around thick-oxide Activ
 BUS = 0.5           # Metal2 bus width in the array
+STRAP = 1.0         # Metal3 and Metal4 over the resistor's buses
 STUB = 0.2          # Metal2 stub width
 TRACK = 0.4         # Metal3 track width
 TRACK_PITCH = 1.5
@@ -255,6 +256,11 @@ def draw_array(draw):
         for place in places:
             draw.rect("Metal2", place - BUS / 2, bottom, place + BUS / 2, top)
             draw.label("Metal2", net, place, top - 1.0)
+
+    # Metal3 and Metal4 straps over the resistor's buses, joined at every row
+    for net in far_nets + terminal_nets:
+        for place in buses[net]:
+            strap(draw, place, bottom, top, len(order))
     side_nets = {net for row in side_devices() for net in row[1:5]}
     drops = [(net, place, bottom) for net, places in buses.items() if net in far_nets or net in side_nets
              for place in places]
@@ -266,6 +272,15 @@ def draw_array(draw):
         # the p-well and the NWell are apart, so their tie buses meet on a track
         drops += [(UNIT_N_BODY, place, bottom) for place in ties["n"] + ties["p"]]
     return buses, drops, (0.0, x_far_right + BUS_PITCH * len(far_nets)), top
+
+
+def strap(draw, x, bottom, top, rows):
+    for layer in ("Metal3", "Metal4"):
+        draw.rect(layer, x - STRAP / 2, bottom, x + STRAP / 2, top)
+    for row in range(rows):
+        for y in (row * PITCH + 2.0, row * PITCH + 5.0):
+            draw.rect("Via2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+            draw.rect("Via3", x - 0.095, y + 0.505, x + 0.095, y + 0.695)
 
 
 def isolation_ring(draw, x0, y0, x1, y1, side_contacts):
