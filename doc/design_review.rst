@@ -41,8 +41,10 @@ the worst over corners, common-mode ends and mismatch samples unless the row say
      - fres_core_dc: rx_ohm (row rx of signoff/fres_core.toml) and ratio32_8
      - rx 1.06 Ohm at ff_3v6_105, 0.62 Ohm at tt_3v3_27 and 0.45 Ohm at ss_3v0_m40 against 15 Ohm
        (signoff run of signoff/fres_core.toml on commit 4a514c3); the extraction is capacitance only, so
-       the wire resistance of the X buses is not in it; ratio32_8 0.99986 to 0.99994 in the same run
-     - closed for the loop; wire resistance open
+       the wire resistance of the X buses is not in it; ratio32_8 0.99986 to 0.99994 in the same run.
+       With wire resistance, ratio32_8 0.99692 to 0.99721 on the strapped buses of commit cd5741c
+       (signoff run of a copy of signoff/fres_core.toml with parasitics = "rc", ratio testbench only)
+     - closed for the loop and the ratio; r_x with wire resistance not run on the strapped core
    * - R1-3
      - medium
      - A plain two-stage amplifier gives about 66 dB into the first stage's 16 kOhm load, a 1.6 % gain

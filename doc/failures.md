@@ -168,4 +168,14 @@ The RT loop's 40.7 deg is below the 45 deg of review_pm_rt on both commits, so i
 
 ## Layout: wire resistance of the section buses
 
-The rows of the drawn core are judged on a capacitance-only extraction, in signoff/fres_core.toml and in every bench of signoff/flovra.toml. To read r_x with the wiring, signoff/fres_core.toml was run once by hand with `parasitics = "rc"` (signoff run on the cells of commit 7c8d5f6, 1549 s for its spec check). r_x at the ports stayed small (0.64 Ohm at tt_3v3_27, 0.46 Ohm at ss_3v0_m40, 1.09 Ohm at ff_3v6_105) and the X error and headroom rows held, but the gain-32 to gain-8 conductance ratio fell to 0.9887 to 0.9893 of 31/7 at the three corners, against 0.9999 on the capacitance-only extraction and a row of 0.995 to 1.005. With the wiring, section B, which lies further along the buses than section A, delivers about 1.1 % less than its unit count, so the gain at 32 would read about 1 % lower than the sign-off runs show. No attempt has been made yet. Wider or doubled RA, RB, XA and XB buses, or feeding them from the middle of the column, are the candidates; the resistance extraction also makes the spec check of that configuration about five times slower, which is why CI keeps the capacitance-only one.
+The rows of the drawn core are judged on a capacitance-only extraction, in signoff/fres_core.toml and in every bench of signoff/flovra.toml. To read r_x with the wiring, signoff/fres_core.toml was run once by hand with `parasitics = "rc"` (signoff run on the cells of commit 7c8d5f6, 1549 s for its spec check). r_x at the ports stayed small (0.64 Ohm at tt_3v3_27, 0.46 Ohm at ss_3v0_m40, 1.09 Ohm at ff_3v6_105) and the X error and headroom rows held, but the gain-32 to gain-8 conductance ratio fell to 0.9887 to 0.9893 of 31/7 at the three corners, against 0.9999 on the capacitance-only extraction and a row of 0.995 to 1.005. With the wiring, section B, which lies further along the buses than section A, delivers about 1.1 % less than its unit count, so the gain at 32 would read about 1 % lower than the sign-off runs show. The resistance extraction also makes the spec check of that configuration about five times slower, which is why CI keeps the capacitance-only one.
+
+The ratio was read with wiring from a copy of signoff/fres_core.toml under build/ with `parasitics = "rc"` and only the ratio testbench and its row. On the unchanged core, `signoff sim` of that copy at ff_3v6_105 gave 0.98868, as in the hand run above.
+
+| Attempt | Change | ratio32_8 with wiring (tt_3v3_27, ss_3v0_m40, ff_3v6_105) | Kept |
+|---|---|---|---|
+| 1 | Metal3 and Metal4 straps, 1 um wide, over every RA, RB, XA, XB, RPQ and RPM bus, joined to the Metal2 by two Via2 and two Via3 in every row | 0.99713, 0.99721, 0.99692 | yes |
+
+Attempt 1 is commit cd5741c. `make layout` ran clean on it (kit DRC 0 violations, kit LVS match, signoff extract, layout_rules 0 violations), and `signoff run` of the copy passed in 891 s with -j 2 (890 s for its spec check, against 139 s for the one corner run on the unstrapped core). The extracted netlist holds 3842 resistors against 2005 without the straps, and other jobs shared the machine during both runs. The straps run the full column, so each bus has five times the width of its Metal2 alone, and the loss of section B falls from about 1.1 % to about 0.3 %. The margin to the row's floor of 0.995 is about 0.002 at ff_3v6_105. On the same commit `signoff run signoff/fres_core.toml -j 2`, the capacitance-only configuration of CI, passed in 281 s, with ratio32_8 0.99986 to 0.99994 and the planted fault caught by lvs.
+
+The straps also raise the capacitance-only loads of the resistor's nets, RA from 100.6 to 229.5 fF, XA from 149.4 to 403.2 fF and RPM from 122.5 to 501.7 fF (doc/layout.md). The benches of signoff/flovra.toml were not run on the strapped core, and the X error, r_x and headroom rows were not run with wiring on it. Attempt 1 met the row at all three corners, so no second layout was drawn. We tried no narrower strap or single level, which would carry less capacitance and leave less margin.

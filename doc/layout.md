@@ -4,7 +4,7 @@ The floating-resistor core is the only drawn block of Flovra. `scripts/draw_fres
 
 ![fres_core](fres_core_layout.png)
 
-The picture is written by `make layout` (`scripts/layout_png.py` in `klayout -zz`). NWell, Activ, pSD, GatPoly and Metal1 to Metal3 are shown.
+The picture is written by `make layout` (`scripts/layout_png.py` in `klayout -zz`). NWell, Activ, pSD, GatPoly and Metal1 to Metal3 are shown. In the array the Metal3 straps hide the resistor's Metal2 buses, and Metal4 is left out.
 
 ## Floorplan
 
@@ -22,6 +22,8 @@ The unit array is one column of 71 rows at a 6.8 um pitch. Each row holds one un
 
 Each row reaches its buses through Metal1 jogs: the terminal jog crosses the middle from the NMOS drain to the PMOS drain, and each far-node jog runs outward from a source. A gate is contacted under its own gate bus, which is why the gate poly runs 0.48 um past Activ on one side. The replica's nets sit between those of side A and side B, and the far buses keep the same order on both sides, so XA and XB each take one inner and one outer place. The extracted capacitance shows the symmetry (table below).
 
+Every RA, RB, XA, XB, RPQ and RPM bus has a Metal3 and a Metal4 strap of 1 um over it for the full length of the column, joined to the Metal2 by two Via2 and two Via3 in every row. A 0.5 um Metal2 bus alone along the 484 um column cost section B about 1.1 % of its conductance against section A when the core was extracted with wire resistance, which put ratio32_8 near 0.989. With the straps each bus has five times the width and the ratio stays inside its row (table below). The gate and tie buses carry almost no current and are not strapped. The straps leave 0.5 um between neighbours, so the wide-line spacing rules hold.
+
 The 69 unit pairs are placed so that every group has its centroid at the middle row. The three groups of seven (section A side A, section A side B and the replica) cannot all use the middle row, so AA takes the middle and one mirrored pair of rows, AB takes the rows at -2, -1 and +3 from the middle and R those at +2, +1 and -3. Every other row is paired with its mirror image and given to the group that is furthest behind its share, which interleaves the two section B groups through the whole column. One dummy row closes each end. Its NMOS has gate, source and drain on VSS and its PMOS has all three on NW. Signoff's LVS drops such shorted devices, and the kit's deck matches with them in place.
 
 The side row holds both sides' shunt, copy, standing-bias, mirror, cascode and pull devices, side B as the mirror image of side A. The PMOS of both sides share one NWell at VDD in the middle of the row, 44 um below the NW well. The shunt and copy pair (MNSA and MNYA) and the mirror pair (MPMA1 and MPMA2) are each drawn as four fingers in the order A B B A around shared sources, and MPBA as two fingers. Every diffusion and every gate finger rises on its own Metal2 stub to the Metal3 track of its net. The array buses that the side row needs (RA, RB, XA, XB and VSS) come down to the first six tracks, and so do both RPM buses, which are joined there. The script shifts the side row sideways, in 0.05 um steps, until no stub runs beside an array bus that comes down past it.
@@ -38,7 +40,7 @@ When `UNIT_N_BODY` in the generator names a net other than VSS, the script puts 
 
 `signoff/fres_core.toml` judges the core on its own at tt_3v3_27, ss_3v0_m40 and ff_3v6_105. One row is the terminal conductance at gain 32 over that at gain 8, against 31/7, with the replica servoed to 1/20 kOhm (`benches/fres_core_ratio.sp`, the nullator loops from `cells/fres_nullator.spice`). The DC testbench `benches/fres_core_dc.sp` adds rows for the X error, r_x and the mirror headroom. The configuration's planted fault removes the via that joins the first replica row to the RPQ bus.
 
-The kit's DRC and LVS, the extraction and the rule script ran in `make layout` on the cells of commit 13f7b3c, with the 1u/13u units, which the later commits leave unchanged in the core.
+The kit's DRC and LVS, the extraction and the rule script ran in `make layout` on commit cd5741c, the first with the straps.
 
 | Check | Command | Result |
 |---|---|---|
@@ -46,23 +48,25 @@ The kit's DRC and LVS, the extraction and the rule script ran in `make layout` o
 | Kit LVS deck | `make layout` | netlists match |
 | Magic and netgen | `signoff extract signoff/fres_core.toml` | wrote build/extracted/fres_core.spice (the match itself is the lvs check below) |
 | LU.b and wide-line spacing | `scripts/layout_rules.py build/gds/fres_core.gds` | 0 violations (87 N+ areas, 73 substrate ties) |
-| Whole configuration | `signoff run signoff/fres_core.toml` in the CI run of commit 697d580 | SIGNOFF PASS (lvs, drc, pex, spec, faults), 23 s |
+| Whole configuration | `signoff run signoff/fres_core.toml -j 2` on commit cd5741c | SIGNOFF PASS (lvs, drc, pex, spec, faults), 281 s |
 | ratio32_8 | same run | 0.99994 at tt_3v3_27, 0.99992 at ss_3v0_m40, 0.99986 at ff_3v6_105 (0.995 to 1.005) |
+| xerr, rx and headroom | same run | worst 0.053 mV, 1.06 Ohm and 113 mV, all at ff_3v6_105 |
 | Fault replica_drain_open | same run | caught by lvs |
+| ratio32_8 with wire resistance | `signoff run` of a copy of `signoff/fres_core.toml` with `parasitics = "rc"` and the ratio testbench only, on commit cd5741c | 0.99713 at tt_3v3_27, 0.99721 at ss_3v0_m40, 0.99692 at ff_3v6_105, 891 s with -j 2 |
 
-Not checked: density (the core is no finished tile) and antennas.
+Not checked: density (the core is no finished tile) and antennas. The X error, r_x and headroom rows have not been run with wire resistance on the strapped core (the dc testbench takes about 25 min a corner that way).
 
 Extracted capacitance of the resistor's nets, from `build/extracted/fres_core.spice` (Magic, capacitance only):
 
 | Net | RA | RB | XA | XB | RPQ | RPM |
 |---|---|---|---|---|---|---|
-| Total (fF) | 100.6 | 100.6 | 149.4 | 149.9 | 64.8 | 122.5 |
+| Total (fF) | 229.5 | 229.1 | 403.2 | 403.4 | 255.6 | 501.7 |
 
-RA couples 6.4 fF to RB, and XA 6.2 fF to XB. These are from `make layout` on the cells of commit 13f7b3c, with the 1u/13u units.
+RA couples 9.4 fF to RB, and XA 9.4 fF to XB. These are from `make layout` on commit cd5741c. Without the straps (commit 13f7b3c) the totals were 100.6, 100.6, 149.4, 149.9, 64.8 and 122.5 fF. RPM sits between the XA and XB straps on both sides, so it gains the most.
 
 ## The core back in Flovra
 
-The comparison below was run on the earlier cells of commit 25ce3af, with 1u/20u units, and has not been repeated for the present ones.
+The comparison below was run on the earlier cells of commit 25ce3af, with 1u/20u units and no straps, and has not been repeated for the present ones. The straps more than double the loads of the resistor's nets, so the bandwidth figures below do not stand for the strapped core.
 
 `signoff/flovra.toml` gives fres_core its layout, so every bench there simulates the extracted core, and the estimated inner wire loads of the core are gone from `cells/flovra.spice`. The figures below come from `signoff sim signoff/flovra.toml gain --corner tt_3v3_27 --samples 0 -j 1` and `signoff sim signoff/flovra.toml ac --corner tt_3v3_27 -j 1` at the decks' common mode of 1.25 V, with and without `--schematic`, all at tt_3v3_27 unless the row names a corner. The last column is the schematic with the old wire loads (30 fF on RA and RB, 10 fF on Q and PM), run from a copy of the project.
 
