@@ -178,4 +178,4 @@ The ratio was read with wiring from a copy of signoff/fres_core.toml under build
 
 Attempt 1 is commit cd5741c. `make layout` ran clean on it (kit DRC 0 violations, kit LVS match, signoff extract, layout_rules 0 violations), and `signoff run` of the copy passed in 891 s with -j 2 (890 s for its spec check, against 139 s for the one corner run on the unstrapped core). The extracted netlist holds 3842 resistors against 2005 without the straps, and other jobs shared the machine during both runs. The straps run the full column, so each bus has five times the width of its Metal2 alone, and the loss of section B falls from about 1.1 % to about 0.3 %. The margin to the row's floor of 0.995 is about 0.002 at ff_3v6_105. On the same commit `signoff run signoff/fres_core.toml -j 2`, the capacitance-only configuration of CI, passed in 281 s, with ratio32_8 0.99986 to 0.99994 and the planted fault caught by lvs.
 
-The straps also raise the capacitance-only loads of the resistor's nets, RA from 100.6 to 229.5 fF, XA from 149.4 to 403.2 fF and RPM from 122.5 to 501.7 fF (doc/layout.md). The benches of signoff/flovra.toml were not run on the strapped core, and the X error, r_x and headroom rows were not run with wiring on it. Attempt 1 met the row at all three corners, so no second layout was drawn. We tried no narrower strap or single level, which would carry less capacitance and leave less margin.
+The straps also raise the capacitance-only loads of the resistor's nets, RA from 100.6 to 229.5 fF, XA from 149.4 to 403.2 fF and RPM from 122.5 to 501.7 fF (doc/layout.md). Of signoff/flovra.toml only the ac testbench at tt_3v3_27 and the loops testbench at ff_3v6_105 were run on the strapped core, and every row held (doc/layout.md, The core back in Flovra). The X error, r_x and headroom rows were not run with wiring on it. Attempt 1 met the row at all three corners, so no second layout was drawn. We tried no narrower strap or single level, which would carry less capacitance and leave less margin.

@@ -68,6 +68,20 @@ RA couples 9.4 fF to RB, and XA 9.4 fF to XB. These are from `make layout` on co
 
 The comparison below was run on the earlier cells of commit 25ce3af, with 1u/20u units and no straps, and has not been repeated for the present ones. The straps more than double the loads of the resistor's nets, so the bandwidth figures below do not stand for the strapped core.
 
+The straps were judged against the unstrapped core of commit d5e581a on the present cells with `signoff sim signoff/flovra.toml ac --corner tt_3v3_27 -j 1` and `signoff sim signoff/flovra.toml loops --corner ff_3v6_105 -j 1`, the unstrapped one from a copy of the project. Every row of both benches was met in both runs.
+
+| Figure | Strapped core (cd5741c) | Unstrapped core (d5e581a) |
+|---|---|---|
+| bw8_mhz at tt_3v3_27 | 1.6087 | 1.5839 |
+| bw32_mhz at tt_3v3_27 | 0.51248 | 0.51182 |
+| pm_null_deg, least | 62.61 | 63.10 |
+| pm_servo_deg, least | 59.75 | 60.50 |
+| pm_rt_deg, least | 56.70 | 53.31 |
+| fc_rt_mhz, least | 2.496 | 2.918 |
+| pm_a3_deg, least | 55.97 | 55.97 |
+
+The loop figures are at ff_3v6_105 only, and the other corners and benches were not run on the strapped core.
+
 `signoff/flovra.toml` gives fres_core its layout, so every bench there simulates the extracted core, and the estimated inner wire loads of the core are gone from `cells/flovra.spice`. The figures below come from `signoff sim signoff/flovra.toml gain --corner tt_3v3_27 --samples 0 -j 1` and `signoff sim signoff/flovra.toml ac --corner tt_3v3_27 -j 1` at the decks' common mode of 1.25 V, with and without `--schematic`, all at tt_3v3_27 unless the row names a corner. The last column is the schematic with the old wire loads (30 fF on RA and RB, 10 fF on Q and PM), run from a copy of the project.
 
 | Figure | Extracted core | Schematic core | Schematic core with wire loads |
