@@ -22,6 +22,7 @@ import matplotlib.pyplot as plt
 
 from flovra.loops import RUNS, TOP, loop_gain, probed_top
 from flovra.measure import MeasureError, edge_time, phase_margin
+from flovra.model_bench import READ_WINDOW_S
 from flovra.model_report import COMPARED, DIFFERENCE_LIMIT
 from flovra.raw import RawError, read_raw, trace
 
@@ -87,6 +88,7 @@ class Row:
     worst: str = ""
     where: str = ""
     values: list = field(default_factory=list)
+    drawn: tuple = ()   # cells that every bench simulates from their extracted layout
 
     @property
     def unit(self):
@@ -127,6 +129,9 @@ def load_config(path):
     corners += config.get("corner", [])
     for spec in config.get("spec", []):
         rows[spec["name"]] = Row(spec["name"], spec, specification=False)
+    drawn = tuple(sorted(cell["name"] for cell in config.get("cell", []) if cell.get("layout")))
+    for row in rows.values():
+        row.drawn = drawn
     if not corners or not rows:
         raise DatasheetError(f"{path}: no corners or no rows")
     return rows, {corner["name"]: corner for corner in corners}
@@ -302,7 +307,11 @@ def conditions(row, corners):
 def source(row):
     if row.spec.get("figure", "").startswith("model."):
         return "model"
-    return " and ".join(sorted({SOURCES[value.netlist] for value in row.values}))
+    sources = sorted({SOURCES[value.netlist] for value in row.values})
+    if row.drawn and "schematic" in sources:
+        # the top level is a schematic, but the drawn cells in it are their extracted layouts
+        sources[sources.index("schematic")] = f"schematic with {', '.join(row.drawn)} extracted"
+    return " and ".join(sources)
 
 
 def guaranteed_table(rows, corners, run, report):
@@ -644,9 +653,11 @@ def application(rows, models, corners, run, plots):
         "",
         f"The average supply current follows from the read rate. The model builds it from the active "
         f"current ({text(figures['idd_active_ma'])} mA), the power-down current "
-        f"({text(figures['idd_powerdown_ua'])} uA), the charge drawn at enable "
-        f"({text(figures['q_enable_nc'])} nC) and the charge drawn after EN falls "
-        f"({text(figures['q_powerdown_nc'])} nC). At {TYPICAL} it gives:",
+        f"({text(figures['idd_powerdown_ua'])} uA), the charge drawn at enable above the active current "
+        f"({text(figures['q_enable_nc'])} nC; negative where the blocks draw less than their active current "
+        f"while they start) and the charge drawn after EN falls above the power-down current "
+        f"({text(figures['q_powerdown_nc'])} nC). Each read keeps EN high for the model's wake-up at gain 32 "
+        f"and a {text(1e6 * READ_WINDOW_S)} us sampling window. At {TYPICAL} it gives:",
         "",
         "| Reads per second | Average current (uA) |",
         "|---|---|",

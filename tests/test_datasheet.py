@@ -116,9 +116,9 @@ def test_datasheet_from_made_up_run(run_folder, tmp_path):
 
     # gain8 at tt_3v3_27 is 0.2, 0.8, 0.4 and 1.0 %; its extremes are at ff_3v6_105
     assert ("| Gain error in the 8 V/V range (`gain8`) | 0.2 | 0.6 | 1.3 | % | at least -3 and at most 3 | "
-            "every corner, vcm 1.1 and 1.4 V, 2 samples | schematic |") in text
+            "every corner, vcm 1.1 and 1.4 V, 2 samples | schematic with fres_core extracted |") in text
     assert "| Active supply current (`idd_active`) | 1 | 1 | 1 | mA |" in text
-    assert "tt_3v3_27, sigma of 30 samples | schematic |" in text
+    assert "tt_3v3_27, sigma of 30 samples | schematic with fres_core extracted |" in text
 
     # open rows: a missed review row, a missed stretch row, a row not measured; met rows stay out
     open_part = text.split("## Open rows")[1].split("## Typical characteristics")[0]
