@@ -33,45 +33,49 @@ At enable, fres_ctrl runs a short start-up sequence before the servo may move: t
 
 ## Results
 
-The figures below come from the CI run of commit 697d580 on a clean clone with an empty HOME (2026-12-25, 2199 s for the signoff run of signoff/flovra.toml, CI wall time 2234 s). Each is the worst value over the corners tt_3v3_27, ss_3v0_m40, ss_3v0_105 and ff_3v6_105, both common-mode ends where the row asks, and 20 or 30 fixed-seed mismatch samples for gain and offset. The floating-resistor core is simulated from its extracted layout, the other blocks from their schematics. That run ended in SIGNOFF OPEN: every missed row is on `signoff/pending`, so nothing here is signed off. `doc/results.md` holds the same table with where each worst value occurred, and signoff/fres_core.toml, the drawn core on its own, ended in SIGNOFF PASS in the same run.
+The figures below come from the CI run of commit 2e0346f on a clean clone with an empty HOME (2026-12-25, signoff run of signoff/flovra.toml 4548 s, CI wall time 4867 s). Each is the worst value over the corners tt_3v3_27, ss_3v0_m40, ss_3v0_105 and ff_3v6_105, both common-mode ends where the row asks, and 20 or 30 fixed-seed mismatch samples for gain and offset. The floating-resistor core is simulated from its extracted layout, the other blocks from their schematics. That run ended in SIGNOFF OPEN: every missed row is on `signoff/pending`, so nothing here is signed off. `doc/results.md` holds the same table with where each worst value occurred, and signoff/fres_core.toml, the drawn core on its own, ended in SIGNOFF PASS in the same run.
 
 | Row | Worst value | Limit | State |
 |---|---|---|---|
-| function_tt | 0.06165 %FS | at most 3 %FS | met |
-| function | 0.4329 %FS | at most 3 %FS | met |
-| gain8 | 1.724 % | at least -3 and at most 3 % | met |
-| gain32 | 1.845 % | at least -3 and at most 3 % | met |
-| nonlin8 | 0.1442 %FS | at most 0.5 %FS | met |
+| function_tt | 0.06075 %FS | at most 3 %FS | met |
+| function | 0.411 %FS | at most 3 %FS | met |
+| gain8 | 1.08 % | at least -3 and at most 3 % | met |
+| gain32 | -1.504 % | at least -3 and at most 3 % | met |
+| nonlin8 | 0.1432 %FS | at most 0.5 %FS | met |
 | nonlin32 | 0.01097 %FS | at most 0.5 %FS | met |
-| nonlin8_stretch | 0.1442 %FS | at most 0.2 %FS | met |
-| bw8 | 1.224 MHz | at least 1 MHz | met |
-| bw32 | 0.3963 MHz | at least 0.25 MHz | met |
-| wake8 | 4.447 us | at most 5 us | met |
-| wake32 | 4.79 us | at most 5 us | met |
-| offset32 | 1.161 mV | at most 1.5 mV | met |
-| idd_active | 0.8609 mA | at most 1.7 mA | met |
-| idd_powerdown | 0.03015 uA | at most 2 uA | met |
+| nonlin8_stretch | 0.1432 %FS | at most 0.2 %FS | met |
+| bw8 | 1.239 MHz | at least 1 MHz | met |
+| bw32 | 0.3965 MHz | at least 0.25 MHz | met |
+| wake8 | 4.474 us | at most 5 us | met |
+| wake32 | 4.919 us | at most 5 us | met |
+| offset32 | 1.163 mV | at most 1.5 mV | met |
+| idd_active | 0.8612 mA | at most 1.7 mA | met |
+| idd_powerdown | 0.03033 uA | at most 2 uA | met |
 | noise32 | 30.45 nV/rtHz | at most 25 nV/rtHz | missed (stretch) |
-| pm_a1 | 66.83 deg | at least 45 deg | met |
-| pm_a2 | 66.88 deg | at least 45 deg | met |
+| pm_a1 | 65.67 deg | at least 45 deg | met |
+| pm_a2 | 65.81 deg | at least 45 deg | met |
 | pm_a3 | 55.97 deg | at least 45 deg | met |
-| pm_servo | 53.85 deg | at least 45 deg | met |
+| pm_servo | 53.4 deg | at least 45 deg | met |
 | bias_startup | 0.1051 us | at most 1 us | met |
-| model_gain32 | not measured | at least -1 and at most 1 % | open |
+| model_gain32 | -0.1739 % | at least -1 and at most 1 % | met |
 | review_a1_open_loop | 104.4 dB | at least 86 dB | met |
 | review_servo_balance | -0.1294 mV | at least -0.3 and at most 0.3 mV | met |
-| review_well_bias8 | 483.7 mV | at most 200 mV | missed |
-| review_well_bias32 | 513.7 mV | at most 200 mV | missed |
-| review_pm_nullator | 60.69 deg | at least 45 deg | met |
-| review_pm_rt | 53.33 deg | at least 45 deg | met |
-| review_pm_nw_trim | 68.66 deg | at least 45 deg | met |
+| review_well_bias8 | 473.8 mV | at most 200 mV | missed |
+| review_well_bias32 | 508.6 mV | at most 200 mV | missed |
+| review_pm_nullator | 60.3 deg | at least 45 deg | met |
+| review_pm_rt | 63.52 deg | at least 45 deg | met |
+| review_pm_nw_trim | 68.63 deg | at least 45 deg | met |
 | review_nw_tracking8 | 12.15 mV | at most 20 mV | met |
-| review_nw_tracking32 | 9.801 mV | at most 20 mV | met |
+| review_nw_tracking32 | 9.8 mV | at most 20 mV | met |
 | review_nw_over_vdd | 0 mV | at most 200 mV | met |
-| review_nw_range | 701.9 mV | at most 200 mV | missed |
-| review_servo_crossover | 0.6145 MHz | at least 0.5 MHz | met |
-| review_rt_crossover | 2.24 MHz | at least 1.7 MHz | met |
-| review_wake_from_rails | 1.093 us | at most 0.2 us | missed |
+| review_nw_range | 691.9 mV | at most 200 mV | missed |
+| review_parked_low | 0.2847 V | at least -0.3 V | met |
+| review_parked_high | 0 mV | at most 300 mV | met |
+| review_servo_crossover | 0.6115 MHz | at least 0.5 MHz | met |
+| review_rt_crossover | 1.943 MHz | at least 1.7 MHz | met |
+| review_wake_from_rails | 0.01608 us | at most 0.2 us | met |
+| review_wake_ramp8 | 4.092 us | at most 5 us | met |
+| review_wake_ramp32 | 4.444 us | at most 5 us | met |
 
 The rows named review_ are the project's own checks of the design review's cases (`doc/design_review.rst`).
 

@@ -126,7 +126,7 @@ The sequence was run at tt_3v3_27 at gain 8 with +18.75 mV across the inputs, vc
 | OUT settled | 3.048 us | | | |
 | Settled | 7.9 us | 2.124 V | 2.571 V | 0.321 V |
 
-At RUN the preset leaves VC 80 mV below its final level, and the servo closes that gap while the first stage settles. The wake rows judge the same event at every corner with the wake testbench, which keeps its own definition of the settled output. The CI run of commit 697d580 gave at most 4.45 us at gain 8 and 4.79 us at gain 32 against the 5 us limit.
+At RUN the preset leaves VC 80 mV below its final level, and the servo closes that gap while the first stage settles. The wake rows judge the same event at every corner with the wake testbench, which keeps its own definition of the settled output. The CI run of commit 2e0346f gave at most 4.47 us at gain 8 (ss_3v0_105, vcm 1.1) and 4.92 us at gain 32 (ss_3v0_m40, vcm 1.4) against the 5 us limit.
 
 ### Supply ramp
 

@@ -180,7 +180,7 @@ Attempt 1 is commit cd5741c. `make layout` ran clean on it (kit DRC 0 violations
 
 The straps also raise the capacitance-only loads of the resistor's nets, RA from 100.6 to 229.5 fF, XA from 149.4 to 403.2 fF and RPM from 122.5 to 501.7 fF (doc/layout.md). Of signoff/flovra.toml only the ac testbench at tt_3v3_27 and the loops testbench at ff_3v6_105 were run on the strapped core, and every row held (doc/layout.md, The core back in Flovra). The X error, r_x and headroom rows were not run with wiring on it. Attempt 1 met the row at all three corners, so no second layout was drawn. We tried no narrower strap or single level, which would carry less capacitance and leave less margin.
 
-On the whole amplifier with the strapped core, wake-up at ss_3v0_m40, vcm 1.4 was 4.37 and 4.92 us against 4.38 and 4.93 us unstrapped (signoff sim of wake, one corner). The straps are on main from the merge of branch buses.
+On the whole amplifier with the strapped core, wake-up at ss_3v0_m40, vcm 1.4 was 4.37 and 4.92 us against 4.38 and 4.93 us unstrapped (signoff sim of wake, one corner). The straps are on main from the merge of branch buses. The CI run of commit 2e0346f on a clean clone, the first whole sign-off run on the strapped core, ended in SIGNOFF OPEN for signoff/flovra.toml with only the three rows of the open list missed (wake8 4.474 us and wake32 4.919 us at worst, review_pm_rt 63.52 deg, review_rt_crossover 1.943 MHz), and in SIGNOFF PASS for signoff/fres_core.toml.
 
 ## RT loop margin at low common mode
 
