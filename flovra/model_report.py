@@ -31,7 +31,8 @@ def row_values(path, row, corner, temp):
     values = []
     with open(path, newline="") as handle:
         for record in csv.DictReader(handle):
-            where = record["where"].split()
+            # "tt_3v3_27 vcm=1.4 sample 3" or "tt_3v3_27, sigma of 30 samples"
+            where = record["where"].replace(",", " ").split()
             if record["row"] != row or not where or where[0] != corner:
                 continue
             at = dict(item.split("=") for item in where[1:] if "=" in item)
