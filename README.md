@@ -79,6 +79,10 @@ The figures below come from the CI run of commit 2e0346f on a clean clone with a
 
 The rows named review_ are the project's own checks of the design review's cases (`doc/design_review.rst`).
 
+### Release
+
+`signoff run signoff/flovra.toml --release` was run once, on commit 2e0346f on a clean clone with an empty HOME (2026-12-25, 4245 s, sharing the machine with a CI run for its first half hour). It ended in SIGNOFF FAIL: 34 of the 37 rows passed, both planted circuit faults were caught, and what stands in the way of a release is the three rows review_well_bias8 (473.8 mV), review_well_bias32 (508.6 mV) and review_nw_range (691.9 mV), all at ff_3v6_105 against 200 mV. Each has three recorded attempts in `doc/failures.md`, but a row may stand at a release only as out_of_reach in the locked limits, and that is not the project's to add. The stretch row noise32 (30.45 nV/rtHz at ss_3v0_105 against 25) gates nothing and did not fail the run. `signoff run signoff/fres_core.toml --release` in the same clone ended in SIGNOFF PASS.
+
 ## Cells and benches
 
 Each leaf block is a SPICE subcircuit in `cells/`, with the reason for each device's size beside it. `cells/flovra.spice` only wires them and carries the wire loads between blocks.
