@@ -210,3 +210,19 @@ The 4u/12u gain and wake figures are those of the previous entry (commit 229b5ba
 The 6u/8u sizing is kept. It meets review_pm_rt with 3.9 deg to spare at ff_3v6_105, vcm 1.1, and costs half the gain shift of 8u/6u. On the kept cells the other loops at ff_3v6_105, vcm 1.1, stayed within 0.9 deg (A1 67.0 deg against 67.8 deg, servo 67.1 deg, nullator 66.4 deg, NW trim 77.4 deg), and review_well_bias32 was 256 mV at ss_3v0_m40, vcm 1.4 (wake run above, no run before the change). ss_3v0_105, where review_rt_crossover was lowest in the CI run of commit 697d580 (2.24 MHz), was not run for either attempt. The crossover rose at every point that was run. A signoff sim of loops at ss_3v0_m40, vcm 1.4, on 8u/6u was stopped before it finished, to free its core.
 
 Note that the mirror's current mismatch grows with its gm/ID (3.7 per volt at 4u/12u, 6.7 at 8u/6u) at the same threshold spread, which moves RT further from the midpoint in a mismatch sample. No mismatch samples were run for either attempt.
+
+## Input noise at 105 C
+
+noise32 (input noise at 100 kHz and gain 32, a stretch row of at most 25 nV/rtHz) read 30.45 nV/rtHz at ss_3v0_105 and 27.19 at ff_3v6_105 in the CI run of commit 2e0346f, against 24.77 at tt_3v3_27 and 21.94 at ss_3v0_m40. The stretch row gates nothing, so that run still ended in SIGNOFF OPEN.
+
+Where it came from, from a copy of that run's noise deck at ss_3v0_105 with ngspice's per-device noise summary (`noise ... 1`, run by hand, not committed), referred to the input: the input pairs of A1 and A2 (XM1, XM2) 359 nV^2/Hz of the 927, their fold sinks (XM3, XM4) 177, their PMOS mirrors (XM7, XM8) 101, the nullator loops' input pairs 133 and their fold sinks 63, and the floating-resistor core about 70. The op-amps' 20 uA a device leaves the 200u/1u pair above weak inversion at 105 C, so its gm is low, and the loads' noise is referred through that same gm.
+
+Each attempt below was run on a copy of the project with `signoff sim` at one corner and common mode at a time (noise at ss_3v0_105; wake at ss_3v0_m40, vcm 1.4, where wake32 had 0.08 us to spare in the CI run; loops at ff_3v6_105), on the cells of commit 2e0346f.
+
+| Attempt | Change | noise32 at ss_3v0_105 | wake32 at ss_3v0_m40, vcm 1.4 | Other runs |
+|---|---|---|---|---|
+| 1 | op-amp tail 40 to 80 uA (XM0 160u/2u), fold sinks 35 to 55 uA (XM3, XM4 88u/10u), Miller capacitors 29u to 39u a side | 26.37 nV/rtHz | 5.022 us, missed | loops at ff_3v6_105: pm_a1 74.5, pm_a3 68.0, pm_nullator 62.7 deg |
+| 2 | 1, and the op-amp input pair 200u/1u to 400u/1u | 25.48 nV/rtHz | 4.859 us | |
+| 3 | 2, and the nullator loops' tails 23 to 35 uA (XMPTA, XMPTB 44u/2u) with their fold sinks 15.6 to 21.6 uA (50u/12u) | 24.51 nV/rtHz | 4.841 us | noise at ff_3v6_105 22.37 and at tt_3v3_27 20.30 nV/rtHz; wake at ss_3v0_105, vcm 1.1, 4.610 and 4.649 us; loops at ff_3v6_105: pm_a1 73.8, pm_a3 55.5, pm_nullator 54.3, pm_servo 59.8 deg |
+
+In attempt 1 the input pair moved further into strong inversion, so its gm rose by only about 1.4 for twice the current (per-device summary of that copy: the pairs fell from 359 to 263 nV^2/Hz), and wake32 at ss_3v0_m40 missed its row by 0.02 us. The wider pair of attempt 2 brought the pair back towards weak inversion, and in that copy wake32 came back to 4.86 us, but the noise still missed. Attempt 3 adds gm to the nullator loops' pairs, the next largest term, and meets the stretch row at the three corners that were run. It costs about 120 uA in the three op-amps and 24 uA in the nullator loops, and the nullator loop's margin at ff_3v6_105 falls from 62.7 to 54.3 deg. Attempt 3 is kept; the whole sign-off run on it is the CI run that the README's results table names.
