@@ -225,4 +225,4 @@ Each attempt below was run on a copy of the project with `signoff sim` at one co
 | 2 | 1, and the op-amp input pair 200u/1u to 400u/1u | 25.48 nV/rtHz | 4.859 us | |
 | 3 | 2, and the nullator loops' tails 23 to 35 uA (XMPTA, XMPTB 44u/2u) with their fold sinks 15.6 to 21.6 uA (50u/12u) | 24.51 nV/rtHz | 4.841 us | noise at ff_3v6_105 22.37 and at tt_3v3_27 20.30 nV/rtHz; wake at ss_3v0_105, vcm 1.1, 4.610 and 4.649 us; loops at ff_3v6_105: pm_a1 73.8, pm_a3 55.5, pm_nullator 54.3, pm_servo 59.8 deg |
 
-In attempt 1 the input pair moved further into strong inversion, so its gm rose by only about 1.4 for twice the current (per-device summary of that copy: the pairs fell from 359 to 263 nV^2/Hz), and wake32 at ss_3v0_m40 missed its row by 0.02 us. The wider pair of attempt 2 brought the pair back towards weak inversion, and in that copy wake32 came back to 4.86 us, but the noise still missed. Attempt 3 adds gm to the nullator loops' pairs, the next largest term, and meets the stretch row at the three corners that were run. It costs about 120 uA in the three op-amps and 24 uA in the nullator loops, and the nullator loop's margin at ff_3v6_105 falls from 62.7 to 54.3 deg. Attempt 3 is kept; the whole sign-off run on it is the CI run that the README's results table names.
+In attempt 1 the input pair moved further into strong inversion, so its gm rose by only about 1.4 for twice the current (per-device summary of that copy: the pairs fell from 359 to 263 nV^2/Hz), and wake32 at ss_3v0_m40 missed its row by 0.02 us. The wider pair of attempt 2 brought the pair back towards weak inversion, and in that copy wake32 came back to 4.86 us, but the noise still missed. Attempt 3 adds gm to the nullator loops' pairs, the next largest term, and meets the stretch row at the three corners that were run. It costs about 120 uA in the three op-amps and 24 uA in the nullator loops, and the nullator loop's margin at ff_3v6_105 falls from 62.7 deg (attempt 1, nullator loops unchanged) to 54.3 deg. Attempt 3 is kept; the whole sign-off run on it is the CI run that the README's results table names.
