@@ -48,9 +48,6 @@ RUNS = (
 FULL_SCALE_RUNS = ("servo", "rt")
 FULL_SCALE_SEQ = {0: 0.05, 1: 0.0125}
 
-# RANGE low (gain 8) and high (gain 32)
-RANGES = (0, 1)
-
 
 def probed_top(text):
     """The top level with each probed net split into a driver side NET_D and the load side NET,
@@ -117,22 +114,24 @@ def ac_runs(rng, run, drives, nets, paths):
     return runs
 
 
-def deck(header, netlist, top, nets, paths, vdd, vcm, rng):
-    """One range's deck: every loop at zero input, then the servo and RT loops at full scale."""
+def deck(header, netlist, top, nets, paths, vdd, vcm):
+    runs = []
     drives = dict(RUNS)
-    runs = ["alter @vdp[acmag]=0"]
-    for run, loops in RUNS:
-        runs += ac_runs(rng, run, loops, nets, paths)
-    runs.append(f"alter @vseq[dc]={FULL_SCALE_SEQ[rng]}\nop\nlet out_fs = v(out) - v(vref)\n"
-                f"echo \"out_fs_{rng} = $&out_fs\"")
-    for run in FULL_SCALE_RUNS:
-        runs += ac_runs(rng, f"{run}_fs", drives[run], nets, paths)
-    runs.append("alter @vseq[dc]=0")
+    for rng in (0, 1):
+        runs.append(f"alterparam rng={rng}\nreset\nalter @vdp[acmag]=0")
+        for run, loops in RUNS:
+            runs += ac_runs(rng, run, loops, nets, paths)
+
+        runs.append(f"alter @vseq[dc]={FULL_SCALE_SEQ[rng]}\nop\nlet out_fs = v(out) - v(vref)\n"
+                    f"echo \"out_fs_{rng} = $&out_fs\"")
+        for run in FULL_SCALE_RUNS:
+            runs += ac_runs(rng, f"{run}_fs", drives[run], nets, paths)
+        runs.append("alter @vseq[dc]=0")
     control = "\n".join(runs)
-    return f"""Flovra loop stability, Tian probes on the top level, range {rng}
+    return f"""Flovra loop stability, Tian probes on the top level
 .include {header}
 .include {netlist}
-.param vdd={vdd} vcm={vcm} rng={rng}
+.param vdd={vdd} vcm={vcm} rng=0
 {top}
 {HARNESS.read_text()}
 VEN en 0 {{vdd}}
@@ -144,7 +143,7 @@ VSEQ seq cm 0
 set num_threads=1
 optran 1 1 1 20n 60u 20u
 {control}
-echo "loop_runs_{rng} = {2 * (len(RUNS) + len(FULL_SCALE_RUNS))}"
+echo "loop_runs = {2 * 2 * (len(RUNS) + len(FULL_SCALE_RUNS))}"
 .endc
 .end
 """
@@ -214,23 +213,12 @@ def main():
     (folder / "probed_netlist.spice").write_text(cut)
     nets.update(inner)
     paths.update(inner_paths)
-    # the two ranges are independent decks, run side by side, one ngspice thread each
-    jobs = []
-    for rng in RANGES:
-        path = folder / f"loops_{rng}.sp"
-        path.write_text(deck(header, folder / "probed_netlist.spice", top, nets, paths, vdd, vcm, rng))
-        log = open(folder / f"loops_{rng}.log", "w")
-        jobs.append((rng, path, log, subprocess.Popen(["ngspice", "-b", str(path)], cwd=folder,
-                                                      stdout=log, stderr=subprocess.STDOUT)))
-    failed = []
-    for rng, path, log, job in jobs:
-        code = job.wait()
-        log.close()
-        if code != 0 or f"loop_runs_{rng} =" not in (folder / f"loops_{rng}.log").read_text():
-            failed.append(str(path))
-    (folder / "loops.log").write_text("".join((folder / f"loops_{rng}.log").read_text() for rng in RANGES))
-    if failed:
-        raise SystemExit(f"ngspice failed on {', '.join(failed)}, see loops_0.log and loops_1.log")
+    path = folder / "loops.sp"
+    path.write_text(deck(header, folder / "probed_netlist.spice", top, nets, paths, vdd, vcm))
+    result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
+    (folder / "loops.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or "loop_runs" not in result.stdout:
+        raise SystemExit(f"ngspice failed on {path}, see loops.log")
     figures(folder, nets, paths)
 
 

@@ -98,27 +98,25 @@ def test_inner_probe_on_a_missing_device_fails():
         probed_netlist(text)
 
 
-def full_scale_deck(monkeypatch, rng):
+def full_scale_deck(monkeypatch):
     from flovra.loops import INNER_PROBES, PROBES, deck
     monkeypatch.chdir(CASES.parent.parent)
     nets = {probe[0]: f"n_{probe[0]}" for probe in PROBES + INNER_PROBES}
-    return deck("header.spice", "netlist.spice", "", nets, {loop: "xdut." for loop in nets}, 3.3, 1.25, rng)
+    return deck("header.spice", "netlist.spice", "", nets, {loop: "xdut." for loop in nets}, 3.3, 1.25)
 
 
 def test_full_scale_runs_follow_each_range(monkeypatch):
     from flovra.loops import FULL_SCALE_RUNS, RUNS
-    gain8, gain32 = full_scale_deck(monkeypatch, 0), full_scale_deck(monkeypatch, 1)
-    for rng, text in ((0, gain8), (1, gain32)):
-        assert f".param vdd=3.3 vcm=1.25 rng={rng}\n" in text
-        assert text.count("ac dec") == 2 * (len(RUNS) + len(FULL_SCALE_RUNS))
-        assert f'echo "loop_runs_{rng} = {2 * (len(RUNS) + len(FULL_SCALE_RUNS))}"' in text
-        assert "write loops_{}_".format(1 - rng) not in text
-        assert text.count("alter @vseq[dc]=0\n") == 1
+    text = full_scale_deck(monkeypatch)
+    assert text.count("ac dec") == 2 * 2 * (len(RUNS) + len(FULL_SCALE_RUNS))
+    assert f'echo "loop_runs = {2 * 2 * (len(RUNS) + len(FULL_SCALE_RUNS))}"' in text
     # +100 mV at gain 8 and +25 mV at gain 32, after the zero-input runs of the range
-    step = gain8.index("alter @vseq[dc]=0.05\n")
-    assert gain8.index("write loops_0_nw_i.raw") < step < gain8.index("write loops_0_rt_fs_v.raw")
-    step = gain32.index("alter @vseq[dc]=0.0125\n")
-    assert gain32.index("write loops_1_nw_i.raw") < step < gain32.index("write loops_1_rt_fs_i.raw")
+    gain8 = text.index("alter @vseq[dc]=0.05\n")
+    assert text.index("write loops_0_nw_i.raw") < gain8 < text.index("write loops_0_rt_fs_v.raw")
+    assert text.index("write loops_0_servo_fs_i.raw") < text.index("alterparam rng=1")
+    gain32 = text.index("alter @vseq[dc]=0.0125\n")
+    assert text.index("write loops_1_nw_i.raw") < gain32 < text.index("write loops_1_rt_fs_i.raw")
+    assert text.count("alter @vseq[dc]=0\n") == 2
 
 
 def test_full_scale_output_is_checked(capsys):

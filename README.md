@@ -99,7 +99,7 @@ Each leaf block is a SPICE subcircuit in `cells/`, with the reason for each devi
 
 `cells/rnet.spice` and `cells/fres_core.spice` are typed out by `scripts/gen_rnet.py` and `scripts/gen_fres_core.py`. fres_core is the only drawn block: `scripts/draw_fres_core.py` draws it with gdstk from the generator's lists, and every bench of `signoff/flovra.toml` simulates its extracted layout (doc/layout.md).
 
-The benches in `benches/` are plain ngspice decks, one for each figure prefix of the limits (func, gain, lin, ac, wake, offset, supply, noise, startup) plus the review benches. The loops bench is a command, `flovra/loops.py`, which cuts Tian probes into a run-time copy of the top level and of fres_ctrl and runs the two ranges as two ngspice decks side by side. Benches drive INP and INN through 50 Ohm, EN and RANGE with 2 ns edges and VREF through 100 Ohm, and load OUT with 10 pF and 100 kOhm to VREF. The wake_ramp testbench instead ties EN to the supply and ramps both from 0 V. Waveforms are reduced by `flovra/post.py`, whose measurement code in `flovra/measure.py` and `flovra/raw.py` has its own tests in `tests/`.
+The benches in `benches/` are plain ngspice decks, one for each figure prefix of the limits (func, gain, lin, ac, wake, offset, supply, noise, startup) plus the review benches. The loops bench is a command, `flovra/loops.py`, which cuts Tian probes into a run-time copy of the top level and of fres_ctrl. Benches drive INP and INN through 50 Ohm, EN and RANGE with 2 ns edges and VREF through 100 Ohm, and load OUT with 10 pF and 100 kOhm to VREF. The wake_ramp testbench instead ties EN to the supply and ramps both from 0 V. Waveforms are reduced by `flovra/post.py`, whose measurement code in `flovra/measure.py` and `flovra/raw.py` has its own tests in `tests/`.
 
 ## Setting up and running
 
