@@ -24,11 +24,11 @@ XMN6 VBT VBN VSS VSS sg13_hv_nmos w=3u l=6u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6
 XMP6 VBT VBT VDD VDD sg13_hv_pmos w=3u l=2u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ tail reference diode
 
 * nullator amplifier, side A
-XMPTA TA VBT VDD VDD sg13_hv_pmos w=44u l=2u ng=1 as=14.96p ad=14.96p ps=88.68u pd=88.68u $ 35 uA tail: pair gm for noise (noise32 at 105 C)
+XMPTA TA VBT VDD VDD sg13_hv_pmos w=29u l=2u ng=1 as=9.86p ad=9.86p ps=58.68u pd=58.68u $ 23 uA tail
 XMPIA1 FA1 XA TA TA sg13_hv_pmos w=144u l=1.5u ng=1 as=48.96p ad=48.96p ps=288.7u pd=288.7u $ 216 um2, pair offset sigma 0.43 mV
 XMPIA2 FA2 RB TA TA sg13_hv_pmos w=144u l=1.5u ng=1 as=48.96p ad=48.96p ps=288.7u pd=288.7u $ 216 um2, pair offset sigma 0.43 mV
-XMNFA1 FA1 VBN VSS VSS sg13_hv_nmos w=50u l=12u ng=1 as=17p ad=17p ps=100.7u pd=100.7u $ 21.6 uA fold sink (17.5 + 4.1 into the cascode), 600 um2 for offset
-XMNFA2 FA2 VBN VSS VSS sg13_hv_nmos w=50u l=12u ng=1 as=17p ad=17p ps=100.7u pd=100.7u $ 21.6 uA fold sink (17.5 + 4.1 into the cascode), 600 um2 for offset
+XMNFA1 FA1 VBN VSS VSS sg13_hv_nmos w=36u l=12u ng=1 as=12.24p ad=12.24p ps=72.68u pd=72.68u $ 15.6 uA fold sink, 432 um2 for offset
+XMNFA2 FA2 VBN VSS VSS sg13_hv_nmos w=36u l=12u ng=1 as=12.24p ad=12.24p ps=72.68u pd=72.68u $ 15.6 uA fold sink, 432 um2 for offset
 XMNCA1 DA VCASN FA1 VSS sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ fold cascode, 4 uA
 XMNCA2 VGNA VCASN FA2 VSS sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ fold cascode, 4 uA
 XMPLA1 EA1 DA VDD VDD sg13_hv_pmos w=3u l=3u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ load, low gm/ID for offset
@@ -45,11 +45,11 @@ XRPA XA RB VSS rppd w=1u l=7.7u $ 2 kOhm, 60 degrees at ss cold
 XRPB XB RA VSS rppd w=1u l=7.7u $ 2 kOhm
 
 * nullator amplifier, side B
-XMPTB TB VBT VDD VDD sg13_hv_pmos w=44u l=2u ng=1 as=14.96p ad=14.96p ps=88.68u pd=88.68u $ 35 uA tail: pair gm for noise (noise32 at 105 C)
+XMPTB TB VBT VDD VDD sg13_hv_pmos w=29u l=2u ng=1 as=9.86p ad=9.86p ps=58.68u pd=58.68u $ 23 uA tail
 XMPIB1 FB1 XB TB TB sg13_hv_pmos w=144u l=1.5u ng=1 as=48.96p ad=48.96p ps=288.7u pd=288.7u $ 216 um2, pair offset sigma 0.43 mV
 XMPIB2 FB2 RA TB TB sg13_hv_pmos w=144u l=1.5u ng=1 as=48.96p ad=48.96p ps=288.7u pd=288.7u $ 216 um2, pair offset sigma 0.43 mV
-XMNFB1 FB1 VBN VSS VSS sg13_hv_nmos w=50u l=12u ng=1 as=17p ad=17p ps=100.7u pd=100.7u $ 21.6 uA fold sink (17.5 + 4.1 into the cascode), 600 um2 for offset
-XMNFB2 FB2 VBN VSS VSS sg13_hv_nmos w=50u l=12u ng=1 as=17p ad=17p ps=100.7u pd=100.7u $ 21.6 uA fold sink (17.5 + 4.1 into the cascode), 600 um2 for offset
+XMNFB1 FB1 VBN VSS VSS sg13_hv_nmos w=36u l=12u ng=1 as=12.24p ad=12.24p ps=72.68u pd=72.68u $ 15.6 uA fold sink, 432 um2 for offset
+XMNFB2 FB2 VBN VSS VSS sg13_hv_nmos w=36u l=12u ng=1 as=12.24p ad=12.24p ps=72.68u pd=72.68u $ 15.6 uA fold sink, 432 um2 for offset
 XMNCB1 DB VCASN FB1 VSS sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ fold cascode, 4 uA
 XMNCB2 VGNB VCASN FB2 VSS sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ fold cascode, 4 uA
 XMPLB1 EB1 DB VDD VDD sg13_hv_pmos w=3u l=3u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ load, low gm/ID for offset

@@ -23,13 +23,13 @@ XM44 ab_p ab_p stack_p VDD sg13_hv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.6
 XM45 stack_p stack_p VDD VDD sg13_hv_pmos w=7.059u l=0.5u ng=1 as=2.4p ad=2.4p ps=14.8u pd=14.8u  $ XM11 at 1/17
 
 * input pair
-XM0 tail IBIAS VDD VDD sg13_hv_pmos w=160u l=2u ng=1 as=54.4p ad=54.4p ps=320.7u pd=320.7u  $ 80 uA tail: input pair gm for noise (noise32 at 105 C)
-XM1 fold1 INN tail tail sg13_hv_pmos w=400u l=1u ng=1 as=136p ad=136p ps=800.7u pd=800.7u  $ 400 um2: weak inversion at 40 uA for noise, and offset
-XM2 fold2 INP tail tail sg13_hv_pmos w=400u l=1u ng=1 as=136p ad=136p ps=800.7u pd=800.7u  $ 400 um2: weak inversion at 40 uA for noise, and offset
+XM0 tail IBIAS VDD VDD sg13_hv_pmos w=80u l=2u ng=1 as=27.2p ad=27.2p ps=160.7u pd=160.7u  $ 40 uA tail
+XM1 fold1 INN tail tail sg13_hv_pmos w=200u l=1u ng=1 as=68p ad=68p ps=400.7u pd=400.7u  $ 200 um2 for offset, near weak inversion
+XM2 fold2 INP tail tail sg13_hv_pmos w=200u l=1u ng=1 as=68p ad=68p ps=400.7u pd=400.7u  $ 200 um2 for offset, near weak inversion
 
 * folded cascode
-XM3 fold1 bias_n VSS VSS sg13_hv_nmos w=88u l=10u ng=1 as=29.92p ad=29.92p ps=176.7u pd=176.7u  $ 55 uA (40 + 15), low gm for noise, 880 um2 for offset
-XM4 fold2 bias_n VSS VSS sg13_hv_nmos w=88u l=10u ng=1 as=29.92p ad=29.92p ps=176.7u pd=176.7u  $ 55 uA (40 + 15), low gm for noise, 880 um2 for offset
+XM3 fold1 bias_n VSS VSS sg13_hv_nmos w=56u l=10u ng=1 as=19.04p ad=19.04p ps=112.7u pd=112.7u  $ 35 uA, low gm for noise, 560 um2 for offset
+XM4 fold2 bias_n VSS VSS sg13_hv_nmos w=56u l=10u ng=1 as=19.04p ad=19.04p ps=112.7u pd=112.7u  $ 35 uA, low gm for noise, 560 um2 for offset
 XM5 mirror casc_n fold1 VSS sg13_hv_nmos w=40u l=1u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u  $ 15 uA cascode
 XM6 gate_n casc_n fold2 VSS sg13_hv_nmos w=40u l=1u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u  $ 15 uA cascode, low Vdsat for the class-AB gate
 XM7 top1 mirror VDD VDD sg13_hv_pmos w=33u l=3u ng=1 as=11.22p ad=11.22p ps=66.68u pd=66.68u  $ 15 uA, Vov 0.25 V, 99 um2 for offset
@@ -45,9 +45,9 @@ XM51 gate_n ab_p gate_p VDD sg13_hv_pmos w=12u l=1u ng=1 as=4.08p ad=4.08p ps=24
 XM11 OUT gate_p VDD VDD sg13_hv_pmos w=120u l=0.5u ng=1 as=40.8p ad=40.8p ps=240.7u pd=240.7u  $ 72 uA quiescent, gm 0.85 mS
 XM12 OUT gate_n VSS VSS sg13_hv_nmos w=24u l=1u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u  $ 72 uA quiescent, Vgs kept above two Vdsat
 XR1 gate_p comp_p VSS rppd w=1u l=25u $ 6.5 kOhm, zero near crossover
-XC1 comp_p OUT cap_cmim w=39u l=39u $ Miller, 2.3 pF a side, scaled with the input pair's gm
+XC1 comp_p OUT cap_cmim w=29u l=29u $ Miller, 1.3 pF a side, GBW 22 MHz at tt
 XR2 gate_n comp_n VSS rppd w=1u l=25u $ 6.5 kOhm, zero near crossover
-XC2 comp_n OUT cap_cmim w=39u l=39u $ Miller, 2.3 pF a side, scaled with the input pair's gm
+XC2 comp_n OUT cap_cmim w=29u l=29u $ Miller, 1.3 pF a side, GBW 22 MHz at tt
 
 * power-down pulls
 XM30 IBIAS EN VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ pull up

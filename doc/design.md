@@ -29,7 +29,7 @@ The devices of one side, all in fres_core except the loop amplifier:
 | Standing source MPBA | 24u/4u, cascode 12u/1u | 10 uA into XA |
 | Mirror MPMA1, MPMA2 | 24u/4u, cascodes 12u/1u | PMOS 1:1 cascode mirror, output into RA |
 | Sink MNTA | 12u/6u, cascode 12u/1u | 10 uA out of RA |
-| Loop pair MPIA1, MPIA2 (fres_nullator) | 144u/1.5u, 35 uA tail | XA against RB, folded cascode to VGNA |
+| Loop pair MPIA1, MPIA2 (fres_nullator) | 144u/1.5u, 23 uA tail | XA against RB, folded cascode to VGNA |
 | Termination XRPA (fres_nullator) | rppd 1u/7.7u | 2 kOhm from XA to RB |
 
 ### Mirrors and the terminal current

@@ -225,4 +225,6 @@ Each attempt below was run on a copy of the project with `signoff sim` at one co
 | 2 | 1, and the op-amp input pair 200u/1u to 400u/1u | 25.48 nV/rtHz | 4.859 us | |
 | 3 | 2, and the nullator loops' tails 23 to 35 uA (XMPTA, XMPTB 44u/2u) with their fold sinks 15.6 to 21.6 uA (50u/12u) | 24.51 nV/rtHz | 4.841 us | noise at ff_3v6_105 22.37 and at tt_3v3_27 20.30 nV/rtHz; wake at ss_3v0_105, vcm 1.1, 4.610 and 4.649 us; loops at ff_3v6_105: pm_a1 73.8, pm_a3 55.5, pm_nullator 54.3, pm_servo 59.8 deg |
 
-In attempt 1 the input pair moved further into strong inversion, so its gm rose by only about 1.4 for twice the current (per-device summary of that copy: the pairs fell from 359 to 263 nV^2/Hz), and wake32 at ss_3v0_m40 missed its row by 0.02 us. The wider pair of attempt 2 brought the pair back towards weak inversion, and in that copy wake32 came back to 4.86 us, but the noise still missed. Attempt 3 adds gm to the nullator loops' pairs, the next largest term, and meets the stretch row at the three corners that were run. It costs about 120 uA in the three op-amps and 24 uA in the nullator loops, and the nullator loop's margin at ff_3v6_105 falls from 62.7 deg (attempt 1, nullator loops unchanged) to 54.3 deg. Attempt 3 is kept; the whole sign-off run on it is the CI run that the README's results table names.
+In attempt 1 the input pair moved further into strong inversion, so its gm rose by only about 1.4 for twice the current (per-device summary of that copy: the pairs fell from 359 to 263 nV^2/Hz), and wake32 at ss_3v0_m40 missed its row by 0.02 us. The wider pair of attempt 2 brought the pair back towards weak inversion, and in that copy wake32 came back to 4.86 us, but the noise still missed. Attempt 3 adds gm to the nullator loops' pairs, the next largest term, and met the stretch row at the three corners that were run. It costs about 120 uA in the three op-amps and 24 uA in the nullator loops, and the nullator loop's margin at ff_3v6_105 falls from 62.7 deg (attempt 1, nullator loops unchanged) to 54.3 deg.
+
+Attempt 3 was committed (a3f2767) and its CI run on a clean clone (commit 5453d3f) ended in SIGNOFF FAIL. noise32 was met at every corner (24.51 nV/rtHz at ss_3v0_105, 22.37 at ff_3v6_105, 20.30 at tt_3v3_27, 18.02 at ss_3v0_m40), but three gain runs at ss_3v0_m40, vcm 1.1 (sample 4 and two more) found no operating point, not even with the transient fallback ("Transient op failed, timestep too small"), and the loops bench at ss_3v0_m40 stopped on its own check: the gain-32 full-scale operating point had OUT at 0 V against VREF instead of 0.80 V. That run also carried a second change, the loops bench's two ranges as two decks side by side, so the gain-32 deck started from no earlier solution; which of the two changes lost that operating point was not found. Both were reverted, and the cells are those of commit 2e0346f again. The stretch row is not met, and three attempts are recorded here.
