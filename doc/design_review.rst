@@ -153,15 +153,18 @@ the worst over corners, common-mode ends and mismatch samples unless the row say
      - Reading gain from transients would make one sign-off run take about 50 minutes.
      - gain and offset are DC benches; faults aim at short rows.
      - CI wall time printed by make signoff
-     - CI wall time 2234 s on a clean clone, of which 2199 s for the signoff run of signoff/flovra.toml
-       (CI run)
+     - CI wall time 4867 s on a clean clone, of which 4548 s for the signoff run of signoff/flovra.toml
+       (CI run of commit 2e0346f, with a release run sharing the machine for its last half hour); the
+       loops bench at ss_3v0_m40, one ngspice thread for about 40 minutes, is the tail
      - closed
    * - R3-L
      - low
      - The noise budget was worked at 300 K.
      - Budget at 105 C.
      - noise at ss_3v0_105
-     - noise32 30.5 nV/rtHz at ss_3v0_105, CI run (stretch row)
+     - noise32 30.45 nV/rtHz at ss_3v0_105 in the CI run of commit 2e0346f (stretch row); three
+       attempts in Design failures, section Input noise at 105 C; the one that met it (24.51 nV/rtHz)
+       lost operating points at ss_3v0_m40 in its CI run and was reverted
      - open, stretch
    * - S2-1
      - medium
