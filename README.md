@@ -35,6 +35,8 @@ At enable, fres_ctrl runs a short start-up sequence before the servo may move: t
 
 The figures below come from the CI run of commit 2e0346f on a clean clone with an empty HOME (2026-12-25, signoff run of signoff/flovra.toml 4548 s, CI wall time 4867 s). Each is the worst value over the corners tt_3v3_27, ss_3v0_m40, ss_3v0_105 and ff_3v6_105, both common-mode ends where the row asks, and 20 or 30 fixed-seed mismatch samples for gain and offset. The floating-resistor core is simulated from its extracted layout, the other blocks from their schematics. That run ended in SIGNOFF OPEN: every missed row is on `signoff/pending`, so nothing here is signed off. `doc/results.md` holds the same table with where each worst value occurred, and signoff/fres_core.toml, the drawn core on its own, ended in SIGNOFF PASS in the same run.
 
+The CI run of commit 1cad558 on a clean clone with an empty HOME (2026-12-25, signoff run of signoff/flovra.toml 3826 s, CI wall time 4038 s), whose cells and benches are those of commit 2e0346f, gave the same spec/values.csv line for line, ended in SIGNOFF OPEN for flovra with the same three missed rows and in SIGNOFF PASS for fres_core, and exited 0.
+
 | Row | Worst value | Limit | State |
 |---|---|---|---|
 | function_tt | 0.06075 %FS | at most 3 %FS | met |
