@@ -5,6 +5,7 @@ usage: python3 -m flovra.model_report MODEL_JSON VALUES_CSV
 import csv
 import json
 import pathlib
+import re
 import sys
 
 import numpy as np
@@ -26,17 +27,34 @@ COMPARED = (
 DIFFERENCE_LIMIT = 0.2
 
 
+# a value's where in values.csv: "tt_3v3_27 vcm=1.4 sample 3" or "tt_3v3_27, sigma of 30 samples"
+WHERE = re.compile(r"(?P<corner>\w+)(?P<at>(?: \w+=[-+.\deE]+)*)(?: sample (?P<sample>\d+))?"
+                   r"(?:, (?P<statistic>[\w/]+) of (?P<count>\d+) samples)?")
+
+
+def parse_where(text):
+    """(corner, {key: level}, sample or None, statistic or None) of a where; ValueError if unread."""
+    match = WHERE.fullmatch(text)
+    if not match:
+        raise ValueError(f"values.csv: cannot read where '{text}'")
+    at = {}
+    for pair in match["at"].split():
+        key, value = pair.split("=")
+        at[key] = float(value)
+    sample = int(match["sample"]) if match["sample"] else None
+    statistic = f"{match['statistic']} of {match['count']} samples" if match["statistic"] else None
+    return match["corner"], at, sample, statistic
+
+
 def row_values(path, row, corner, temp):
     """Values of one row at the corner, skipping those run at another temperature."""
     values = []
     with open(path, newline="") as handle:
         for record in csv.DictReader(handle):
-            # "tt_3v3_27 vcm=1.4 sample 3" or "tt_3v3_27, sigma of 30 samples"
-            where = record["where"].replace(",", " ").split()
-            if record["row"] != row or not where or where[0] != corner:
+            if record["row"] != row:
                 continue
-            at = dict(item.split("=") for item in where[1:] if "=" in item)
-            if "temp" in at and float(at["temp"]) != temp:
+            where, at, _, _ = parse_where(record["where"])
+            if where != corner or ("temp" in at and at["temp"] != temp):
                 continue
             values.append(float(record["value"]))
     return values

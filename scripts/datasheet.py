@@ -24,6 +24,7 @@ from flovra.loops import RUNS, TOP, loop_gain, probed_top
 from flovra.measure import MeasureError, edge_time, phase_margin
 from flovra.model_bench import READ_WINDOW_S
 from flovra.model_report import COMPARED, DIFFERENCE_LIMIT
+from flovra.model_report import parse_where as model_parse_where
 from flovra.raw import RawError, read_raw, trace
 
 TYPICAL = "tt_3v3_27"
@@ -139,21 +140,14 @@ def load_config(path):
 
 # run folder
 
-WHERE = re.compile(r"(?P<corner>\w+)(?P<at>(?: \w+=[-+.\deE]+)*)(?: sample (?P<sample>\d+))?"
-                   r"(?:, (?P<statistic>[\w/]+) of (?P<count>\d+) samples)?")
-
-
 def parse_where(text, corners):
-    match = WHERE.fullmatch(text)
-    if not match or match["corner"] not in corners:
+    try:
+        where = model_parse_where(text)
+    except ValueError as error:
+        raise DatasheetError(str(error)) from None
+    if where[0] not in corners:
         raise DatasheetError(f"values.csv: cannot read where '{text}'")
-    at = {}
-    for pair in match["at"].split():
-        key, value = pair.split("=")
-        at[key] = float(value)
-    sample = int(match["sample"]) if match["sample"] else None
-    statistic = f"{match['statistic']} of {match['count']} samples" if match["statistic"] else None
-    return match["corner"], at, sample, statistic
+    return where
 
 
 def load_values(path, rows, corners):
