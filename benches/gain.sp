@@ -1,8 +1,9 @@
 Flovra gain: DC, two input points in each range
-.param vdd=3.3 vcm=1.25 rng=0
+.param vdd=3.3 vcm=1.25 rng=0 tc=27
 .include cells/flovra.spice
 .include benches/harness.inc
 .include benches/nodeset.inc
+.include benches/start.inc
 .options method=gear reltol=1e-4
 * gmin 10 pS and node capacitance of 1 fF help the operating point of some mismatch samples at ss_3v0_m40
 .options gmin=1e-11 cshunt=1e-15
@@ -16,8 +17,12 @@ BSEQ seq cm v=pwl(v(sweep), 0, 0, 2, -{fs}, 6, {fs})
 XDUT inp inn out vref en range vdd 0 flovra
 
 .control
-* when the usual steps fail, the operating point comes from a 60 us transient with the supplies
-* ramped over 20 us, as at power-up with EN high
+* the DC start (benches/start.inc) follows the corner's temperature, which only the reset reads
+alterparam tc = $temp
+reset
+* Newton from that start; where it fails, gmin and source stepping, and last a 60 us transient with
+* the supplies ramped over 20 us, as at power-up with EN high. A reset restores ngspice's own
+* optran flags, so optran follows every reset.
 optran 1 1 1 20n 60u 20u
 * 75 % of full scale: +-75 mV at gain 8, at sweep points 2 and 6
 dc VSWEEP 0 6 1
@@ -29,6 +34,7 @@ echo "pq8_mv = $&pq8"
 
 alterparam rng=1
 reset
+optran 1 1 1 20n 60u 20u
 * +-18.75 mV at gain 32
 dc VSWEEP 0 6 1
 let g32 = (v(out)[6] - v(out)[2]) / (v(inp)[6] - v(inn)[6] - v(inp)[2] + v(inn)[2])

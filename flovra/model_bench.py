@@ -384,7 +384,7 @@ echo "gbw_hz = $&gbw"
 def transistor_gain32(corner):
     """The gain testbench on the whole amplifier at this corner, its gain-32 figure as a gain."""
     text = (ROOT / "benches/gain.sp").read_text()
-    for include in ("cells/flovra.spice", "benches/harness.inc", "benches/nodeset.inc"):
+    for include in ("cells/flovra.spice", "benches/harness.inc", "benches/nodeset.inc", "benches/start.inc"):
         text = text.replace(f".include {include}", f".include {ROOT / include}")
     title, rest = text.split("\n", 1)
     deck = f"{title}\n.include {corner.header}\n.include {corner.netlist}\n{rest}"
