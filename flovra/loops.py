@@ -10,6 +10,7 @@ from flovra.measure import phase_margin, tian_loop_gain
 from flovra.raw import read_raw, trace
 
 TOP = pathlib.Path("cells/flovra.spice")
+START = (pathlib.Path("benches/nodeset.inc"), pathlib.Path("benches/start.inc"))
 DUT = "XDUT inp inn out vref en range vdd 0 flovra"
 HARNESS = pathlib.Path("benches/harness.inc")
 VCM_DEFAULT = 1.25
@@ -47,6 +48,20 @@ RUNS = (
 # half the differential input, +100 mV at gain 8 and +25 mV at gain 32
 FULL_SCALE_RUNS = ("servo", "rt")
 FULL_SCALE_SEQ = {0: 0.05, 1: 0.0125}
+
+# each group of runs is a bench of its own, so that signoff runs them side by side; the locked
+# rows read the amplifiers' and the servo's margins from the bench named loops
+GROUPS = {
+    "amplifiers": ("dm", "cm", "a3", "servo"),
+    "nullators": ("null_a", "null_b"),
+    "rt": ("rt",),
+    "nw": ("nw",),
+}
+
+# the operating point: Newton from the DC start table (benches/start.inc), else gmin and source
+# stepping and a 60 us transient with the supplies ramped over 20 us; every ac analysis finds it
+# again, so the start counts once an analysis. A reset restores ngspice's optran flags.
+OPTRAN = "optran 1 1 1 20n 60u 20u"
 
 
 def probed_top(text):
@@ -114,26 +129,39 @@ def ac_runs(rng, run, drives, nets, paths):
     return runs
 
 
-def deck(header, netlist, top, nets, paths, vdd, vcm):
+def group_runs(group):
+    """The runs of one group, and those of its runs that are repeated at full-scale input."""
+    if group not in GROUPS:
+        raise SystemExit(f"unknown group {group}; the groups are {', '.join(GROUPS)}")
+    return [(run, loops) for run, loops in RUNS if run in GROUPS[group]], \
+        [run for run in FULL_SCALE_RUNS if run in GROUPS[group]]
+
+
+def deck(header, netlist, top, nets, paths, vdd, vcm, temp, group):
     runs = []
+    chosen, full_scale = group_runs(group)
     drives = dict(RUNS)
     for rng in (0, 1):
-        runs.append(f"alterparam rng={rng}\nreset\nalter @vdp[acmag]=0")
-        for run, loops in RUNS:
+        runs.append(f"alterparam rng={rng}\nreset\n{OPTRAN}\nalter @vdp[acmag]=0")
+        for run, loops in chosen:
             runs += ac_runs(rng, run, loops, nets, paths)
-
-        runs.append(f"alter @vseq[dc]={FULL_SCALE_SEQ[rng]}\nop\nlet out_fs = v(out) - v(vref)\n"
-                    f"echo \"out_fs_{rng} = $&out_fs\"")
-        for run in FULL_SCALE_RUNS:
+        if full_scale:
+            runs.append(f"alter @vseq[dc]={FULL_SCALE_SEQ[rng]}\nop\nlet out_fs = v(out) - v(vref)\n"
+                        f"echo \"out_fs_{rng} = $&out_fs\"")
+        for run in full_scale:
             runs += ac_runs(rng, f"{run}_fs", drives[run], nets, paths)
-        runs.append("alter @vseq[dc]=0")
+        if full_scale:
+            runs.append("alter @vseq[dc]=0")
+    count = 2 * 2 * (len(chosen) + len(full_scale))
     control = "\n".join(runs)
     return f"""Flovra loop stability, Tian probes on the top level
 .include {header}
 .include {netlist}
-.param vdd={vdd} vcm={vcm} rng=0
+.param vdd={vdd} vcm={vcm} rng=0 tc={temp}
 {top}
 {HARNESS.read_text()}
+{START[0].read_text()}
+{START[1].read_text()}
 VEN en 0 {{vdd}}
 VRANGE range 0 {{vdd*rng}}
 VSEQ seq cm 0
@@ -141,9 +169,8 @@ VSEQ seq cm 0
 
 .control
 set num_threads=1
-optran 1 1 1 20n 60u 20u
 {control}
-echo "loop_runs = {2 * 2 * (len(RUNS) + len(FULL_SCALE_RUNS))}"
+echo "loop_runs = {count}"
 .endc
 .end
 """
@@ -177,12 +204,14 @@ def full_scale_output(log, rng, gain):
     print(f"full-scale runs at gain {gain}: output {out:.4f} V")
 
 
-def figures(folder, nets, paths):
-    full_scale = [(f"{run}_fs", drives) for run, drives in RUNS if run in FULL_SCALE_RUNS]
+def figures(folder, nets, paths, group):
+    chosen, full_scale_runs = group_runs(group)
+    full_scale = [(f"{run}_fs", drives) for run, drives in chosen if run in full_scale_runs]
     log = (folder / "loops.log").read_text()
     for rng, gain in ((0, 8), (1, 32)):
-        full_scale_output(log, rng, gain)
-        for run, drives in list(RUNS) + full_scale:
+        if full_scale:
+            full_scale_output(log, rng, gain)
+        for run, drives in chosen + full_scale:
             for loop, phase in drives.items():
                 drive = -1.0 if phase == 180 else 1.0
                 freq, loop_t = loop_gain(folder, rng, run, loop, nets, paths, drive)
@@ -200,12 +229,17 @@ def figures(folder, nets, paths):
 
 
 def main():
+    if len(sys.argv) != 2:
+        raise SystemExit(f"usage: python3 -m flovra.loops GROUP, GROUP one of {', '.join(GROUPS)}")
+    group = sys.argv[1]
+    group_runs(group)
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", ""))
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
     vdd = os.environ.get("SIGNOFF_VDD")
-    if not (folder.is_dir() and header and netlist and vdd):
-        raise SystemExit("SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD must be set")
+    temp = os.environ.get("SIGNOFF_TEMP")
+    if not (folder.is_dir() and header and netlist and vdd and temp):
+        raise SystemExit("SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD and SIGNOFF_TEMP must be set")
     vcm = os.environ.get("SIGNOFF_VCM", VCM_DEFAULT)
     top, nets = probed_top(TOP.read_text())
     paths = {loop: "xdut." for loop in nets}
@@ -214,12 +248,12 @@ def main():
     nets.update(inner)
     paths.update(inner_paths)
     path = folder / "loops.sp"
-    path.write_text(deck(header, folder / "probed_netlist.spice", top, nets, paths, vdd, vcm))
+    path.write_text(deck(header, folder / "probed_netlist.spice", top, nets, paths, vdd, vcm, temp, group))
     result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
     (folder / "loops.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or "loop_runs" not in result.stdout:
         raise SystemExit(f"ngspice failed on {path}, see loops.log")
-    figures(folder, nets, paths)
+    figures(folder, nets, paths, group)
 
 
 if __name__ == "__main__":

@@ -98,25 +98,30 @@ def test_inner_probe_on_a_missing_device_fails():
         probed_netlist(text)
 
 
-def full_scale_deck(monkeypatch):
+def full_scale_deck(monkeypatch, group):
     from flovra.loops import INNER_PROBES, PROBES, deck
     monkeypatch.chdir(CASES.parent.parent)
     nets = {probe[0]: f"n_{probe[0]}" for probe in PROBES + INNER_PROBES}
-    return deck("header.spice", "netlist.spice", "", nets, {loop: "xdut." for loop in nets}, 3.3, 1.25)
+    return deck("header.spice", "netlist.spice", "", nets, {loop: "xdut." for loop in nets}, 3.3, 1.25, 27, group)
 
 
 def test_full_scale_runs_follow_each_range(monkeypatch):
-    from flovra.loops import FULL_SCALE_RUNS, RUNS
-    text = full_scale_deck(monkeypatch)
-    assert text.count("ac dec") == 2 * 2 * (len(RUNS) + len(FULL_SCALE_RUNS))
-    assert f'echo "loop_runs = {2 * 2 * (len(RUNS) + len(FULL_SCALE_RUNS))}"' in text
-    # +100 mV at gain 8 and +25 mV at gain 32, after the zero-input runs of the range
-    gain8 = text.index("alter @vseq[dc]=0.05\n")
-    assert text.index("write loops_0_nw_i.raw") < gain8 < text.index("write loops_0_rt_fs_v.raw")
-    assert text.index("write loops_0_servo_fs_i.raw") < text.index("alterparam rng=1")
-    gain32 = text.index("alter @vseq[dc]=0.0125\n")
-    assert text.index("write loops_1_nw_i.raw") < gain32 < text.index("write loops_1_rt_fs_i.raw")
-    assert text.count("alter @vseq[dc]=0\n") == 2
+    from flovra.loops import FULL_SCALE_RUNS, GROUPS, RUNS
+    decks = {group: full_scale_deck(monkeypatch, group) for group in GROUPS}
+    # the groups together run what one deck ran before
+    assert sum(text.count("ac dec") for text in decks.values()) == 2 * 2 * (len(RUNS) + len(FULL_SCALE_RUNS))
+    assert 'echo "loop_runs = 20"' in decks["amplifiers"] and 'echo "loop_runs = 8"' in decks["rt"]
+    for group, run in (("amplifiers", "servo"), ("rt", "rt")):
+        text = decks[group]
+        # +100 mV at gain 8 and +25 mV at gain 32, after the zero-input runs of the range
+        gain8 = text.index("alter @vseq[dc]=0.05\n")
+        assert text.index(f"write loops_0_{run}_i.raw") < gain8 < text.index(f"write loops_0_{run}_fs_v.raw")
+        assert text.index(f"write loops_0_{run}_fs_i.raw") < text.index("alterparam rng=1")
+        gain32 = text.index("alter @vseq[dc]=0.0125\n")
+        assert text.index(f"write loops_1_{run}_i.raw") < gain32 < text.index(f"write loops_1_{run}_fs_i.raw")
+        assert text.count("alter @vseq[dc]=0\n") == 2
+    # groups without a full-scale run leave the input alone
+    assert "@vseq" not in decks["nullators"] and "@vseq" not in decks["nw"]
 
 
 def test_full_scale_output_is_checked(capsys):
@@ -127,3 +132,30 @@ def test_full_scale_output_is_checked(capsys):
         full_scale_output("out_fs_0 = 1.0e-03\n", 0, 8)
     with pytest.raises(SystemExit, match="no operating point"):
         full_scale_output("out_fs_0 = 0.8\n", 1, 32)
+
+
+def test_groups_cover_every_run_once():
+    from flovra.loops import GROUPS, RUNS
+    named = [run for runs in GROUPS.values() for run in runs]
+    assert sorted(named) == sorted(run for run, _ in RUNS)
+
+
+def test_group_deck_holds_its_own_runs_and_the_start(tmp_path):
+    from flovra.loops import deck, probed_top
+    top, nets = probed_top((CASES / "probe_top.spice").read_text())
+    paths = {loop: "xdut." for loop in nets}
+    nets["nw"], paths["nw"] = "xdut.xctrl.nw_g", "xdut.xctrl."
+    text = deck("header.spice", "netlist.spice", top, nets, paths, "3.0", "1.25", "-40", "rt")
+    assert "loops_0_rt_v.raw" in text and "loops_1_rt_fs_i.raw" in text
+    assert "loops_0_dm_v.raw" not in text and "loops_0_servo_v.raw" not in text
+    # two ranges, the rt run and its full-scale repeat, each a voltage and a current drive
+    assert 'echo "loop_runs = 8"' in text
+    assert "tc=-40" in text and ".nodeset" in text
+    # every reset restores ngspice's operating-point defaults, so the start follows each one
+    assert text.count("reset\noptran 1 1 1 20n 60u 20u") == 2
+
+
+def test_unknown_group_fails():
+    from flovra.loops import group_runs
+    with pytest.raises(SystemExit, match="unknown group"):
+        group_runs("servo_only")
