@@ -10,7 +10,7 @@ CONFIG := signoff/flovra.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := $(shell python3 -c "import tomllib; print(*(b['name'] for b in tomllib.load(open('$(CONFIG)', 'rb'))['bench']))")
 
-.PHONY: all help venv tables rnet core gds layout sim bench model crossings offset100 spread datasheet pytest signoff test clean
+.PHONY: all help venv tables rnet core start gds layout sim bench model crossings offset100 spread datasheet pytest signoff test clean
 
 all: test
 
@@ -23,6 +23,7 @@ help:
 	@echo "make gds | layout              the drawn core; layout adds kit DRC, kit LVS, extraction and the PNG"
 	@echo "make crossings | offset100 | spread    records too long for CI"
 	@echo "make tables | rnet | core      gm/Id tables and the generated netlists"
+	@echo "make start                     the DC start table benches/start.inc, after a change to the cells"
 	@echo "benches: $(BENCHES); corners as in signoff/flovra.limits.toml"
 
 # the project's Python packages, made on first use
@@ -40,6 +41,11 @@ rnet: venv
 
 core: venv
 	$(PYTHON) scripts/gen_fres_core.py
+
+# the DC start table, benches/start.inc, from the settled operating point at each sign-off corner;
+# run after a change to the cells (a stale table only makes the DC benches slower)
+start: gds
+	$(PYTHON) scripts/gen_start.py
 
 # the drawn core
 GDS := build/gds/fres_core.gds
@@ -117,13 +123,13 @@ datasheet: venv
 pytest: venv
 	$(PYTHON) -m pytest -q tests
 
-# the whole sign-off run on every configuration, timed
+# the whole sign-off run on every configuration, each timed (wall, user and system time of signoff
+# and its simulations), then all of them together
 signoff: gds
-	@for config in $(CONFIGS); do \
-		start=$$(date +%s); \
-		signoff run $$config || exit 1; \
-		echo "signoff run $$config took $$(( $$(date +%s) - start )) s"; \
-	done
+	@$(PYTHON) scripts/timed.py "signoff runs, all configurations" -- sh -c '\
+		for config in $(CONFIGS); do \
+			$(PYTHON) scripts/timed.py "signoff run $$config" -- signoff run $$config || exit 1; \
+		done'
 
 test: pytest signoff
 
