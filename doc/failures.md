@@ -228,3 +228,14 @@ Each attempt below was run on a copy of the project with `signoff sim` at one co
 In attempt 1 the input pair moved further into strong inversion, so its gm rose by only about 1.4 for twice the current (per-device summary of that copy: the pairs fell from 359 to 263 nV^2/Hz), and wake32 at ss_3v0_m40 missed its row by 0.02 us. The wider pair of attempt 2 brought the pair back towards weak inversion, and in that copy wake32 came back to 4.86 us, but the noise still missed. Attempt 3 adds gm to the nullator loops' pairs, the next largest term, and met the stretch row at the three corners that were run. It costs about 120 uA in the three op-amps and 24 uA in the nullator loops, and the nullator loop's margin at ff_3v6_105 falls from 62.7 deg (attempt 1, nullator loops unchanged) to 54.3 deg.
 
 Attempt 3 was committed (a3f2767) and its CI run on a clean clone (commit 5453d3f) ended in SIGNOFF FAIL. noise32 was met at every corner (24.51 nV/rtHz at ss_3v0_105, 22.37 at ff_3v6_105, 20.30 at tt_3v3_27, 18.02 at ss_3v0_m40), but three gain runs at ss_3v0_m40, vcm 1.1 (sample 4 and two more) found no operating point, not even with the transient fallback ("Transient op failed, timestep too small"), and the loops bench at ss_3v0_m40 stopped on its own check: the gain-32 full-scale operating point had OUT at 0 V against VREF instead of 0.80 V. That run also carried a second change, the loops bench's two ranges as two decks side by side, so the gain-32 deck started from no earlier solution; which of the two changes lost that operating point was not found. Both were reverted, and the cells are those of commit 2e0346f again. The stretch row is not met, and three attempts are recorded here.
+
+## DC operating points took most of CI's time
+
+CI took 67 to 81 minutes on 8 cores and well over 6 hours of CPU, so it could not finish within 120 minutes on a 2-core machine. Most of it went into finding DC operating points. In the gain testbench's logs (signoff sim of gain at tt_3v3_27, vcm 1.1, on the cells of commit b17bc25: 102 s wall, 92 s user) Newton from the sequence's nodesets failed, then dynamic and true gmin stepping failed, and source stepping found each of the two operating points after some 1700 steps; at the slow corners the 60 us transient operating point found them after that. A run of the gain-8 half with only the transient operating point took 59 s of CPU. The loops bench paid the same for each of its 40 ac analyses, because ngspice's ac finds its operating point afresh every time. Setting gminsteps and srcsteps to 0 in a copy of the gain deck did not skip the stepping: optran's first three numbers override those options, and a reset in the deck puts ngspice's own optran flags back (a copy with `optran 1 0 0 ...` before `alterparam rng=1` and `reset` still stepped gmin after the reset).
+
+What did not do, each run with plain ngspice on copies of the gain deck with the sign-off header at ss_3v0_m40 vcm 1.4, ss_3v0_105 vcm 1.4 and ff_3v6_105 vcm 1.1 with mismatch samples, in both ranges (not committed):
+- nodesets of all 277 named nodes at their typical (tt_3v3_27, vcm 1.1) voltages: Newton converged directly at tt_3v3_27 in about 3 s, and failed at all six other cases;
+- nodesets of the 32 nets of the top level, those near the common mode shifted with vcm: Newton failed in all six, also with itl1 = 2000;
+- a shorter transient operating point with no gmin or source stepping: a 10 us supply ramp took 27 s at tt_3v3_27 and gave the same gain to 1e-7; a 2 us ramp landed on a wrong operating point (gain-8 error -28.6 %, and every later sweep point ran the transient again); no ramp stopped with "timestep too small".
+
+The fix is a table of starts. benches/start.sp finds the operating point in both ranges at each sign-off corner and both common-mode ends the slow way, and scripts/gen_start.py (make start) writes every named node's voltage into benches/start.inc as a nodeset that follows the corner through vdd and the temperature (which the deck reads from ngspice's $temp), the common mode and the range. From that start Newton converged directly in all 164 gain runs (signoff sim of gain at all four corners with 20 samples on commit e74cc14: no gmin, source or transient stepping in any log; 389 s wall on 3 cores and 916 s of CPU against about 5 hours), and in every run of lin, ac, noise, offset and the four loop benches that were run by hand. Each gain and gain-32 figure moved by at most 0.0018 % against the same samples of the CI run of commit b17bc25, and the servo balance by at most 0.4 uV: Newton stops within reltol (1e-4) of the solution, which on OUT is about 0.1 mV, so the gain figures carry about 0.02 % of that tolerance. A table that has fallen behind the cells costs time only: Newton then fails, and the decks go on to gmin and source stepping and the 60 us transient as before, which is why every deck sets optran again after each reset.
