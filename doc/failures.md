@@ -233,7 +233,7 @@ Attempt 3 was committed (a3f2767) and its CI run on a clean clone (commit 5453d3
 
 CI took 67 to 81 minutes on 8 cores and well over 6 hours of CPU, so it could not finish within 120 minutes on a 2-core machine. Most of it went into finding DC operating points. In the gain testbench's logs (signoff sim of gain at tt_3v3_27, vcm 1.1, on the cells of commit b17bc25: 102 s wall, 92 s user) Newton from the sequence's nodesets failed, then dynamic and true gmin stepping failed, and source stepping found each of the two operating points after some 1700 steps; at the slow corners the 60 us transient operating point found them after that. A run of the gain-8 half with only the transient operating point took 59 s of CPU. The loops bench paid the same for each of its 40 ac analyses, because ngspice's ac finds its operating point afresh every time. Setting gminsteps and srcsteps to 0 in a copy of the gain deck did not skip the stepping: optran's first three numbers override those options, and a reset in the deck puts ngspice's own optran flags back (a copy with `optran 1 0 0 ...` before `alterparam rng=1` and `reset` still stepped gmin after the reset).
 
-What did not do, each run with plain ngspice on copies of the gain deck with the sign-off header at ss_3v0_m40 vcm 1.4, ss_3v0_105 vcm 1.4 and ff_3v6_105 vcm 1.1 with mismatch samples, in both ranges (not committed):
+What did not work, each run with plain ngspice on copies of the gain deck with the sign-off header at ss_3v0_m40 vcm 1.4, ss_3v0_105 vcm 1.4 and ff_3v6_105 vcm 1.1 with mismatch samples, in both ranges (not committed):
 - nodesets of all 277 named nodes at their typical (tt_3v3_27, vcm 1.1) voltages: Newton converged directly at tt_3v3_27 in about 3 s, and failed at all six other cases;
 - nodesets of the 32 nets of the top level, those near the common mode shifted with vcm: Newton failed in all six, also with itl1 = 2000;
 - a shorter transient operating point with no gmin or source stepping: a 10 us supply ramp took 27 s at tt_3v3_27 and gave the same gain to 1e-7; a 2 us ramp landed on a wrong operating point (gain-8 error -28.6 %, and every later sweep point ran the transient again); no ramp stopped with "timestep too small".
