@@ -152,10 +152,30 @@ the worst over corners, common-mode ends and mismatch samples unless the row say
      - medium
      - Reading gain from transients would make one sign-off run take about 50 minutes.
      - gain and offset are DC benches; faults aim at short rows.
-     - CI wall time printed by make signoff
-     - CI wall time 4867 s on a clean clone, of which 4548 s for the signoff run of signoff/flovra.toml
-       (CI run of commit 2e0346f, with a release run sharing the machine for its last half hour); the
-       loops bench at ss_3v0_m40, one ngspice thread for about 40 minutes, is the tail
+     - CI wall time printed by .ci/run; wall, user and system time of each signoff run printed by
+       make signoff
+     - CI wall time 1561 s on a clean clone, of which 1192 s for the signoff run of
+       signoff/flovra.toml (CI run of commit ba28c9a); see C1
+     - closed
+   * - C1
+     - high
+     - CI took 67 to 81 minutes on 8 cores and over 6 hours of CPU, so it could not finish within its
+       120 minutes on a 2-core machine. Each DC operating point failed Newton, gmin and source
+       stepping before a 60 us transient found it; the gain testbench needs two a run over 164 runs,
+       and the loops bench one for each of its 40 ac analyses, in one ngspice thread.
+     - A table of starts (benches/start.inc, from benches/start.sp by scripts/gen_start.py) from which
+       Newton converges directly at every sign-off corner; optran set again after each reset; the
+       loops bench split into four benches that signoff runs side by side. No row, corner, common
+       mode or sample dropped, and the transient benches keep their steps.
+     - .ci/run on a clean clone with an empty HOME: CI wall time, and the wall, user and system time
+       of the signoff runs (scripts/timed.py through make signoff); scripts/compare_values.py on the
+       values.csv of the runs before and after
+     - CI wall time 1561 s; signoff runs 8044 s of CPU (2.23 h: user 7976 s, system 68 s), of which
+       7151 s for signoff/flovra.toml (CI run of commit ba28c9a, 8 cores). Before: 24407 s of CPU for
+       .ci/run (CI run of commit b17bc25, which ended in SIGNOFF FAIL after the loops bench at
+       ss_3v0_m40 ran into its 60-minute time-out on the shared machine). Every figure the same to the
+       printed digit or within Newton's tolerance (gain rows by at most 0.0018 %); README, section CI
+       time
      - closed
    * - R3-L
      - low

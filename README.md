@@ -33,18 +33,16 @@ At enable, fres_ctrl runs a short start-up sequence before the servo may move: t
 
 ## Results
 
-The figures below come from the CI run of commit 2e0346f on a clean clone with an empty HOME (2026-12-25, signoff run of signoff/flovra.toml 4548 s, CI wall time 4867 s). Each is the worst value over the corners tt_3v3_27, ss_3v0_m40, ss_3v0_105 and ff_3v6_105, both common-mode ends where the row asks, and 20 or 30 fixed-seed mismatch samples for gain and offset. The floating-resistor core is simulated from its extracted layout, the other blocks from their schematics. That run ended in SIGNOFF OPEN: every missed row is on `signoff/pending`, so nothing here is signed off. `doc/results.md` holds the same table with where each worst value occurred, and signoff/fres_core.toml, the drawn core on its own, ended in SIGNOFF PASS in the same run.
-
-The CI run of commit 1cad558 on a clean clone with an empty HOME (2026-12-25, signoff run of signoff/flovra.toml 3826 s, CI wall time 4038 s), whose cells and benches are those of commit 2e0346f, gave the same spec/values.csv line for line, ended in SIGNOFF OPEN for flovra with the same three missed rows and in SIGNOFF PASS for fres_core, and exited 0.
+The figures below come from the CI run of commit ba28c9a on a clean clone with an empty HOME (2026-12-26, CI wall time 1561 s; signoff run of signoff/flovra.toml 1192 s). Each is the worst value over the corners tt_3v3_27, ss_3v0_m40, ss_3v0_105 and ff_3v6_105, both common-mode ends where the row asks, and 20 or 30 fixed-seed mismatch samples for gain and offset. The floating-resistor core is simulated from its extracted layout, the other blocks from their schematics. That run ended in SIGNOFF OPEN: every missed row is on `signoff/pending`, so nothing here is signed off. `doc/results.md` holds the same table with where each worst value occurred, and signoff/fres_core.toml, the drawn core on its own, ended in SIGNOFF PASS in the same run.
 
 | Row | Worst value | Limit | State |
 |---|---|---|---|
 | function_tt | 0.06075 %FS | at most 3 %FS | met |
 | function | 0.411 %FS | at most 3 %FS | met |
 | gain8 | 1.08 % | at least -3 and at most 3 % | met |
-| gain32 | -1.504 % | at least -3 and at most 3 % | met |
+| gain32 | -1.505 % | at least -3 and at most 3 % | met |
 | nonlin8 | 0.1432 %FS | at most 0.5 %FS | met |
-| nonlin32 | 0.01097 %FS | at most 0.5 %FS | met |
+| nonlin32 | 0.01088 %FS | at most 0.5 %FS | met |
 | nonlin8_stretch | 0.1432 %FS | at most 0.2 %FS | met |
 | bw8 | 1.239 MHz | at least 1 MHz | met |
 | bw32 | 0.3965 MHz | at least 0.25 MHz | met |
@@ -66,7 +64,7 @@ The CI run of commit 1cad558 on a clean clone with an empty HOME (2026-12-25, si
 | review_well_bias32 | 508.6 mV | at most 200 mV | missed |
 | review_pm_nullator | 60.3 deg | at least 45 deg | met |
 | review_pm_rt | 63.52 deg | at least 45 deg | met |
-| review_pm_nw_trim | 68.63 deg | at least 45 deg | met |
+| review_pm_nw_trim | 68.62 deg | at least 45 deg | met |
 | review_nw_tracking8 | 12.15 mV | at most 20 mV | met |
 | review_nw_tracking32 | 9.8 mV | at most 20 mV | met |
 | review_nw_over_vdd | 0 mV | at most 200 mV | met |
@@ -80,6 +78,36 @@ The CI run of commit 1cad558 on a clean clone with an empty HOME (2026-12-25, si
 | review_wake_ramp32 | 4.444 us | at most 5 us | met |
 
 The rows named review_ are the project's own checks of the design review's cases (`doc/design_review.rst`).
+
+### CI time
+
+| Run | CI wall time | Signoff runs: wall | user | system | CPU |
+|---|---|---|---|---|---|
+| CI run of commit ba28c9a (DC start table, loop benches split) | 1561 s | 1518 s | 7976 s | 68 s | 8044 s (2.23 h) |
+| of which signoff/flovra.toml | | 1192 s | 7087 s | 63 s | 7151 s (1.99 h) |
+| of which signoff/fres_core.toml | | 326 s | 888 s | 5 s | 893 s (0.25 h) |
+| CI run of commit b17bc25 (before) | 6331 s, then SIGNOFF FAIL | | 24302 s | 105 s | 24407 s (6.78 h), .ci/run as a whole |
+
+`make test` prints these figures for each signoff run and for all of them (`scripts/timed.py`: wall time, and the user and system time of signoff and every simulation it waited for), and .ci/run prints the CI wall time. Both runs were on this 8-core machine, each on a clean clone with an empty HOME. The run of commit ba28c9a shared the machine for its first 20 minutes with the last ngspice run of the one before it. The run of commit b17bc25 shared it throughout with the bench runs of this work, and its loops bench at ss_3v0_m40 (one ngspice thread) had not finished after its 60-minute time-out, so that run ended in SIGNOFF FAIL before signoff/fres_core.toml; its user and system time are those of .ci/run as a whole, read with /usr/bin/time. The 2.23 hours of CPU of the signoff runs are about 67 minutes on 2 cores, against CI's 120; the longest single run is now the model bench at about 8 minutes a corner, so no one run holds the end of CI back.
+
+Where the time went, from the run folders (first file to last, per bench, summed; on a shared machine these are wall times): in the run of commit b17bc25 gain 16,577 s over 164 runs, loops 6,276 s over 4 (one cut off by its time-out), wake_ramp 2,407, model 2,382, wake 1,260, supply 1,138, lin 1,133, the rest under 560 each; in the run of commit ba28c9a model 1,852, wake_ramp 1,845, wake 1,107, supply 1,043, gain 874, func 409, the four loop benches 223 together and the rest under 120 each. Almost all of the saving is the DC operating point: Newton now converges directly from the table in `benches/start.inc` (doc/failures.md, DC operating points took most of CI's time) instead of failing through gmin and source stepping to a 60 us transient, and ngspice's ac finds its operating point afresh for each of the loop benches' 40 analyses. The transient benches (wake_ramp, wake, supply, func) now take most of the time; their 5 ns step was left as it is, so that their figures do not move.
+
+### Figures before and after
+
+`scripts/compare_values.py` compared spec/values.csv of the two runs above, row by row at every corner, common mode and sample. Every row that the run of commit b17bc25 judged gave the same value to the printed digit, except these, which moved by less than the benches' own tolerance: each DC operating point is now reached by Newton from another start and stops within reltol (1e-4) of the solution, about 0.1 mV on OUT.
+
+| Row | Largest change | Where | Before | After |
+|---|---|---|---|---|
+| gain8 | 0.0015 % | ff_3v6_105 vcm=1.1 sample 18 | -0.1951 % | -0.1966 % |
+| gain32 | 0.0018 % | ff_3v6_105 vcm=1.1 sample 11 | -0.3414 % | -0.3432 % |
+| model_gain32 | 0.0012 % | ss_3v0_105 | -0.1574 % | -0.1562 % |
+| nonlin8 | 0.0010 %FS | tt_3v3_27 vcm=1.1 | 0.0935 %FS | 0.0924 %FS |
+| nonlin32 | 0.0009 %FS | tt_3v3_27 vcm=1.1 | 0.00947 %FS | 0.00854 %FS |
+| review_servo_balance | 0.0004 mV | ss_3v0_105 | -0.1040 mV | -0.1044 mV |
+| bw32 | 1e-6 MHz | ss_3v0_m40 | 0.448783 MHz | 0.448782 MHz |
+| noise32 | 0.0001 nV/rtHz | ss_3v0_105 | 30.4494 | 30.4495 |
+
+nonlin32 at tt_3v3_27 moved by 10 % of itself because the figure there, about 70 uV of output, is below Newton's tolerance on OUT. The worst values of the table above moved in the fourth digit at most (gain32 -1.504 to -1.505 %, nonlin32 0.01097 to 0.01088 %FS, review_pm_nw_trim 68.63 to 68.62 deg). The loop rows are missing from that run's values.csv because its loops bench at ss_3v0_m40 gave no value; at the other three corners every loop figure printed in its command.log equals the new one to the printed digit (pm_a3 at tt_3v3_27 61.2354 against 61.2355). At ss_3v0_m40 the new review_pm_nullator (60.30 deg), review_pm_rt (63.52 deg), review_pm_nw_trim (68.62 deg) and review_rt_crossover (1.943 MHz) are the worst values that the CI run of commit 2e0346f, on the same cells and benches, gave there (60.3, 63.52, 68.63 and 1.943).
 
 ### Release
 
@@ -101,7 +129,9 @@ Each leaf block is a SPICE subcircuit in `cells/`, with the reason for each devi
 
 `cells/rnet.spice` and `cells/fres_core.spice` are typed out by `scripts/gen_rnet.py` and `scripts/gen_fres_core.py`. fres_core is the only drawn block: `scripts/draw_fres_core.py` draws it with gdstk from the generator's lists, and every bench of `signoff/flovra.toml` simulates its extracted layout (doc/layout.md).
 
-The benches in `benches/` are plain ngspice decks, one for each figure prefix of the limits (func, gain, lin, ac, wake, offset, supply, noise, startup) plus the review benches. The loops bench is a command, `flovra/loops.py`, which cuts Tian probes into a run-time copy of the top level and of fres_ctrl. Benches drive INP and INN through 50 Ohm, EN and RANGE with 2 ns edges and VREF through 100 Ohm, and load OUT with 10 pF and 100 kOhm to VREF. The wake_ramp testbench instead ties EN to the supply and ramps both from 0 V. Waveforms are reduced by `flovra/post.py`, whose measurement code in `flovra/measure.py` and `flovra/raw.py` has its own tests in `tests/`.
+The benches in `benches/` are plain ngspice decks, one for each figure prefix of the limits (func, gain, lin, ac, wake, offset, supply, noise, startup) plus the review benches. The four loop benches are one command, `flovra/loops.py`, which cuts Tian probes into a run-time copy of the top level and of fres_ctrl; its argument picks the group of loops, so that signoff runs them side by side: loops (A1 and A2 in both modes, A3 and the servo, the locked margins), loops_null (both nullator loops), loops_rt (the PM sink loop) and loops_nw (the NW trim loop), each in both ranges.
+
+The DC testbenches (gain, lin, ac, offset, noise), the loop benches and the model's gain run start ngspice's Newton iteration from `benches/start.inc`: every named node's settled voltage at each sign-off corner, common-mode end and range, as nodesets that follow the corner through vdd and the temperature (the deck reads ngspice's `$temp`), the common mode and the range. `scripts/gen_start.py` (`make start`) types it out from `benches/start.sp`. Where that start is off, as after a change to the cells until `make start` is run again, Newton fails and the decks go on to gmin and source stepping and a 60 us transient operating point, which end in the same place and only cost time. Benches drive INP and INN through 50 Ohm, EN and RANGE with 2 ns edges and VREF through 100 Ohm, and load OUT with 10 pF and 100 kOhm to VREF. The wake_ramp testbench instead ties EN to the supply and ramps both from 0 V. Waveforms are reduced by `flovra/post.py`, whose measurement code in `flovra/measure.py` and `flovra/raw.py` has its own tests in `tests/`.
 
 ## Setting up and running
 
@@ -109,7 +139,7 @@ The project needs the sign-off command `signoff`, which is installed on the mach
 
 ```
 make help                               # the targets below, and the benches
-make test                               # pytest, then signoff run on each configuration in signoff/
+make test                               # pytest, then signoff run on each configuration in signoff/, timed
 make bench BENCH=wake CORNER=ss_3v0_m40 # one bench at one corner through signoff sim
 make model CORNER=ss_3v0_105            # the behavioural model at one corner, beside the transistors
 make datasheet                          # doc/datasheet.md from the last signoff run
@@ -120,6 +150,7 @@ make datasheet                          # doc/datasheet.md from the last signoff
 | `make sim` | every bench at one corner (`CORNER=...`) through signoff sim |
 | `make model` | the model bench at one corner; prints the model's parameters, its figures and the transistors' figures at that corner from the last signoff run (`build/signoff/flovra`), so run `make test` first |
 | `make datasheet` | `doc/datasheet.md` and its plots in `doc/datasheet/` from the last signoff run; `DATASHEET_DIR=build/datasheet` writes them into build/ instead, and `RUN` names the run |
+| `make start` | the DC start table `benches/start.inc` from `benches/start.sp` at the sign-off corners; after a change to the cells |
 | `make gds` | types out fres_core and draws it into `build/gds/fres_core.gds` |
 | `make layout` | the drawing, the kit's KLayout DRC and LVS decks, `signoff extract`, our own LU.b and wide-line spacing check, and the picture `doc/fres_core_layout.png` |
 | `make crossings` | gain with 20 samples, lin, func and wake at the range crossings outside the sign-off corners (`crossings/crossings.toml`, results in `doc/crossings.md`) |

@@ -139,7 +139,7 @@ The first version of the model bench fed every block with ideal 10 uA bias curre
 
 ## Two of 100 gain samples without an operating point
 
-`make spread` (gain over 100 mismatch samples at ss_3v0_m40, vcm 1.4, on the cells of commit 2e52a79) gave no figure for samples 29 and 83. In both the usual operating-point steps failed and so did ngspice's transient fallback (`optran 1 1 1 50n 30u 10u`, the supplies ramped over 10 us), with "timestep too small". The same deck of sample 29 with the fallback's ramp slowed to 20 us over 60 us and a 20 ns step (run by hand in that run's folder) found its operating point and gave 0.70 % (gain 8) and 0.61 % (gain 32), inside the spread of the other 98 samples, so the sample itself is sound. On the cells with the RT loop at 6u/8u the same happened to two sign-off samples (gain at tt_3v3_27 vcm 1.1 sample 3 and ss_3v0_m40 vcm 1.4 sample 20, in the CI run of commit 2b5f93e), and in that run's folders the slower fallback gave 0.45 and 0.38 % and 0.85 and 0.82 %. The DC testbenches (gain, lin, ac, noise, offset) and the loops bench now use the slower fallback, which costs its time only in the runs that need it. The same CI run also stopped the loops bench at ss_3v0_m40 after its 30-minute time-out, with the machine shared; that bench now has 60 minutes and is listed first, so it starts with the gain samples.
+`make spread` (gain over 100 mismatch samples at ss_3v0_m40, vcm 1.4, on the cells of commit 2e52a79) gave no figure for samples 29 and 83. In both the usual operating-point steps failed and so did ngspice's transient fallback (`optran 1 1 1 50n 30u 10u`, the supplies ramped over 10 us), with "timestep too small". The same deck of sample 29 with the fallback's ramp slowed to 20 us over 60 us and a 20 ns step (run by hand in that run's folder) found its operating point and gave 0.70 % (gain 8) and 0.61 % (gain 32), inside the spread of the other 98 samples, so the sample itself is sound. On the cells with the RT loop at 6u/8u the same happened to two sign-off samples (gain at tt_3v3_27 vcm 1.1 sample 3 and ss_3v0_m40 vcm 1.4 sample 20, in the CI run of commit 2b5f93e), and in that run's folders the slower fallback gave 0.45 and 0.38 % and 0.85 and 0.82 %. The DC testbenches (gain, lin, ac, noise, offset) and the loops bench now use the slower fallback, which costs its time only in the runs that need it. The same CI run also stopped the loops bench at ss_3v0_m40 after its 30-minute time-out, with the machine shared; that bench then got 60 minutes and was listed first; it is now four loop benches of 20 minutes each, which take about a minute at a corner from the DC start table (entry DC operating points took most of CI's time).
 
 ## Servo wound up on a slow supply ramp
 
