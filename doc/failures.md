@@ -238,4 +238,4 @@ What did not work, each run with plain ngspice on copies of the gain deck with t
 - nodesets of the 32 nets of the top level, those near the common mode shifted with vcm: Newton failed in all six, also with itl1 = 2000;
 - a shorter transient operating point with no gmin or source stepping: a 10 us supply ramp took 27 s at tt_3v3_27 and gave the same gain to 1e-7; a 2 us ramp landed on a wrong operating point (gain-8 error -28.6 %, and every later sweep point ran the transient again); no ramp stopped with "timestep too small".
 
-The fix is a table of starts. benches/start.sp finds the operating point in both ranges at each sign-off corner and both common-mode ends the slow way, and scripts/gen_start.py (make start) writes every named node's voltage into benches/start.inc as a nodeset that follows the corner through vdd and the temperature (which the deck reads from ngspice's $temp), the common mode and the range. From that start Newton converged directly in all 164 gain runs (signoff sim of gain at all four corners with 20 samples on commit e74cc14: no gmin, source or transient stepping in any log; 389 s wall on 3 cores and 916 s of CPU against about 5 hours), and in every run of lin, ac, noise, offset and the four loop benches that were run by hand. Each gain and gain-32 figure moved by at most 0.0018 % against the same samples of the CI run of commit b17bc25, and the servo balance by at most 0.4 uV: Newton stops within reltol (1e-4) of the solution, which on OUT is about 0.1 mV, so the gain figures carry about 0.02 % of that tolerance. A table that has fallen behind the cells costs time only: Newton then fails, and the decks go on to gmin and source stepping and the 60 us transient as before, which is why every deck sets optran again after each reset.
+The fix is a table of starts. benches/start.sp finds the operating point in both ranges at each sign-off corner and both common-mode ends the slow way, and scripts/gen_start.py (make start) writes every named node's voltage into benches/start.inc as a nodeset that follows the corner through vdd and the temperature (which the deck reads from ngspice's $temp), the common mode and the range. From that start Newton converged directly in every run of gain (164), lin, ac, noise, offset and the four loop benches in the CI run of commit ba28c9a: no gmin, source or transient stepping in any of their logs. The 164 gain runs took 916 s of CPU (signoff sim of gain at all four corners with 20 samples, 3 at a time, on the same table) against about 5 hours before. Each gain figure moved by at most 0.0018 % against the same samples of the CI run of commit b17bc25, and the servo balance by at most 0.4 uV: Newton stops within reltol (1e-4) of the solution, which on OUT is about 0.1 mV, so the gain figures carry about 0.02 % of that tolerance. A table that has fallen behind the cells costs time only: Newton then fails, and the decks go on to gmin and source stepping and the 60 us transient as before, which is why every deck sets optran again after each reset.
