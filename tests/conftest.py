@@ -24,3 +24,13 @@ def spice_raw(tmp_path):
         assert done.returncode == 0, done.stdout + done.stderr
         return raw
     return run
+
+
+def load_script(name):
+    """A script of scripts/ as a module, for the tests of its functions."""
+    import importlib.util
+    path = pathlib.Path(__file__).resolve().parent.parent / "scripts" / f"{name}.py"
+    spec = importlib.util.spec_from_file_location(name, path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module

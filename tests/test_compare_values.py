@@ -1,18 +1,16 @@
 """The comparison of two runs' values.csv."""
-import importlib.util
 import pathlib
 
 import pytest
+
+from conftest import load_script
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests/cases/compare"
 
 
 def load():
-    spec = importlib.util.spec_from_file_location("compare_values", ROOT / "scripts/compare_values.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return load_script("compare_values")
 
 
 def test_largest_change_of_each_row_and_unpaired_places():

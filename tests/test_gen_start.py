@@ -1,18 +1,16 @@
 """The DC start table: its corner weights, its reader and the nodes it keeps."""
-import importlib.util
 import pathlib
 
 import numpy as np
 import pytest
 
+from conftest import load_script
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 
 def load():
-    spec = importlib.util.spec_from_file_location("gen_start", ROOT / "scripts/gen_start.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return load_script("gen_start")
 
 
 def test_weights_pick_each_corner():
