@@ -148,9 +148,8 @@ def deck(header, netlist, top, nets, paths, vdd, vcm, temp, group):
         if full_scale:
             runs.append(f"alter @vseq[dc]={FULL_SCALE_SEQ[rng]}\nop\nlet out_fs = v(out) - v(vref)\n"
                         f"echo \"out_fs_{rng} = $&out_fs\"")
-        for run in full_scale:
-            runs += ac_runs(rng, f"{run}_fs", drives[run], nets, paths)
-        if full_scale:
+            for run in full_scale:
+                runs += ac_runs(rng, f"{run}_fs", drives[run], nets, paths)
             runs.append("alter @vseq[dc]=0")
     count = 2 * 2 * (len(chosen) + len(full_scale))
     control = "\n".join(runs)
