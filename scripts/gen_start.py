@@ -25,7 +25,6 @@ SEQUENCE = ROOT / "benches/nodeset.inc"
 OUT = ROOT / "benches/start.inc"
 VCM_ENDS = (1.1, 1.4)
 RANGES = {0: "start8.txt", 1: "start32.txt"}
-WEIGHTS = ("w_tt", "w_ss_cold", "w_ss_hot", "w_ff_hot")
 
 
 def corners():
@@ -61,6 +60,11 @@ def named_nodes(ops):
                   and not n.endswith(".dt") and n not in skip)
 
 
+def weight_name(corner):
+    """The parameter that holds a corner's weight in the table."""
+    return f"w_{corner}"
+
+
 def basis(vdd, temp):
     """The functions of supply and temperature that tell the corners apart."""
     return np.array([1.0, vdd, temp, vdd * temp])
@@ -84,19 +88,19 @@ def write(table, ops, path):
         "* common mode vcm and the range rng. A start that is off costs time, never a figure.",
         "* The deck defines vdd, vcm, rng and tc.",
     ]
-    for index, name in enumerate(WEIGHTS):
+    for index, (corner, _, _) in enumerate(table):
         a = inverse[:, index]
-        lines.append(f".param {name}={{{a[0]:.9g} + {a[1]:.9g}*vdd + {a[2]:.9g}*tc + {a[3]:.9g}*vdd*tc}}")
+        lines.append(f".param {weight_name(corner)}={{{a[0]:.9g} + {a[1]:.9g}*vdd + {a[2]:.9g}*tc + {a[3]:.9g}*vdd*tc}}")
     low, high = VCM_ENDS
     lines.append(f".param x_vcm={{(vcm - {low}) / {high - low:.6g}}}")
     for node in nodes:
         per_range = []
         for rng in RANGES:
             terms = []
-            for index, (corner, _, _) in enumerate(table):
+            for corner, _, _ in table:
                 v_low = ops[(corner, low, rng)][node]
                 v_high = ops[(corner, high, rng)][node]
-                terms.append(f"{WEIGHTS[index]}*({v_low:.6g}{v_high - v_low:+.4g}*x_vcm)")
+                terms.append(f"{weight_name(corner)}*({v_low:.6g}{v_high - v_low:+.4g}*x_vcm)")
             per_range.append(" + ".join(terms))
         lines.append(f".nodeset v({node})={{(1-rng)*({per_range[0]}) + rng*({per_range[1]})}}")
     path.write_text("\n".join(lines) + "\n")
@@ -109,8 +113,7 @@ def main():
     parser.add_argument("--out", default="build/start")
     args = parser.parse_args()
     table = corners()
-    if len(table) != len(WEIGHTS):
-        raise SystemExit(f"expected {len(WEIGHTS)} sign-off corners, found {len(table)}")
+    weights(table)
     names = ",".join(name for name, _, _ in table)
     vcms = ",".join(str(v) for v in VCM_ENDS)
     command = ["signoff", "sim", CONFIG, "start", "--corner", names, "--at", f"vcm={vcms}",
