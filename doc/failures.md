@@ -231,11 +231,11 @@ Attempt 3 was committed (a3f2767) and its CI run on a clean clone (commit 5453d3
 
 ## DC operating points took most of CI's time
 
-CI took 67 to 81 minutes on 8 cores and well over 6 hours of CPU, so it could not finish within 120 minutes on a 2-core machine. Most of it went into finding DC operating points. In the gain testbench's logs (signoff sim of gain at tt_3v3_27, vcm 1.1, on the cells of commit b17bc25: 102 s wall, 92 s user) Newton from the sequence's nodesets failed, then dynamic and true gmin stepping failed, and source stepping found each of the two operating points after some 1700 steps; at the slow corners the 60 us transient operating point found them after that. A run of the gain-8 half with only the transient operating point took 59 s of CPU. The loops bench paid the same for each of its 40 ac analyses, because ngspice's ac finds its operating point afresh every time. Setting gminsteps and srcsteps to 0 in a copy of the gain deck did not skip the stepping: optran's first three numbers override those options, and a reset in the deck puts ngspice's own optran flags back (a copy with `optran 1 0 0 ...` before `alterparam rng=1` and `reset` still stepped gmin after the reset).
+CI took 67 to 81 minutes on 8 cores and well over 6 hours of CPU, so it could not finish within 120 minutes on a 2-core machine. Most of it went into finding DC operating points. In the gain testbench's logs (signoff sim of gain at tt_3v3_27, vcm 1.1, on the cells of commit b17bc25: 102 s wall, 92 s user) Newton from the sequence's nodesets failed, then dynamic and true gmin stepping failed, and source stepping found each of the two operating points after some 1700 steps; at the slow corners the 60 us transient operating point found them after that. The gain-8 half of that deck with only the transient operating point took 59 s of CPU (plain ngspice on a copy of that run's deck). The loops bench paid the same for each of its 40 ac analyses, because ngspice's ac finds its operating point afresh every time. Setting gminsteps and srcsteps to 0 in a copy of the gain deck did not skip the stepping: optran's first three numbers override those options, and a reset in the deck puts ngspice's own optran flags back (a copy with `optran 1 0 0 ...` before `alterparam rng=1` and `reset` still stepped gmin after the reset).
 
 What did not work, each run with plain ngspice on copies of the gain deck with the sign-off header at ss_3v0_m40 vcm 1.4, ss_3v0_105 vcm 1.4 and ff_3v6_105 vcm 1.1 with mismatch samples, in both ranges (not committed):
 - nodesets of all 277 named nodes at their typical (tt_3v3_27, vcm 1.1) voltages: Newton converged directly at tt_3v3_27 in about 3 s, and failed at all six other cases;
 - nodesets of the 32 nets of the top level, those near the common mode shifted with vcm: Newton failed in all six, also with itl1 = 2000;
 - a shorter transient operating point with no gmin or source stepping: a 10 us supply ramp took 27 s at tt_3v3_27 and gave the same gain to 1e-7; a 2 us ramp landed on a wrong operating point (gain-8 error -28.6 %, and every later sweep point ran the transient again); no ramp stopped with "timestep too small".
 
-The fix is a table of starts. benches/start.sp finds the operating point in both ranges at each sign-off corner and both common-mode ends the slow way, and scripts/gen_start.py (make start) writes every named node's voltage into benches/start.inc as a nodeset that follows the corner through vdd and the temperature (which the deck reads from ngspice's $temp), the common mode and the range. From that start Newton converged directly in every run of gain (164), lin, ac, noise, offset and the four loop benches in the CI run of commit ba28c9a: no gmin, source or transient stepping in any of their logs. The 164 gain runs took 916 s of CPU (signoff sim of gain at all four corners with 20 samples, 3 at a time, on the same table) against about 5 hours before. Each gain figure moved by at most 0.0018 % against the same samples of the CI run of commit b17bc25, and the servo balance by at most 0.4 uV: Newton stops within reltol (1e-4) of the solution, which on OUT is about 0.1 mV, so the gain figures carry about 0.02 % of that tolerance. A table that has fallen behind the cells costs time only: Newton then fails, and the decks go on to gmin and source stepping and the 60 us transient as before, which is why every deck sets optran again after each reset.
+The fix is a table of starts. benches/start.sp finds the operating point in both ranges at each sign-off corner and both common-mode ends the slow way, and scripts/gen_start.py (make start) writes every named node's voltage into benches/start.inc as a nodeset that follows the corner through vdd and the temperature (which the deck reads from ngspice's $temp), the common mode and the range. From that start Newton converged directly in every run of gain (164), lin, ac, noise, offset and the four loop benches in the CI run of commit ba28c9a: no gmin, source or transient stepping in any of their logs. The 164 gain runs took 916 s of CPU (signoff sim of gain at all four corners with 20 samples, 3 at a time, on the table of commit ac746f5) against about 5 hours before. Each gain figure moved by at most 0.0018 % against the same samples of the CI run of commit b17bc25, and the servo balance by at most 0.4 uV: Newton stops within reltol (1e-4) of the solution, which on OUT is about 0.1 mV, so the gain figures carry about 0.02 % of that tolerance. A table that has fallen behind the cells costs time only: Newton then fails, and the decks go on to gmin and source stepping and the 60 us transient as before, which is why every deck sets optran again after each reset.
