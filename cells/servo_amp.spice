@@ -10,8 +10,8 @@ XM43 runb RUN VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u p
 * input stage
 XM20 IBIAS IBIAS VDD VDD sg13_hv_pmos w=20u l=2u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u  $ 10 uA diode, VDD - 1 V
 XM0 tail IBIAS VDD VDD sg13_hv_pmos w=30u l=2u ng=1 as=10.2p ad=10.2p ps=60.68u pd=60.68u  $ 15 uA tail, pair gm sets the 0.6 MHz servo crossover
-XM1 mirror INN tail tail sg13_hv_pmos w=100u l=8u ng=1 as=34p ad=34p ps=200.7u pd=200.7u  $ 800 um2 for offset
-XM2 first INP tail tail sg13_hv_pmos w=100u l=8u ng=1 as=34p ad=34p ps=200.7u pd=200.7u  $ 800 um2 for offset
+XM1 mirror minus tail tail sg13_hv_pmos w=100u l=8u ng=1 as=34p ad=34p ps=200.7u pd=200.7u  $ 800 um2 for offset
+XM2 first plus tail tail sg13_hv_pmos w=100u l=8u ng=1 as=34p ad=34p ps=200.7u pd=200.7u  $ 800 um2 for offset
 XM3 mirror mirror VSS VSS sg13_hv_nmos w=28u l=28.6u ng=1 as=9.52p ad=9.52p ps=56.68u pd=56.68u  $ 800 um2, low gm so its offset share stays small
 XM4 first mirror VSS VSS sg13_hv_nmos w=28u l=28.6u ng=1 as=9.52p ad=9.52p ps=56.68u pd=56.68u  $ 800 um2, low gm so its offset share stays small
 
@@ -28,10 +28,21 @@ XM8 OUT IBIAS VDD VDD sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=
 XM9 VSS core OUT OUT sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ follower, own well
 
 * preset
-* Until RUN the second stage is a diode (core tied to first), so the Miller capacitor holds no
-* charge and VC sits at Vgs(M6) + Vsg(M9), near its final level. Nothing winds up during the hold.
-XM44 first runb core VSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM45 first RUN core VDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* Until RUN the amplifier is a follower: its inputs leave the bridge for the preset level and for
+* node core, so core settles on preset and the Miller capacitor already holds its running charge.
+* The preset is a bias copy across an rppd, which rises with the bias current as the unit overdrive
+* the servo needs does, so VC starts near its final level at every corner.
+XM44 plus RUN INP VSS sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ bridge to the pair once RUN
+XM45 plus runb INP VDD sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XM46 minus RUN INN VSS sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XM47 minus runb INN VDD sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XM48 plus runb preset VSS sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ follower until RUN
+XM49 plus RUN preset VDD sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XM50 minus runb core VSS sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XM51 minus RUN core VDD sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XM52 preset_top IBIAS VDD VDD sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u  $ 5 uA
+XM53 preset RUN preset_top VDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ off once RUN
+XR2 preset VSS VSS rppd w=0.5u l=357u $ 0.93 V at tt, the settled level of core
 
 * power-down pulls
 XM30 IBIAS EN VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ pull up
