@@ -115,6 +115,12 @@ Three attempts, each on the wake testbench copy with signoff sim:
 
 None is kept. The preset VC would have to follow the corner (settled VC runs from 1.86 V at ss_3v0_m40 to 2.49 V at ff_3v6_105, while the preset stays near 2.1 V), and VCP would have to leave NW more slowly than the NW buffer can answer.
 
+The fix is a change of structure, made in three steps on a copy of the wake testbench that also saves VC, VCN, VCP, VCPB, P, RT, RUN, bias_ok and servo_amp's internal nodes, run with signoff sim at all four sign-off corners and both common-mode ends (not committed; the first run was on commit 100cbca, where the worst forward bias was 522 mV at ff_3v6_105, vcm 1.1, gain 32, Q at 1.96 us).
+
+4. The preset follows the corner. Until RUN, servo_amp is a follower: switches take its input pair off the bridge and onto a preset level and onto its own second-stage output (node core). The preset is 5 uA copied from the bias reference into an rppd of 0.5u/357u. The bias reference is a beta multiplier on rppd, so the preset goes as 1/(beta R), which is how the overdrive that gives a unit its rppd-referred conductance goes. The settled core level (from the DC start table) is 0.75 and 0.67 V at ss_3v0_m40 (vcm 1.1 and 1.4), 0.94 V at tt_3v3_27, 1.20 V at ss_3v0_105 and 1.24 and 1.26 V at ff_3v6_105; the old diode preset sat at 0.85 to 0.90 V at every corner. With the new preset the RUN event went away at every corner (commit cb7573b's servo_amp, with fres_ctrl as before): at ff_3v6_105 Q now peaked 160 to 260 mV over NW at bias_ok instead of 460 to 520 mV after RUN, and wake-up got faster (3.15 to 2.34 us at ff_3v6_105, vcm 1.1, gain 32). What remained was the dip of NW at bias_ok, up to 283 mV at ss_3v0_105, vcm 1.4, gain 32, where VCP and section B's gates leave their parks.
+5. The slew boost of the VCP driver held off until RUN, then limited to 20 uA. Neither was kept. Held off, VCP had not arrived at RUN at ss_3v0_m40 and wake-up at gain 8, vcm 1.4, went to 4.85 us. Limited, NW still fell by up to 196 mV at gain 8 (ss_3v0_m40, vcm 1.4), and the 200 um2 limit device on bias_n delayed bias_ok by 0.1 us.
+6. NW stays tied to RA and RB until RUN instead of bias_ok, and nw_set is tied to NW only until bias_low falls, so the trim amplifier brings the follower to the terminals' level while the park still holds NW. VCP and section B's gates then leave their parks while NW is held by the terminals, and the follower takes over at RUN with no offset to recover. Kept (commit cb7573b). The worst forward bias over the 16 runs fell to 149 mV (Q at bias_ok, ss_3v0_105, vcm 1.4, gain 32), and the slowest wake-up to 4.39 us (ss_3v0_m40, vcm 1.4, gain 32).
+
 ## NW at a range change
 
 review_nw_range was 702 mV at ff_3v6_105 in the CI run of commit 697d580. A copy of the supply testbench that saves VCN, VCP, VCNB, VCPB, the dummy gates and the terminals (signoff sim at ff_3v6_105, cells of commit 360e48f) shows the cause at the step from gain 32 to gain 8. VCPB, at VCP (0.65 V), is switched onto NW and takes its charge from the wells, so NW fell to 0.58 V. At the same moment the dummies, parked at VSS, are connected to VCN and VCP and pull them to 1.33 V and 0.09 V, and VCNB falling from 2.99 V pulls both terminals down to 0.70 V. At the step back to gain 32 NW fell to 0.97 V.
