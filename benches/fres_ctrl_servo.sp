@@ -11,9 +11,7 @@ RRANGE range_src RANGE 100
 * bias cell stand-in: 10 uA sink while enabled
 BIBC IBC 0 I = v(EN) > {vdd}/2 ? 10u : 0
 
-* common mode from the divider (25 kOhm) and the two terminals
-VVCM vcm_src 0 {vcm}
-RVCM vcm_src VCM 25k
+* the two terminals at the common mode
 VRA ra_src 0 {vcm}
 RRA ra_src RA 100
 VRB rb_src 0 {vcm}
@@ -21,7 +19,7 @@ RRB rb_src RB 100
 VREFS VREF 0 1.2
 
 * device under test
-XDUT VC VCM RA RB P Q RT PM RANGE EN IBC VCN VCP VCNB VCPB NW RUN VREF VDD 0 fres_ctrl
+XDUT VC RA RB P Q RT PM RANGE EN IBC VCN VCP VCNB VCPB NW RUN VREF VDD 0 fres_ctrl
 
 * Rref, 2 + 2 rppd units of 5 kOhm
 XR1 P ref1 0 rppd w=1u l=19.2u
@@ -86,7 +84,7 @@ let vcp_v = v(vcp)
 let vc_v = v(vc)
 let pq_mv = 1000*(v(p)-v(q))
 let rt_err_mv = 1000*(v(rt)-(v(ra)+v(rb))/2)
-let nw_err_mv = 1000*(v(nw)-v(vcm))
+let nw_err_mv = 1000*(v(nw)-(v(ra)+v(rb))/2)
 let idd_ua = -1e6*i(vdd)
 let pm_v = v(pm)
 print vcn_v vcp_v vc_v pq_mv rt_err_mv nw_err_mv idd_ua pm_v
@@ -135,7 +133,7 @@ let en_wave[6] = 200u
 alter @VEN[pulse] = en_wave
 tran 2n 16u 0 10n
 let pq = v(p)-v(q)
-let nwdev = abs(v(nw)-v(vcm))
+let nwdev = abs(v(nw)-(v(ra)+v(rb))/2)
 meas tran pq_final avg pq from=7.5u to=7.9u
 let pq_err = abs(pq - pq_final)
 meas tran t_settle when pq_err=0.3m cross=LAST from=1u to=7.9u

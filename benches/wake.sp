@@ -11,16 +11,16 @@ XDUT inp inn out vref en range vdd 0 flovra
 .control
 * 75 % of full scale in each range
 alter VDP dc = 0.0375
-save v(out) v(vref) v(en) v(xdut.nw) v(xdut.vcm) v(xdut.ra) v(xdut.rb) v(xdut.q) v(xdut.pm) v(xdut.xa) v(xdut.xb)
+save v(out) v(vref) v(en) v(xdut.nw) v(inp) v(inn) v(xdut.ra) v(xdut.rb) v(xdut.q) v(xdut.pm) v(xdut.xa) v(xdut.xb)
 tran 5n 12u
-write wake8.raw v(out) v(vref) v(en) v(xdut.nw) v(xdut.vcm) v(xdut.ra) v(xdut.rb) v(xdut.q) v(xdut.pm) v(xdut.xa) v(xdut.xb)
+write wake8.raw v(out) v(vref) v(en) v(xdut.nw) v(inp) v(inn) v(xdut.ra) v(xdut.rb) v(xdut.q) v(xdut.pm) v(xdut.xa) v(xdut.xb)
 
 alterparam rng=1
 reset
 alter VDP dc = 0.009375
-save v(out) v(vref) v(en) v(xdut.nw) v(xdut.vcm) v(xdut.ra) v(xdut.rb) v(xdut.q) v(xdut.pm) v(xdut.xa) v(xdut.xb)
+save v(out) v(vref) v(en) v(xdut.nw) v(inp) v(inn) v(xdut.ra) v(xdut.rb) v(xdut.q) v(xdut.pm) v(xdut.xa) v(xdut.xb)
 tran 5n 12u
-write wake32.raw v(out) v(vref) v(en) v(xdut.nw) v(xdut.vcm) v(xdut.ra) v(xdut.rb) v(xdut.q) v(xdut.pm) v(xdut.xa) v(xdut.xb)
+write wake32.raw v(out) v(vref) v(en) v(xdut.nw) v(inp) v(inn) v(xdut.ra) v(xdut.rb) v(xdut.q) v(xdut.pm) v(xdut.xa) v(xdut.xb)
 echo "wake_runs = 2"
 .endc
 .end

@@ -86,8 +86,8 @@ foreach k 0 2
   echo "v1_{$tag}_v = $&x"
   let x = v(xdut.v2)[$k]
   echo "v2_{$tag}_v = $&x"
-  let x = v(xdut.vcm)[$k]
-  echo "vcm_{$tag}_v = $&x"
+  let x = (v(inp)[$k] + v(inn)[$k]) / 2
+  echo "cm_{$tag}_v = $&x"
   let x = v(out)[$k]
   echo "out_{$tag}_v = $&x"
   let x = v(vref)[$k]

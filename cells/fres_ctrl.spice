@@ -1,5 +1,5 @@
 * Servo control for the floating gain resistor
-.subckt fres_ctrl VC VCM RA RB P Q RT PM RANGE EN IBC VCN VCP VCNB VCPB NW RUN VREF VDD VSS
+.subckt fres_ctrl VC RA RB P Q RT PM RANGE EN IBC VCN VCP VCNB VCPB NW RUN VREF VDD VSS
 
 * enable and range logic
 XM1 enb EN VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ inverter

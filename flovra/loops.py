@@ -23,7 +23,7 @@ PROBES = (
     ("servo", "XSERVO", 2),
     ("null_a", "XNULL", 4),
     ("null_b", "XNULL", 5),
-    ("rt", "XCTRL", 7),
+    ("rt", "XCTRL", 6),
 )
 
 # loops that close inside a block: loop, instance, its subcircuit, device, terminal (from 0) cut

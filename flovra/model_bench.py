@@ -65,8 +65,8 @@ VVC vcs 0 dc {vc} ac 1
 BVC vcs vc i = v(vcs, vc) * (v(en) > {vdd} / 2 ? 1 : 1e-12)
 XCORE rac rbc xa xb vcn vcp vcnb vcpb nw q pm vgna vgnb vcasn vcasp vbn ibf en enb vdd 0 fres_core
 XNULL rac rbc xa xb vgna vgnb vcasn vcasp vbn ibf en enb vdd 0 fres_nullator
-XCTRL vc vcm ra rb p q rt pm range en ibc vcn vcp vcnb vcpb nw run n3 vdd 0 fres_ctrl
-XRNET ra rb ra rb n3 n3 n3 n3 vcm p rt pm 0 rnet
+XCTRL vc ra rb p q rt pm range en ibc vcn vcp vcnb vcpb nw run n3 vdd 0 fres_ctrl
+XRNET ra rb ra rb n3 n3 n3 n3 p rt pm 0 rnet
 .nodeset v(run)={{vdd}} v(xctrl.run_b)=0 v(xctrl.bias_low)=0 v(xctrl.bias_up)={{vdd}}
 .nodeset v(xctrl.settle)={{vdd}} v(xctrl.bias_wait)=0 v(xctrl.bias_ok)={{vdd}} v(xctrl.ramp)={{vdd}}
 """
@@ -137,7 +137,7 @@ VOUT out 0 {out}
 VREFS vref 0 {vref}
 VP p 0 {bridge_top}
 VPM pm 0 {bridge_bottom}
-XRNET v1 v2 ra rb n3 n4 out vref vcm p rt pm 0 rnet
+XRNET v1 v2 ra rb n3 n4 out vref p rt pm 0 rnet
 """
 
 

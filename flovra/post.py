@@ -60,8 +60,9 @@ def wake(folder):
                    for node in ("ra", "rb", "xa", "xb", "q", "pm"))
         report(f"pfwd{gain}_mv", 1e3 * bias)
 
-        # NW against VCM once settled, at the end of the record
-        report(f"nwcm{gain}_mv", 1e3 * abs(well[-1] - trace(plot, "v(xdut.vcm)")[-1]))
+        # NW against the input common mode once settled, at the end of the record
+        common = 0.5 * (trace(plot, "v(inp)")[-1] + trace(plot, "v(inn)")[-1])
+        report(f"nwcm{gain}_mv", 1e3 * abs(well[-1] - common))
 
 
 def enable_edge(plot):

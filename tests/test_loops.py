@@ -62,7 +62,7 @@ def test_probes_cut_each_loop_at_its_driver():
     lines = top.splitlines()
     assert "XA1 INP RA V1_D IBN1 EN VDD VSS opamp" in lines
     assert "XNULL RA RB XA XB VGNA_D VGNB_D VCASN VCASP VBN IBF EN ENB VDD VSS fres_nullator" in lines
-    assert "XCTRL VC VCM RA RB P Q RT PM_D RANGE EN IBC VCN VCP VCNB VCPB NW VDD VSS fres_ctrl" in lines
+    assert "XCTRL VC RA RB P Q RT PM_D RANGE EN IBC VCN VCP VCNB VCPB NW VDD VSS fres_ctrl" in lines
     assert "VI_a3 OUT OUT_D dc 0 ac 0" in lines
     assert "II_rt 0 PM dc 0 ac 0" in lines
     # a port of the top is seen by the bench under its outer name, an inner net through xdut

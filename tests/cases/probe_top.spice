@@ -5,5 +5,5 @@ XA2 INN RB V2 IBN2 EN VDD VSS opamp
 XA3 N3 N4 OUT IBN3 EN VDD VSS opamp
 XSERVO Q P VC IBN4 EN VDD VSS servo_amp
 XNULL RA RB XA XB VGNA VGNB VCASN VCASP VBN IBF EN ENB VDD VSS fres_nullator
-XCTRL VC VCM RA RB P Q RT PM RANGE EN IBC VCN VCP VCNB VCPB NW VDD VSS fres_ctrl
+XCTRL VC RA RB P Q RT PM RANGE EN IBC VCN VCP VCNB VCPB NW VDD VSS fres_ctrl
 .ends flovra

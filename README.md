@@ -8,13 +8,13 @@ At enable, fres_ctrl runs a short start-up sequence before the servo may move: t
 
 ```
  INP ─► A1+ ┐
-            A1 ──────┬──────────────── V1 ─┬── Rd ── A3+ ── Rd ── VREF
- RA ──► A1- ┘        │                     │
-  │  └───── Rf ──────┘                    Rcm
- fres_core ◄─ VCN VCP VCNB VCPB NW         ├── VCM
-  │  ┌───── Rf ──────┐                    Rcm
- RB ──► A2- ┐        │                     │
-            A2 ──────┴──────────────── V2 ─┴── Rd ── A3- ── Rd ── OUT ◄─ A3
+            A1 ──────┬──────────────── V1 ──── Rd ── A3+ ── Rd ── VREF
+ RA ──► A1- ┘        │
+  │  └───── Rf ──────┘
+ fres_core ◄─ VCN VCP VCNB VCPB NW
+  │  ┌───── Rf ──────┐
+ RB ──► A2- ┐        │
+            A2 ──────┴──────────────── V2 ──── Rd ── A3- ── Rd ── OUT ◄─ A3
 
  Is ─► P ── Rref/2 ── RT ── Rref/2 ──┐
  Is ─► Q ── replica ─────────────────┴─ PM ─► sink, loop holds RT at (RA + RB)/2
@@ -124,7 +124,7 @@ Each leaf block is a SPICE subcircuit in `cells/`, with the reason for each devi
 | fres_core | Sections A and B, the replica, the shunt and copy devices and the four cascode mirrors; drawn |
 | fres_nullator | Both nullator amplifiers, the cascode and sink biases, the X terminations |
 | fres_ctrl | Start-up sequence, VCN and VCP from VC, range switches and dummy gate load, bridge sources, PM sink with its RT loop, NW buffer with its trim loop |
-| rnet | Every matched rppd unit (Rf, Rd, Rcm, Rref) and the phase-lead capacitors |
+| rnet | Every matched rppd unit (Rf, Rd, Rref) and the phase-lead capacitors |
 | bias | Beta-multiplier reference with start-up and power-down, seven 10 uA sinks |
 
 `cells/rnet.spice` and `cells/fres_core.spice` are typed out by `scripts/gen_rnet.py` and `scripts/gen_fres_core.py`. fres_core is the only drawn block: `scripts/draw_fres_core.py` draws it with gdstk from the generator's lists, and every bench of `signoff/flovra.toml` simulates its extracted layout (doc/layout.md).

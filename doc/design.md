@@ -1,6 +1,6 @@
 # Flovra design notes
 
-Flovra is a three-op-amp instrumentation amplifier. A1 and A2 are non-inverting stages whose inverting inputs RA and RB are joined by the gain resistor Rg, with Rf (7 rppd units of 5 kOhm, 35 kOhm) from V1 to RA and from V2 to RB. The first stage has a differential gain of 1 + 2 Rf/Rg, so Rg is 10 kOhm at gain 8 and 2.258 kOhm at gain 32. A3 takes V1 - V2 through four 40 kOhm resistors and refers it to VREF. V1 and V2 also feed a 100 kOhm + 100 kOhm divider whose midpoint VCM is the input common mode.
+Flovra is a three-op-amp instrumentation amplifier. A1 and A2 are non-inverting stages whose inverting inputs RA and RB are joined by the gain resistor Rg, with Rf (7 rppd units of 5 kOhm, 35 kOhm) from V1 to RA and from V2 to RB. The first stage has a differential gain of 1 + 2 Rf/Rg, so Rg is 10 kOhm at gain 8 and 2.258 kOhm at gain 32. A3 takes V1 - V2 through four 40 kOhm resistors and refers it to VREF.
 
 What makes the design unusual is Rg. It is not a resistor but a floating MOS resistor (cells/fres_core.spice with the loops of cells/fres_nullator.spice), and fres_ctrl and servo_amp tune its gate voltages so that a replica of it equals an rppd reference. The gain is then a ratio of rppd units and does not move with MOS process, supply or temperature. Most of these notes are about that resistor.
 
@@ -54,7 +54,7 @@ At balance V(P) = V(Q), so the replica's conductance is 1/Rref = 1/20 kOhm. The 
 
 ### NW
 
-The unit PMOS wells (the sections and the replica, and nothing else) sit at NW. NW is driven by a diamond follower in fres_ctrl whose input nw_set is trimmed by a slow amplifier until NW equals the midpoint of RA and RB. The trim amplifier senses the terminals rather than VCM because VCM dips by several hundred mV while the first stage starts. Mirror, nullator and control PMOS have their wells at their sources or at VDD.
+The unit PMOS wells (the sections and the replica, and nothing else) sit at NW. NW is driven by a diamond follower in fres_ctrl whose input nw_set is trimmed by a slow amplifier until NW equals the midpoint of RA and RB, the common mode that the sections see. Mirror, nullator and control PMOS have their wells at their sources or at VDD.
 
 ## Worked example
 
@@ -75,7 +75,6 @@ The testbench sweeps the input from zero to +75 mV so that the solver follows on
 | Current into RB | -0.033 uA | -7.533 uA |
 | V1 | 1.24881 V | 1.54878 V |
 | V2 | 1.24881 V | 0.94879 V |
-| VCM | 1.24880 V | 1.24878 V |
 | OUT | 1.20000 V | 1.80096 V |
 | VREF at the pin | 1.20006 V | 1.20103 V |
 

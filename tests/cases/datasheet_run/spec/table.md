@@ -28,8 +28,8 @@
 | Phase margin of both nullator loops, both ranges | at least 45 | 60 | deg | tt_3v3_27 | 60 | 60 | met on the schematic |
 | Phase margin of the PM sink loop that holds RT at the sections' midpoint, both ranges | at least 45 | 55 | deg | tt_3v3_27 | 55 | 55 | met on the schematic |
 | Phase margin of the NW trim loop, cut at the trim amplifier's NW input, both ranges | at least 45 | 70 | deg | tt_3v3_27 | 70 | 70 | met on the schematic |
-| NW against VCM, settled after wake-up, gain 8 | at most 20 | 10 | mV | tt_3v3_27 | 10 | 10 | met on the schematic |
-| NW against VCM, settled after wake-up, gain 32 | at most 20 | 10 | mV | tt_3v3_27 | 10 | 10 | met on the schematic |
+| NW against the input common mode, settled after wake-up, gain 8 | at most 20 | 10 | mV | tt_3v3_27 | 10 | 10 | met on the schematic |
+| NW against the input common mode, settled after wake-up, gain 32 | at most 20 | 10 | mV | tt_3v3_27 | 10 | 10 | met on the schematic |
 | NW above VDD after EN falls (zero when below) | at most 200 | 0 | mV | tt_3v3_27 | 0 | 0 | met on the schematic |
 | Largest NW move at a range change, gain 32 to 8 and back | at most 200 | 450 | mV | ff_3v6_105 | 300 | 450 | missed on the schematic |
 | Lowest voltage of the parked group (NW, RA, RB, Q, P, PM) after EN falls | at least -0.3 | 1.1 | V | ss_3v0_m40 | 1.1 | 1.2 | met on the schematic |
