@@ -55,12 +55,23 @@ PINS = (
     ("INN", "analog in", "Sense input, negative side."),
     ("OUT", "analog out", "VREF + G (INP - INN), 0.4 to 2.0 V with VREF at 1.2 V. "
                           "Undriven while EN is low."),
-    ("VREF", "analog in", "Output reference. The testbenches drive it at 1.2 V through 100 Ohm."),
+    ("VREF", "analog in", "Output reference. The testbenches drive it at 1.2 V through 100 Ohm. It carries "
+                          "the difference stage's reference leg (see Rejection)."),
     ("EN", "digital in", "High enables the amplifier, low powers it down. CMOS levels of VDD."),
     ("RANGE", "digital in", "High selects gain 32, low selects gain 8. CMOS levels of VDD."),
     ("VDD", "supply", "3.0 to 3.6 V."),
     ("VSS", "supply", "Ground."),
 )
+
+
+# rejection rows, and the difference stage's reference leg that the VREF pin carries
+REJECTION_ROWS = ("cmrr8", "cmrr32", "cmrr_hf8", "cmrr_hf32", "psrr_hf8", "psrr_hf32")
+REFERENCE_LEG_OHMS = 80e3
+VREF_V = 1.2
+INPUT_CM_V = (1.1, 1.4)
+FULL_SCALE_V = 0.8
+# source impedance whose own common-mode error lies 20 dB under the DC rows
+VREF_SOURCE_OHMS = 6
 
 
 class DatasheetError(Exception):
@@ -348,6 +359,58 @@ def open_rows(rows, run):
         lines.append(f"| `{row.name}` | {row.about} | {figure} | {row.where} | {row.limit()} {row.unit} | "
                      f"{state} |")
     return lines + ["", f"Run: {run}."]
+
+
+def reference_rejection_db(gain, source_ohms):
+    """Input-referred rejection of a common-mode step when OUT is read against the reference at its
+    source: the source impedance moves the pin by source_ohms / 80 kOhm of the step on V1."""
+    return 20 * math.log10(REFERENCE_LEG_OHMS * gain / source_ohms)
+
+
+def rejection(rows, corners, run):
+    lines = ["## Rejection", "",
+             "Common-mode and supply rejection are input-referred: the output's response to a common-mode "
+             "step from 1.1 to 1.4 V, or to a drive at 1 MHz on the input common mode or on VDD, divided by "
+             "the gain in that range (at 1 MHz, the differential gain at 1 MHz). OUT is read against the "
+             "VREF pin. These are the project's own rows, read in the gain testbench's runs.", "",
+             "| Parameter | Min | Typ | Max | Unit | Limit | Conditions | State |",
+             "|---|---|---|---|---|---|---|---|"]
+    for name in REJECTION_ROWS:
+        row = rows.get(name)
+        if row is None:
+            raise DatasheetError(f"row {name} is not in the configuration")
+        state = row.status + (" (stretch)" if row.stretch else "")
+        if not row.values:
+            lines.append(f"| {row.about} (`{name}`) | | | | {row.unit} | {row.limit()} | | {state} |")
+            continue
+        values = [value.value for value in row.values]
+        typical = at_corner(row, TYPICAL)
+        lines.append(f"| {row.about} (`{name}`) | {text(min(values))} | "
+                     f"{text(np.mean(typical)) if typical else ''} | {text(max(values))} | {row.unit} | "
+                     f"{row.limit()} | {conditions(row, corners)} | {state} |")
+    low = min(INPUT_CM_V) - FULL_SCALE_V / 2 - VREF_V
+    high = max(INPUT_CM_V) + FULL_SCALE_V / 2 - VREF_V
+    lines += [
+        "",
+        f"The VREF pin carries the reference leg of the difference stage, (V1 - VREF) / "
+        f"{REFERENCE_LEG_OHMS / 1e3:g} kOhm, where V1 is the input common mode plus half the output swing. "
+        f"With VREF at {VREF_V:g} V that is {1e6 * low / REFERENCE_LEG_OHMS:+.2f} to "
+        f"{1e6 * high / REFERENCE_LEG_OHMS:+.2f} uA (out of the pin when positive) over "
+        f"{INPUT_CM_V[0]:g} to {INPUT_CM_V[1]:g} V and full scale, plus the current of any load that "
+        f"returns to VREF, such as the testbenches' 100 kOhm from OUT.",
+        "",
+        f"Read OUT against the VREF pin, as the rows do. Read against the reference at its source, the "
+        f"source impedance moves the pin with the common mode and counts as common-mode error. The "
+        f"testbenches' 100 Ohm alone then reads {text(reference_rejection_db(8, 100))} dB at gain 8 and "
+        f"{text(reference_rejection_db(32, 100))} dB at gain 32. A reference that must not cost rejection "
+        f"needs at most {VREF_SOURCE_OHMS} Ohm up to 1 MHz, whose own error reads "
+        f"{text(reference_rejection_db(8, VREF_SOURCE_OHMS))} and "
+        f"{text(reference_rejection_db(32, VREF_SOURCE_OHMS))} dB.",
+        "",
+        f"Run: {run}.",
+        "",
+    ]
+    return lines
 
 
 def matching(row, model):
@@ -732,6 +795,7 @@ def write(args):
         "",
     ]
     lines += guaranteed_table(rows, corners, args.run, report) + [""]
+    lines += rejection(rows, corners, args.run)
     lines += pins()
     lines += operation(rows)
     lines += application(rows, models, corners, args.run, plots)
