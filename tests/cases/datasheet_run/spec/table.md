@@ -28,8 +28,8 @@
 | Phase margin of both nullator loops, both ranges | at least 45 | 60 | deg | tt_3v3_27 | 60 | 60 | met on the schematic |
 | Phase margin of the PM sink loop that holds RT at the sections' midpoint, both ranges | at least 45 | 55 | deg | tt_3v3_27 | 55 | 55 | met on the schematic |
 | Phase margin of the NW trim loop, cut at the trim amplifier's NW input, both ranges | at least 45 | 70 | deg | tt_3v3_27 | 70 | 70 | met on the schematic |
-| NW against VCM, settled after wake-up, gain 8 | at most 20 | 10 | mV | tt_3v3_27 | 10 | 10 | met on the schematic |
-| NW against VCM, settled after wake-up, gain 32 | at most 20 | 10 | mV | tt_3v3_27 | 10 | 10 | met on the schematic |
+| NW against the input common mode, settled after wake-up, gain 8 | at most 20 | 10 | mV | tt_3v3_27 | 10 | 10 | met on the schematic |
+| NW against the input common mode, settled after wake-up, gain 32 | at most 20 | 10 | mV | tt_3v3_27 | 10 | 10 | met on the schematic |
 | NW above VDD after EN falls (zero when below) | at most 200 | 0 | mV | tt_3v3_27 | 0 | 0 | met on the schematic |
 | Largest NW move at a range change, gain 32 to 8 and back | at most 200 | 450 | mV | ff_3v6_105 | 300 | 450 | missed on the schematic |
 | Lowest voltage of the parked group (NW, RA, RB, Q, P, PM) after EN falls | at least -0.3 | 1.1 | V | ss_3v0_m40 | 1.1 | 1.2 | met on the schematic |
@@ -39,3 +39,9 @@
 | Spread of wake-up time with Q, X and VC started at either rail, gain 32 | at most 0.2 | 0.1 | us | tt_3v3_27 | 0.1 | 0.1 | met on the schematic |
 | Wake-up on a supply ramp from 0 with EN tied to VDD, from VDD at 90 % to 1% of final output, gain 8 | at most 5 | 3.6 | us | ss_3v0_105 vcm=1.1 | 2.2 | 3.6 | met on the schematic |
 | Wake-up on a supply ramp from 0 with EN tied to VDD, from VDD at 90 % to 1% of final output, gain 32 | at most 5 | 4.2 | us | ss_3v0_105 vcm=1.1 | 2.4 | 4.2 | met on the schematic |
+| DC common-mode rejection over 1.1 to 1.4 V, gain 8 | at least 80 | 82 | dB | tt_3v3_27 vcm=1.1 sample 1 | 82 | 89.5 | met on the schematic |
+| DC common-mode rejection over 1.1 to 1.4 V, gain 32 | at least 90 | 92 | dB | tt_3v3_27 vcm=1.1 sample 1 | 92 | 99.5 | met on the schematic |
+| Common-mode rejection at 1 MHz, gain 8 | at least 60 | 61 | dB | tt_3v3_27 vcm=1.1 sample 1 | 61 | 68.5 | met on the schematic |
+| Common-mode rejection at 1 MHz, gain 32 | at least 60 | 55 | dB | tt_3v3_27 vcm=1.1 sample 1 | 55 | 62.5 | missed on the schematic |
+| Supply rejection at 1 MHz, gain 8 | at least 40 | 41 | dB | tt_3v3_27 vcm=1.1 sample 1 | 41 | 48.5 | met on the schematic |
+| Supply rejection at 1 MHz, gain 32 | at least 50 | 51 | dB | tt_3v3_27 vcm=1.1 sample 1 | 51 | 58.5 | met on the schematic |
