@@ -158,8 +158,7 @@ XM166 rt_tail_b enb VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2
 
 * NW buffer
 * The diamond follower gives the drive, and a slow amplifier moves its input (nw_set) until NW
-* equals the midpoint of RA and RB, which is VCM once the first stage has settled. We sense the
-* terminals rather than VCM because VCM dips by several hundred mV while the first stage starts.
+* equals the midpoint of RA and RB, the input common mode once the first stage has settled.
 * Until bias_ok NW is tied to RA and RB and nw_set to NW, so the follower starts where NW is.
 XM115 shift_up IBC VDD VDD sg13_hv_pmos w=3.2u l=8u ng=1 as=1.088p ad=1.088p ps=7.08u pd=7.08u  $ 1 uA
 XM116 VSS nw_set shift_up shift_up sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ level shift up, narrow to match the push device's body effect
@@ -209,10 +208,10 @@ XM152 shift_up bias_low VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p 
 XM156 nw_set bias_low NW VSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ nw_set to NW
 XM157 nw_set bias_up NW VDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ nw_set to NW
 XM158 trim_mirror enb VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ pull
-XM153 NW run_b RA VSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ NW to the terminals until bias_n is up
-XM154 NW RUN RA VDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ NW to the terminals until bias_n is up
-XM162 NW run_b RB VSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ NW to the terminals until bias_n is up
-XM163 NW RUN RB VDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ NW to the terminals until bias_n is up
+XM153 NW run_b RA VSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ NW to the terminals until RUN
+XM154 NW RUN RA VDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ NW to the terminals until RUN
+XM162 NW run_b RB VSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ NW to the terminals until RUN
+XM163 NW RUN RB VDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ NW to the terminals until RUN
 
 * parked group to VREF
 * In power-down NW, the terminals, the bridge and Q form one group that rnet alone returns to VREF,
