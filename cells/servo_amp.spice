@@ -22,8 +22,7 @@ XR1 first comp VSS rppd w=1u l=123u $ 32 kOhm, zero for phase lead at the servo 
 XC1 comp core cap_cmim w=66u l=66u $ Miller, 6.5 pF, servo crossover near 1.1 MHz at tt and above 0.5 MHz at ss_3v0_105
 
 * level shift to OUT
-* The Miller node settles near the level of node first, so at wake-up the capacitor needs almost
-* no net charge and VC does not slew. The follower adds about 1.2 V to reach the VC that fres_ctrl wants.
+* The follower adds about 1.2 V to core to reach the VC that fres_ctrl wants.
 XM8 OUT IBIAS VDD VDD sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ 2 uA
 XM9 VSS core OUT OUT sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ follower, own well
 
