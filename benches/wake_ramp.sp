@@ -15,32 +15,32 @@ set num_threads=1
 
 * slow ramp, 75 % of full scale in each range
 alter VDP dc = 0.0375
-save v(out) v(vref) v(supply) v(xdut.run) v(xdut.vc) v(xdut.vcn) v(xdut.vcp) v(xdut.nw) v(xdut.ra) v(xdut.rb) v(xdut.v1) v(xdut.v2) v(xdut.xctrl.bias_ok)
+save v(out) v(vref) v(supply) v(xdut.run) v(xdut.vc) v(xdut.vcn) v(xdut.vcp) v(xdut.nw) v(xdut.ra) v(xdut.rb) v(xdut.v1) v(xdut.v2) v(xdut.q) v(xdut.pm) v(xdut.xa) v(xdut.xb) v(xdut.xctrl.bias_ok)
 tran 5n 20u
-write wake_ramp8_slow.raw v(out) v(vref) v(supply) v(xdut.run) v(xdut.vc) v(xdut.vcn) v(xdut.vcp) v(xdut.nw) v(xdut.ra) v(xdut.rb) v(xdut.v1) v(xdut.v2) v(xdut.xctrl.bias_ok)
+write wake_ramp8_slow.raw v(out) v(vref) v(supply) v(xdut.run) v(xdut.vc) v(xdut.vcn) v(xdut.vcp) v(xdut.nw) v(xdut.ra) v(xdut.rb) v(xdut.v1) v(xdut.v2) v(xdut.q) v(xdut.pm) v(xdut.xa) v(xdut.xb) v(xdut.xctrl.bias_ok)
 
 alterparam rng=1
 reset
 alter VDP dc = 0.009375
-save v(out) v(vref) v(supply) v(xdut.run) v(xdut.vc) v(xdut.vcn) v(xdut.vcp) v(xdut.nw) v(xdut.ra) v(xdut.rb) v(xdut.v1) v(xdut.v2) v(xdut.xctrl.bias_ok)
+save v(out) v(vref) v(supply) v(xdut.run) v(xdut.vc) v(xdut.vcn) v(xdut.vcp) v(xdut.nw) v(xdut.ra) v(xdut.rb) v(xdut.v1) v(xdut.v2) v(xdut.q) v(xdut.pm) v(xdut.xa) v(xdut.xb) v(xdut.xctrl.bias_ok)
 tran 5n 20u
-write wake_ramp32_slow.raw v(out) v(vref) v(supply) v(xdut.run) v(xdut.vc) v(xdut.vcn) v(xdut.vcp) v(xdut.nw) v(xdut.ra) v(xdut.rb) v(xdut.v1) v(xdut.v2) v(xdut.xctrl.bias_ok)
+write wake_ramp32_slow.raw v(out) v(vref) v(supply) v(xdut.run) v(xdut.vc) v(xdut.vcn) v(xdut.vcp) v(xdut.nw) v(xdut.ra) v(xdut.rb) v(xdut.v1) v(xdut.v2) v(xdut.q) v(xdut.pm) v(xdut.xa) v(xdut.xb) v(xdut.xctrl.bias_ok)
 
 * fast ramp
 alterparam rng=0
 alterparam tramp=1e-6
 reset
 alter VDP dc = 0.0375
-save v(out) v(vref) v(supply) v(xdut.run) v(xdut.vc) v(xdut.vcn) v(xdut.vcp) v(xdut.nw) v(xdut.ra) v(xdut.rb) v(xdut.v1) v(xdut.v2) v(xdut.xctrl.bias_ok)
+save v(out) v(vref) v(supply) v(xdut.run) v(xdut.vc) v(xdut.vcn) v(xdut.vcp) v(xdut.nw) v(xdut.ra) v(xdut.rb) v(xdut.v1) v(xdut.v2) v(xdut.q) v(xdut.pm) v(xdut.xa) v(xdut.xb) v(xdut.xctrl.bias_ok)
 tran 5n 12u
-write wake_ramp8_fast.raw v(out) v(vref) v(supply) v(xdut.run) v(xdut.vc) v(xdut.vcn) v(xdut.vcp) v(xdut.nw) v(xdut.ra) v(xdut.rb) v(xdut.v1) v(xdut.v2) v(xdut.xctrl.bias_ok)
+write wake_ramp8_fast.raw v(out) v(vref) v(supply) v(xdut.run) v(xdut.vc) v(xdut.vcn) v(xdut.vcp) v(xdut.nw) v(xdut.ra) v(xdut.rb) v(xdut.v1) v(xdut.v2) v(xdut.q) v(xdut.pm) v(xdut.xa) v(xdut.xb) v(xdut.xctrl.bias_ok)
 
 alterparam rng=1
 reset
 alter VDP dc = 0.009375
-save v(out) v(vref) v(supply) v(xdut.run) v(xdut.vc) v(xdut.vcn) v(xdut.vcp) v(xdut.nw) v(xdut.ra) v(xdut.rb) v(xdut.v1) v(xdut.v2) v(xdut.xctrl.bias_ok)
+save v(out) v(vref) v(supply) v(xdut.run) v(xdut.vc) v(xdut.vcn) v(xdut.vcp) v(xdut.nw) v(xdut.ra) v(xdut.rb) v(xdut.v1) v(xdut.v2) v(xdut.q) v(xdut.pm) v(xdut.xa) v(xdut.xb) v(xdut.xctrl.bias_ok)
 tran 5n 12u
-write wake_ramp32_fast.raw v(out) v(vref) v(supply) v(xdut.run) v(xdut.vc) v(xdut.vcn) v(xdut.vcp) v(xdut.nw) v(xdut.ra) v(xdut.rb) v(xdut.v1) v(xdut.v2) v(xdut.xctrl.bias_ok)
+write wake_ramp32_fast.raw v(out) v(vref) v(supply) v(xdut.run) v(xdut.vc) v(xdut.vcn) v(xdut.vcp) v(xdut.nw) v(xdut.ra) v(xdut.rb) v(xdut.v1) v(xdut.v2) v(xdut.q) v(xdut.pm) v(xdut.xa) v(xdut.xb) v(xdut.xctrl.bias_ok)
 echo "wake_ramp_runs = 4"
 .endc
 .end

@@ -38,10 +38,10 @@ XM33 Q cascode_bridge q_top VDD sg13_hv_pmos w=16u l=1u ng=1 as=5.44p ad=5.44p p
 
 * start-up sequence
 * bias_low falls once bias_n is up and turns the bridge on. bias_ok follows about 0.2 us later,
-* once the RT loop's and the servo's input tails have charged, and releases the parks, the VCP
-* sink and the NW buffer. RUN follows a ramp of about 0.7 us more, while Q is held at the Rref
-* tap and the servo holds its preset. Q is held at RT rather than P so that the replica p+ stays
-* 100 mV lower while the replica is still off.
+* once the RT loop's and the servo's input tails have charged, and releases VCP's park and sink.
+* RUN follows a ramp of about 0.7 us more. Until then NW is parked at the terminals, P and PM at
+* NW, Q at the Rref tap, and the servo holds its preset. P and PM stay parked until RUN because on a
+* slow supply ramp the bridge sources run from about 1.5 V while the PM sink needs about 2.3 V.
 XM170 bias_low IBC VDD VDD sg13_hv_pmos w=0.4u l=10u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u  $ 0.1 uA
 XM171 bias_low bias_n VSS VSS sg13_hv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u  $ 1 uA once bias_n is up
 XM185 settle bias_low VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ reset
@@ -159,7 +159,8 @@ XM166 rt_tail_b enb VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2
 * NW buffer
 * The diamond follower gives the drive, and a slow amplifier moves its input (nw_set) until NW
 * equals the midpoint of RA and RB, the input common mode once the first stage has settled.
-* Until bias_ok NW is tied to RA and RB and nw_set to NW, so the follower starts where NW is.
+* Until bias_low nw_set is tied to NW, so the follower starts where NW is, and until RUN NW is
+* tied to RA and RB while the trim amplifier brings the follower to their level.
 XM115 shift_up IBC VDD VDD sg13_hv_pmos w=3.2u l=8u ng=1 as=1.088p ad=1.088p ps=7.08u pd=7.08u  $ 1 uA
 XM116 VSS nw_set shift_up shift_up sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ level shift up, narrow to match the push device's body effect
 XM117 VDD nw_set shift_down VSS sg13_hv_nmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u  $ level shift down
@@ -197,10 +198,10 @@ XM147 Q run_b RT VSS sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd
 XM138 Q RUN RT VDD sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ Q to the Rref tap until RUN
 XM140 VCP enb NW VSS sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ VCP parked at NW
 XM150 VCP EN NW VDD sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ VCP parked at NW
-XM146 PM bias_wait NW VSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ bridge parked at NW until bias_n is up
-XM151 PM bias_ok NW VDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ bridge parked at NW until bias_n is up
-XM164 P bias_wait NW VSS sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ P parked too, takes the servo input pair's start-up charge
-XM165 P bias_ok NW VDD sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ P parked too, takes the servo input pair's start-up charge
+XM146 PM run_b NW VSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ bridge parked at NW until RUN
+XM151 PM RUN NW VDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ bridge parked at NW until RUN
+XM164 P run_b NW VSS sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ P parked too
+XM165 P RUN NW VDD sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ P parked too
 XM155 bias_low EN VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ pull
 XM148 minus enb VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ pull
 XM149 plus enb VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ pull

@@ -47,6 +47,10 @@ def lin(folder):
         report(f"nwmid{gain}_mv", 1e3 * np.max(np.abs(trace(plot, "v(xdut.nw)")[LIN_FIRST:] - midpoint)))
 
 
+# the resistor and replica p+ nodes whose junctions face NW
+P_PLUS = ("ra", "rb", "xa", "xb", "q", "pm")
+
+
 def wake(folder):
     for gain in (8, 32):
         plot = read_raw(folder / f"wake{gain}.raw")
@@ -56,8 +60,7 @@ def wake(folder):
         # largest forward bias of a resistor p+ diffusion into its well
         well = trace(plot, "v(xdut.nw)")
         after = t >= t_enable
-        bias = max(np.max(trace(plot, f"v(xdut.{node})")[after] - well[after])
-                   for node in ("ra", "rb", "xa", "xb", "q", "pm"))
+        bias = max(np.max(trace(plot, f"v(xdut.{node})")[after] - well[after]) for node in P_PLUS)
         report(f"pfwd{gain}_mv", 1e3 * bias)
 
         # NW against the input common mode once settled, at the end of the record
@@ -87,6 +90,7 @@ def wake_ic(folder):
 def wake_ramp(folder):
     for gain in (8, 32):
         times = []
+        biases = []
         for speed in ("slow", "fast"):
             plot = read_raw(folder / f"wake_ramp{gain}_{speed}.raw")
             t = trace(plot, "time")
@@ -106,7 +110,12 @@ def wake_ramp(folder):
             # supply at which RUN released the servo
             t_run = last_rise(t, trace(plot, "v(xdut.run)"), 0.5 * supply)
             report(f"run_vdd{gain}_{speed}_v", np.interp(t_run, t, supply))
+
+            # largest forward bias of a resistor p+ diffusion into its well, over the whole ramp
+            well = trace(plot, "v(xdut.nw)")
+            biases.append(max(np.max(trace(plot, f"v(xdut.{node})") - well) for node in P_PLUS))
         report(f"t{gain}_us", 1e6 * max(times))
+        report(f"pfwd{gain}_mv", 1e3 * max(biases))
 
 
 # read times and nominal gains of the duty-cycled sequence in func.sp
