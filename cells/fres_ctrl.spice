@@ -38,7 +38,8 @@ XM33 Q cascode_bridge q_top VDD sg13_hv_pmos w=16u l=1u ng=1 as=5.44p ad=5.44p p
 
 * start-up sequence
 * bias_low falls once bias_n is up and turns the bridge on. bias_ok follows about 0.2 us later,
-* once the RT loop's and the servo's input tails have charged, and releases VCP's park and sink.
+* once the RT loop's and the servo's input tails have charged, and releases the VCP sink and the
+* slew-boost guides.
 * RUN follows a ramp of about 0.7 us more. Until then NW is parked at the terminals, P and PM at
 * NW, Q at the Rref tap, and the servo holds its preset. P and PM stay parked until RUN because on a
 * slow supply ramp the bridge sources run from about 1.5 V while the PM sink needs about 2.3 V.

@@ -121,6 +121,12 @@ The fix is a change of structure, made in three steps on a copy of the wake test
 5. The slew boost of the VCP driver held off until RUN, then limited to 20 uA. Neither was kept. Held off, VCP had not arrived at RUN at ss_3v0_m40 and wake-up at gain 8, vcm 1.4, went to 4.85 us. Limited, NW still fell by up to 196 mV at gain 8 (ss_3v0_m40, vcm 1.4), and the 200 um2 limit device on bias_n delayed bias_ok by 0.1 us.
 6. NW stays tied to RA and RB until RUN instead of bias_ok, and nw_set is tied to NW only until bias_low falls, so the trim amplifier brings the follower to the terminals' level while the park still holds NW. VCP and section B's gates then leave their parks while NW is held by the terminals, and the follower takes over at RUN with no offset to recover. Kept (commit cb7573b). The worst forward bias over the 16 runs fell to 149 mV (Q at bias_ok, ss_3v0_105, vcm 1.4, gain 32), and the slowest wake-up to 4.39 us (ss_3v0_m40, vcm 1.4, gain 32).
 
+## Well bias on a slow supply ramp
+
+The wake_ramp testbench now reads the same forward bias as the wake testbench, over the whole of each ramp. On the cells of commit 4a156cb it read 554 mV at gain 8 and 559 mV at gain 32 (ss_3v0_105, vcm 1.1) and 538 and 548 mV at ff_3v6_105, vcm 1.1, all on the 10 us ramp (signoff sim of wake_ramp on that commit). The waveforms show Q and PM rising to 1.69 V with NW at 1.14 V while VDD passes 1.5 to 2.1 V. bias_ok, a fixed delay, had released the parks of P and PM at 1.5 V. The bridge sources already run there, but the PM sink's RT pairs need about 2.3 V, so the bridge current charged P, RT, PM and Q above NW until the supply got there. The 1 us ramp gave at most 104 mV.
+
+P and PM now stay parked at NW until RUN, which the VCN reach hold keeps low until the supply is up. The figures fell to 176 and 177 mV at ss_3v0_105, vcm 1.1 (signoff sim of wake_ramp on the cells of commit 127fe79). The remaining peak is XA and XB at VDD 1.39 V, before bias_ok, where the NW follower starts below the terminals. Wake-up at ss_3v0_m40, vcm 1.4, stayed at 4.12 us (gain 8) and 4.41 us (gain 32) in the wake testbench.
+
 ## NW at a range change
 
 review_nw_range was 702 mV at ff_3v6_105 in the CI run of commit 697d580. A copy of the supply testbench that saves VCN, VCP, VCNB, VCPB, the dummy gates and the terminals (signoff sim at ff_3v6_105, cells of commit 360e48f) shows the cause at the step from gain 32 to gain 8. VCPB, at VCP (0.65 V), is switched onto NW and takes its charge from the wells, so NW fell to 0.58 V. At the same moment the dummies, parked at VSS, are connected to VCN and VCP and pull them to 1.33 V and 0.09 V, and VCNB falling from 2.99 V pulls both terminals down to 0.70 V. At the step back to gain 32 NW fell to 0.97 V.
