@@ -160,20 +160,25 @@ XM166 rt_tail_b enb VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2
 * NW buffer
 * The diamond follower gives the drive, and a slow amplifier moves its input (nw_set) until NW
 * equals the midpoint of RA and RB, the input common mode once the first stage has settled.
-* Until bias_low nw_set is tied to NW, so the follower starts where NW is, and until RUN NW is
-* tied to RA and RB while the trim amplifier brings the follower to their level.
+* Until bias_low nw_set is tied to NW, so the follower starts where NW is. Until RUN, while NW is
+* parked at RA and RB, the follower drives only its own output nw_out and the trim amplifier's gate,
+* and the trim brings nw_out to the terminals' level. Driving NW against the park instead pulled
+* the first stage to a rail on supply ramps.
 XM115 shift_up IBC VDD VDD sg13_hv_pmos w=3.2u l=8u ng=1 as=1.088p ad=1.088p ps=7.08u pd=7.08u  $ 1 uA
 XM116 VSS nw_set shift_up shift_up sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ level shift up, narrow to match the push device's body effect
 XM117 VDD nw_set shift_down VSS sg13_hv_nmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u  $ level shift down
 XM118 shift_down bias_n VSS VSS sg13_hv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u  $ 1 uA
-XM119 VDD shift_up NW VSS sg13_hv_nmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u  $ push
-XM120 VSS shift_down NW NW sg13_hv_pmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u  $ pull
+XM119 VDD shift_up nw_out VSS sg13_hv_nmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u  $ push
+XM120 VSS shift_down nw_out nw_out sg13_hv_pmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u  $ pull
+XM501 nw_out RUN NW VSS sg13_hv_nmos w=20u l=0.5u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u  $ follower onto NW once RUN
+XM502 nw_out run_b NW VDD sg13_hv_pmos w=40u l=0.5u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u
+XR10 nw_out NW VSS rppd w=0.5u l=192u $ 100 kOhm, holds nw_out at NW in power-down
 
 * NW trim amplifier
 XM121 trim_tail IBC VDD VDD sg13_hv_pmos w=3.2u l=8u ng=1 as=1.088p ad=1.088p ps=7.08u pd=7.08u  $ 1 uA
 XM122 trim_mirror RA trim_tail trim_tail sg13_hv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ half device
 XM126 trim_mirror RB trim_tail trim_tail sg13_hv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ half device
-XM123 nw_set NW trim_tail trim_tail sg13_hv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM123 nw_set nw_out trim_tail trim_tail sg13_hv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XM124 trim_mirror trim_mirror VSS VSS sg13_hv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XM125 nw_set trim_mirror VSS VSS sg13_hv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XC3 nw_set VSS cap_cmim w=24u l=24u  $ 0.9 pF, trim loop crossover well below the NW follower pole

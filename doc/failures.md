@@ -125,7 +125,11 @@ The fix is a change of structure, made in three steps on a copy of the wake test
 
 The wake_ramp testbench now reads the same forward bias as the wake testbench, over the whole of each ramp. On the cells of commit 4a156cb it read 554 mV at gain 8 and 559 mV at gain 32 (ss_3v0_105, vcm 1.1) and 538 and 548 mV at ff_3v6_105, vcm 1.1, all on the 10 us ramp (signoff sim of wake_ramp on that commit). The waveforms show Q and PM rising to 1.69 V with NW at 1.14 V while VDD passes 1.5 to 2.1 V. bias_ok, a fixed delay, had released the parks of P and PM at 1.5 V. The bridge sources already run there, but the PM sink's RT pairs need about 2.3 V, so the bridge current charged P, RT, PM and Q above NW until the supply got there. The 1 us ramp gave at most 104 mV.
 
-P and PM now stay parked at NW until RUN, which the VCN reach hold keeps low until the supply is up. The figures fell to 176 and 177 mV at ss_3v0_105, vcm 1.1 (signoff sim of wake_ramp on the cells of commit 127fe79). The remaining peak is XA and XB at VDD 1.39 V, before bias_ok, where the NW follower starts below the terminals. Wake-up at ss_3v0_m40, vcm 1.4, stayed at 4.12 us (gain 8) and 4.41 us (gain 32) in the wake testbench.
+P and PM now stay parked at NW until RUN, which the VCN reach hold keeps low until the supply is up. The figures fell to 176 and 177 mV at ss_3v0_105, vcm 1.1 (signoff sim of wake_ramp on the cells of commit 127fe79). Run at the four sign-off corners and both common-mode ends, the same cells still gave 261 mV (ss_3v0_105, vcm 1.4, gain 8) and 254 mV (ff_3v6_105, vcm 1.4, gain 32) on the 1 us ramp, and review_wake_ramp32 went to 5.06 us at ss_3v0_m40, vcm 1.4 (4.98 us on commit 4a156cb, 4.45 us before the wake-up change). A copy of the testbench that saves the NW buffer's nodes (ss_3v0_m40, vcm 1.4, gain 32, 1 us ramp) showed why. nw_set is tied to NW until bias_low, and on the fast ramp bias_low falls while the first stage still sits near 2.1 V with the supply overshoot. The follower then drives NW against the park with nw_set at 2.15 V, the trim amplifier pulls nw_set down at only 0.25 V/us, and A1 and A2 sit at the low rail (V1 and V2 at 6 mV) for 0.8 us until RUN.
+
+Tying nw_set to NW until bias_ok instead took review_wake_ramp32 to 3.80 us, but the wake testbench's forward bias rose to 161 mV (ss_3v0_105, vcm 1.4, gain 8) and one supply-ramp run (ss_3v0_m40, vcm 1.1) stopped with a time step too small, again with V2 near 0.3 V before RUN. Not kept.
+
+The fix is structural. The follower now drives a node of its own, nw_out, which a transmission gate joins to NW at RUN, and the trim amplifier senses nw_out. While NW is parked the follower drives only the trim amplifier's gate, so nothing fights the park, and the trim loop settles nw_out at the terminals' level with its full gain. A 100 kOhm rppd holds nw_out at NW in power-down. In signoff sim of wake_ramp at ss_3v0_m40 and ss_3v0_105, both common-mode ends, the forward bias was at most 176 mV (ss_3v0_105, vcm 1.1, gain 32) and review_wake_ramp32 at most 4.07 us (ss_3v0_m40, vcm 1.4), and the wake testbench at ss_3v0_105, ff_3v6_105 and ss_3v0_m40, vcm 1.4, gave at most 112 mV and 4.36 us.
 
 ## NW at a range change
 
