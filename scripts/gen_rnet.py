@@ -4,16 +4,20 @@ import pathlib
 
 UNIT = "rppd w=1u l=19.19u"     # 5.00 kOhm at tt, 27 C (typical rppd sheet 260 Ohm/sq)
 
-# name, from, to, units, reason
+# The difference stage's common-mode gain is (d2 + d3 - d1 - d4)/2 of its Rd mismatch, so its units
+# are 16 times the area of UNIT (0.03 % sigma for 8 in series) for 80 dB at gain 8, same resistance.
+WIDE_UNIT = "rppd w=4u l=76.89u"
+
+# name, from, to, units, unit, reason
 CHAINS = [
-    ("RF1", "V1", "RA", 7, "feedback A1, 35 kOhm sets gain with Rg"),
-    ("RF2", "V2", "RB", 7, "feedback A2, 35 kOhm"),
-    ("RD1", "V1", "N3", 8, "difference stage, 40 kOhm"),
-    ("RD2", "N3", "VREF", 8, "difference stage reference leg"),
-    ("RD3", "V2", "N4", 8, "difference stage"),
-    ("RD4", "N4", "OUT", 8, "difference stage feedback"),
-    ("RREF1", "P", "RT", 2, "servo reference upper half, 10 kOhm"),
-    ("RREF2", "RT", "PM", 2, "servo reference lower half"),
+    ("RF1", "V1", "RA", 7, UNIT, "feedback A1, 35 kOhm sets gain with Rg"),
+    ("RF2", "V2", "RB", 7, UNIT, "feedback A2, 35 kOhm"),
+    ("RD1", "V1", "N3", 8, WIDE_UNIT, "difference stage, 40 kOhm"),
+    ("RD2", "N3", "VREF", 8, WIDE_UNIT, "difference stage reference leg"),
+    ("RD3", "V2", "N4", 8, WIDE_UNIT, "difference stage"),
+    ("RD4", "N4", "OUT", 8, WIDE_UNIT, "difference stage feedback"),
+    ("RREF1", "P", "RT", 2, UNIT, "servo reference upper half, 10 kOhm"),
+    ("RREF2", "RT", "PM", 2, UNIT, "servo reference lower half"),
 ]
 
 
@@ -27,12 +31,12 @@ CAPS = [
 ]
 
 
-def chain(name, start, end, units, reason):
+def chain(name, start, end, units, unit, reason):
     lines = [f"* {reason}"]
     for k in range(units):
         a = start if k == 0 else f"{name}_{k}"
         b = end if k == units - 1 else f"{name}_{k + 1}"
-        lines.append(f"X{name}_{k} {a} {b} VSS {UNIT}")
+        lines.append(f"X{name}_{k} {a} {b} VSS {unit}")
     return lines
 
 
