@@ -30,7 +30,8 @@ dc VSWEEP 0 6 1
 let g = (v(out)[6] - v(out)[2]) / (v(inp)[6] - v(inn)[6] - v(inp)[2] + v(inn)[2])
 set gain = "$&g"
 
-* common-mode step: V1 - V2 is the first stage's share, the rest of OUT - VREF the difference stage's
+* common-mode step: V1 - V2 is the first stage's share, the rest of OUT - VREF the difference stage's;
+* read against the 1.2 V source instead of the pin, the 100 Ohm in series counts as well
 set before = $curplot
 if vcm_run < 1.25
   dc VCMS 1.1 1.4 0.1
@@ -49,6 +50,9 @@ if $same ne 0
   echo "cmrr{$range}_db = $&total"
   echo "cm_first{$range}_db = $&first"
   echo "cm_diff{$range}_db = $&second"
+  let source = v(out)[last] - v(vref_s)[last] - v(out)[0] + v(vref_s)[0]
+  let against_source = 20 * log10($gain * span / abs(source))
+  echo "cmrr_source{$range}_db = $&against_source"
 end
 
 * 1 MHz: the difference stage's own gain from the differential run carries V1 - V2 to OUT
