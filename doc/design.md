@@ -162,6 +162,102 @@ Because section B is a copy of the replica's units on the same gate voltages, th
 
 The range change while enabled is still an open case. At the change to gain 32, VCNB leaves VSS for VCN, VCPB leaves NW for VCP and the dummies leave VCN and VCP for VSS, and the charge of those gates lands on NW, VCN and VCP. Section B's PMOS gates swing by almost a volt over their own wells. In the sequence run NW fell from 1.240 V to 0.884 V after RANGE rose. The review_nw_range row (the largest NW excursion in the supply testbench, which toggles RANGE while enabled) read 702 mV at ff_3v6_105 in the CI run of commit 697d580 against 200 mV, and stands on the open list with design review case N1.
 
+## Common-mode and supply rejection
+
+Flovra sits on a core rail, so what matters is how little of the rail's movement reaches OUT. The gain testbench reads six rejection figures at zero differential input in each of its mismatch runs, input-referred and with OUT read against the VREF pin:
+
+| Row | Drive | Limit |
+|---|---|---|
+| cmrr8, cmrr32 | common-mode step from 1.1 to 1.4 V, DC | 80 dB at gain 8, 90 dB at gain 32 |
+| cmrr_hf8, cmrr_hf32 | common mode at 1 MHz | 60 dB |
+| psrr_hf8, psrr_hf32 | VDD at 1 MHz | 40 dB at gain 8, 50 dB at gain 32 |
+
+Each row is the worst of the gain rows' 20 fixed-seed samples at the four sign-off corners and at vcm 1.1 and 1.4. At 1 MHz the output is divided by the differential gain at 1 MHz, which lies well under the DC gain because the first stage rolls off (bw8 is 1.65 MHz and bw32 0.52 MHz at tt_3v3_27).
+
+### Where each figure comes from
+
+Two kinds of testbench in benches/rejection.toml (not part of sign-off) take the figures apart. rej_split is the gain testbench's netlist with another control section, so sample N draws the same mismatch as in the gain testbench and prints the same rejection figures (sample 1 at tt_3v3_27, vcm 1.1, read 86.64 dB for cmrr8 in both). It also splits each one: V1 - V2 is the first stage's share, carried to OUT by the difference stage's own gain, and the rest of OUT - VREF is the difference stage's share. The block testbenches run one block at a time on rnet: rej_rnet has the difference stage around an ideal amplifier, rej_a3 has it around A3, and rej_follower has A1 and A2 as followers with both inputs at the common mode and no floating resistor. Their figures are output-referred, except rej_rnet's and rej_a3's DC figures, which are also given as the whole amplifier's rejection at gains 8 and 32.
+
+"Before" is commit 43249a6, which has the cells of commit d20f311 (each Rd eight rppd units of 1u/19.19u), and "after" is commit abbef9c, where the Rd units have 16 times the area. The worst of 20 samples in the gain testbench, with the sample's number, before and after:
+
+| Row | tt_3v3_27, vcm 1.1 | tt_3v3_27, vcm 1.4 | ss_3v0_m40, vcm 1.4 | Set by |
+|---|---|---|---|---|
+| cmrr8 | 68.50 (8), 79.02 (8) dB | 68.53 (8), 79.04 (8) dB | 68.62 (8), 79.27 (8) dB | Rd matching and the first stage |
+| cmrr32 | 78.02 (8), 84.13 (4) dB | 78.05 (8), 84.18 (4) dB | 78.34 (8), 82.49 (4) dB | the first stage |
+| cmrr_hf8 | 49.18 (4), 49.11 (4) dB | 45.54 (4), 45.41 (4) dB | 35.91 (4), 35.89 (4) dB | the floating resistor's terminal currents |
+| cmrr_hf32 | 50.51 (14), 50.38 (14) dB | 43.27 (4), 43.25 (4) dB | 33.06 (4), 33.10 (4) dB | the floating resistor's terminal currents |
+| psrr_hf8 | 41.68 (4), 41.64 (4) dB | 41.25 (4), 41.23 (4) dB | 39.26 (4), 39.28 (4) dB | A3, and at ss_3v0_m40 the first stage as well |
+| psrr_hf32 | 47.96 (17), 48.02 (17) dB | 47.58 (17), 47.64 (17) dB | 44.87 (17), 44.91 (17) dB | A3, and at ss_3v0_m40 the first stage as well |
+
+All six rows are still missed, psrr_hf8 only at ss_3v0_m40. The runs were `signoff sim signoff/flovra.toml gain --corner tt_3v3_27 --at vcm=1.1 --samples 20 -j 2` and the same with `--corner tt_3v3_27,ss_3v0_m40 --at vcm=1.4`. Without mismatch (the same runs, after the change) the DC rows read 129 to 146 dB, cmrr_hf8 66.1 to 67.8 dB, cmrr_hf32 71.6 to 106 dB, psrr_hf8 41.1 to 42.6 dB and psrr_hf32 47.3 to 49.3 dB, so psrr_hf32 misses at ss_3v0_m40 even without mismatch.
+
+Unless stated otherwise the block and split figures below are at tt_3v3_27, vcm 1.1.
+
+### DC common-mode rejection
+
+With both inputs at the common mode no current flows in the gain resistor, so V1 and V2 follow the common mode with a gain of one, and only the difference stage can turn it into an output. Its common-mode gain is (d2 + d3 - d1 - d4)/2, where d1 to d4 are the relative errors of RD1 to RD4. For example, a 0.3 V step that moves OUT by 0.3 mV (a common-mode gain of 0.1 %) reads as 20 log(8 x 0.3 / 0.0003) = 78 dB at gain 8, and 12 dB more at gain 32.
+
+rej_rnet measures one Rd (RD1, eight units in series) in each sample. With the 1u/19.19u unit its spread was 0.19 % sigma (0.0774 kOhm on 40 kOhm over 20 samples), more than the 0.12 % that the sheet-resistance term alone gives, because the kit's mismatch model also draws a width and a length error of 0.01 um sigma for every unit, which weighs most on a narrow unit. Around an ideal amplifier that gave 67.9 dB at gain 8 for the worst of 20 samples.
+
+The Rd units are now rppd 4u/76.89u, 16 times the area at the same 5.00 kOhm (rej_rnet without mismatch: 5.0004 kOhm against 5.0002 kOhm for the 1u/19.19u unit, and RD1 40.004 kOhm), and the same eight units a resistor, so the DC start table still names the same nodes. RD1's spread fell to 0.042 % sigma (0.0169 kOhm), and rnet alone now gives at least 80.8 dB at gain 8 and 92.8 dB at gain 32 over 20 samples (rej_a3 with A3 in place of the ideal amplifier: 81.4 and 93.5 dB).
+
+The first stage is the other half. rej_split before the change (8 samples, commit 43249a6) put its share between 84.2 and 103.4 dB at gain 8 and between 84.0 and 106.5 dB at gain 32, the same in both ranges, which is how an error at the input behaves (an offset of A1, A2 or the nullator loops that moves with the common mode). A1 and A2 alone (rej_follower) give at least 91.4 dB over 20 samples, so most of the first stage's share comes from the floating resistor and its loops. In sample 4 the first stage gives 84.0 dB at gain 32, and cmrr32 stays at 84.1 dB after the change. Sample 8 has 87.7 dB from the first stage and 69.5 dB from the difference stage before the change, and cmrr8 there went from 68.5 to 79.0 dB.
+
+### Common-mode rejection at 1 MHz
+
+At 1 MHz the first stage sets the figure. In rej_split, V1 - V2 reached -32.0 dB of the common-mode drive in sample 4 at gain 8 (the first stage's share 48.7 dB against 74.6 dB for the difference stage), while RA - RB stayed at -57.0 dB. A1 and A2 hold their inverting inputs, so the V1 - V2 difference is current that RA and RB draw from the feedback resistors: the floating resistor's channel capacitance, its nullator loops and its mirrors answer the common mode at each terminal, and the two terminals do not draw the same current. A1 and A2 alone as followers move V1 - V2 by at most -63.4 dB over 20 samples. A terminal current imbalance dI puts dI Rf on V1 - V2, and the first stage's gain is close to 2 Rf/Rg, so input-referred it counts as dI Rg/2 whatever Rf and its lead capacitor are, and rnet cannot help. Without mismatch the figure is already 67.8 dB at gain 8, and the first stage's share 66.3 dB (rej_split on commit def2f94).
+
+It gets worse at ss_3v0_m40, vcm 1.4. In rej_split after the change (8 samples, commit def2f94), sample 4 had V1 - V2 at -19.6 dB of the drive at gain 8 and RA - RB at -43.6 dB, the first stage's share 36.0 dB and the difference stage's 73.3 dB, while A1 and A2 alone still gave at most -63.5 dB (rej_follower, 20 samples at that corner). Which part of the floating resistor, its loops or its mirrors answers the common mode so unevenly in that sample was not found.
+
+The difference stage's share was 65.1 to 76.6 dB at gain 8 before the change. It is Rd mismatch at 1 MHz plus A3's own common-mode error. rej_a3 puts the latter near 57 to 61 dB output-referred once Rd matches (57.3 to 60.5 dB after the change against 49.8 to 61.6 dB before).
+
+### Supply rejection at 1 MHz
+
+A1 and A2 each pass about -22 dB of a VDD ripple at 1 MHz to V1 and V2 at gain 8 (-12 dB at gain 32), but they pass it together, so the first stage's share of psrr_hf8 is 62 dB or more (rej_split, 8 samples, commit 43249a6) and the difference stage rejects the common part. What reaches OUT is A3's own supply rejection. rej_a3, with A3 on rnet and an ideal bias current, gives -26.1 dB from VDD to OUT at 1 MHz in every sample. In the whole amplifier the difference stage's share of psrr_hf8 was 42.4 to 42.7 dB over 8 samples (before the change) and 42.6 dB without mismatch. The ac testbench's bw8 of 1.65 MHz puts the differential gain at 1 MHz near 6.8 (16.7 dB), and 26.1 + 16.7 = 42.8 dB, so the bias cell adds little to A3's own figure. At gain 32 the differential gain at 1 MHz is about 14.7 (bw32 0.517 MHz), which gives 49.4 dB against 49.3 dB without mismatch. Only the op-amp itself can move these figures (more loop gain at 1 MHz, or less supply coupling in its output stage). rnet cannot.
+
+At ss_3v0_m40, vcm 1.4, A3 on rnet passes -26.6 dB (rej_a3, 20 samples), and in rej_split the difference stage's share is 40.8 to 41.3 dB at gain 8 and 46.8 to 47.4 dB at gain 32. There the first stage adds its own share in some samples (49.8 dB at gain 8 in sample 4, the sample with the worst common-mode figures), and psrr_hf8 falls to 39.3 dB.
+
+### VREF
+
+The VREF pin carries the difference stage's reference leg, (V1 - VREF)/80 kOhm. With VREF at 1.2 V and zero input that is -1.25 uA at vcm 1.1 and +2.5 uA at vcm 1.4 (out of the pin when positive), and over full scale -6.25 to +7.5 uA, plus the current of any load returned to VREF. The rows read OUT against the pin. Read against the reference at its source, the source impedance moves the pin with the common mode and adds to the common-mode error. rej_split reads it both ways: through the testbench's 100 Ohm, cmrr8 reads 76.12 dB and cmrr32 88.15 dB without mismatch against 129.0 and 141.0 dB at the pin (tt_3v3_27, vcm 1.1, commit def2f94). A reference that is to cost no rejection must therefore be driven with at most 6 Ohm up to 1 MHz, which puts its own share at 100 dB at gain 8.
+
+### What the wider Rd costs
+
+Each Rd now covers 16 times the area over the substrate, so N3, N4 and OUT carry more distributed capacitance and A3 loses phase margin. signoff sim of ac and loops without mismatch, before and after the change:
+
+| Figure | tt_3v3_27 | ss_3v0_m40 | ss_3v0_105 | ff_3v6_105 |
+|---|---|---|---|---|
+| bw8 | 1.616, 1.652 MHz | 1.388, 1.417 MHz | 1.245, 1.268 MHz | 1.955, 2.005 MHz |
+| bw32 | 0.516, 0.517 MHz | 0.452, 0.453 MHz | 0.399, 0.400 MHz | 0.617, 0.619 MHz |
+| pm_a3 | 61.2, 57.3 deg | 64.1, 60.4 deg | 67.7 deg, not run after | 56.0, 51.9 deg |
+
+Both bandwidth rows and pm_a3 (at least 45 deg) are still met, with 6.9 deg to spare at ff_3v6_105. The 1 MHz rejection rows moved by less than 0.2 dB in every worst sample.
+
+### Runs
+
+Every run was a `signoff sim` of the named testbench, through signoff/flovra.toml for gain, ac and loops and through benches/rejection.toml for the rest. Runs marked "d20f311 Rd" were made on the commit named with cells/rnet.spice as in commit d20f311. The gain testbench is unchanged over all of them.
+
+| Figures | Testbench | Corner, vcm | Samples | Commit |
+|---|---|---|---|---|
+| gain rows before | gain | tt_3v3_27, 1.1 | 20 | 43249a6 |
+| gain rows before | gain | tt_3v3_27 and ss_3v0_m40, 1.4 | 20 | def2f94, d20f311 Rd |
+| gain rows after | gain | tt_3v3_27, 1.1 | 20 | abbef9c |
+| gain rows after | gain | tt_3v3_27 and ss_3v0_m40, 1.4 | 20 | def2f94 |
+| split before | rej_split | tt_3v3_27, 1.1 | 8 | 43249a6 |
+| split after | rej_split | tt_3v3_27, 1.1 and 1.4 | none | def2f94 |
+| split after | rej_split | ss_3v0_m40, 1.4 | 8 | def2f94 |
+| blocks before | rej_rnet, rej_a3, rej_follower | tt_3v3_27, 1.1 | 20 | 43249a6 |
+| blocks after | rej_rnet, rej_a3 | tt_3v3_27, 1.1 | 20 | abbef9c |
+| blocks after | rej_rnet, rej_a3, rej_follower | ss_3v0_m40, 1.4 | 20 | def2f94 |
+| unit resistance | rej_rnet | tt_3v3_27, 1.1 | none | 43249a6 and abbef9c |
+| bandwidth and margin before | ac, loops | all four | none | def2f94, d20f311 Rd |
+| bandwidth and margin after | ac, loops | all four (loops not at ss_3v0_105) | none | def2f94 |
+
+For example, the split and the blocks at tt_3v3_27 take under a minute each on two cores, and a gain run of 20 samples at one corner about 10 minutes:
+
+    signoff sim benches/rejection.toml rej_split --corner tt_3v3_27 --at vcm=1.1 --samples 8 -j 2 --out build/split
+    signoff sim benches/rejection.toml rej_rnet rej_a3 rej_follower --corner tt_3v3_27 --at vcm=1.1 --samples 20 -j 2 --out build/blocks
+
 ## Rerunning the numbers
 
 The worked example and the sequence figures come from the configuration benches/worked_example.toml, which includes signoff/flovra.toml and is not part of sign-off:
