@@ -172,13 +172,13 @@ Flovra sits on a core rail, so what matters is how little of the rail's movement
 | cmrr_hf8, cmrr_hf32 | common mode at 1 MHz | 60 dB |
 | psrr_hf8, psrr_hf32 | VDD at 1 MHz | 40 dB at gain 8, 50 dB at gain 32 |
 
-Each row is the worst of the gain rows' 20 fixed-seed samples at the four sign-off corners and at vcm 1.1 and 1.4. At 1 MHz the output is divided by the differential gain at 1 MHz, which lies well under the DC gain because the first stage rolls off (bw8 is 1.65 MHz and bw32 0.52 MHz at tt_3v3_27).
+Each row is the worst of the gain rows' 20 fixed-seed samples at the four sign-off corners and at vcm 1.1 and 1.4. At 1 MHz the output is divided by the differential gain at 1 MHz, which lies well under the DC gain because the amplifier rolls off (bw8 is 1.65 MHz and bw32 0.52 MHz at tt_3v3_27).
 
 ### Where each figure comes from
 
 Two kinds of testbench in benches/rejection.toml (not part of sign-off) take the figures apart. rej_split is the gain testbench's netlist with another control section, so sample N draws the same mismatch as in the gain testbench and prints the same rejection figures (sample 1 at tt_3v3_27, vcm 1.1, read 86.64 dB for cmrr8 in both). It also splits each one: V1 - V2 is the first stage's share, carried to OUT by the difference stage's own gain, and the rest of OUT - VREF is the difference stage's share. The block testbenches run one block at a time on rnet: rej_rnet has the difference stage around an ideal amplifier, rej_a3 has it around A3, and rej_follower has A1 and A2 as followers with both inputs at the common mode and no floating resistor. Their figures are output-referred, except rej_rnet's and rej_a3's DC figures, which are also given as the whole amplifier's rejection at gains 8 and 32.
 
-"Before" is commit 43249a6, which has the cells of commit d20f311 (each Rd eight rppd units of 1u/19.19u), and "after" is commit abbef9c, where the Rd units have 16 times the area. The worst of 20 samples in the gain testbench, with the sample's number, before and after:
+"Before" means the cells of commit d20f311, where each Rd is eight rppd units of 1u/19.19u, and "after" those of commit abbef9c, where the units have 16 times the area. The runs and their commits are listed at the end of this section. The worst of 20 samples in the gain testbench, with the sample's number, before and after:
 
 | Row | tt_3v3_27, vcm 1.1 | tt_3v3_27, vcm 1.4 | ss_3v0_m40, vcm 1.4 | Set by |
 |---|---|---|---|---|
@@ -205,7 +205,7 @@ The first stage is the other half. rej_split before the change (8 samples, commi
 
 ### Common-mode rejection at 1 MHz
 
-At 1 MHz the first stage sets the figure. In rej_split, V1 - V2 reached -32.0 dB of the common-mode drive in sample 4 at gain 8 (the first stage's share 48.7 dB against 74.6 dB for the difference stage), while RA - RB stayed at -57.0 dB. A1 and A2 hold their inverting inputs, so the V1 - V2 difference is current that RA and RB draw from the feedback resistors: the floating resistor's channel capacitance, its nullator loops and its mirrors answer the common mode at each terminal, and the two terminals do not draw the same current. A1 and A2 alone as followers move V1 - V2 by at most -63.4 dB over 20 samples. A terminal current imbalance dI puts dI Rf on V1 - V2, and the first stage's gain is close to 2 Rf/Rg, so input-referred it counts as dI Rg/2 whatever Rf and its lead capacitor are, and rnet cannot help. Without mismatch the figure is already 67.8 dB at gain 8, and the first stage's share 66.3 dB (rej_split on commit def2f94).
+At 1 MHz the first stage sets the figure. In rej_split (commit 43249a6), V1 - V2 reached -32.0 dB of the common-mode drive in sample 4 at gain 8 (the first stage's share 48.7 dB against 74.6 dB for the difference stage), while RA - RB stayed at -57.0 dB. A1 and A2 hold their inverting inputs, so the V1 - V2 difference is current that RA and RB draw from the feedback resistors: the floating resistor's channel capacitance, its nullator loops and its mirrors answer the common mode at each terminal, and the two terminals do not draw the same current. A1 and A2 alone as followers move V1 - V2 by at most -63.4 dB over 20 samples. A terminal current imbalance dI puts dI Rf on V1 - V2, and the first stage's gain is close to 2 Rf/Rg, so input-referred it counts as dI Rg/2 whatever Rf and its lead capacitor are, and rnet cannot help. Without mismatch the figure is already 67.8 dB at gain 8, and the first stage's share 66.3 dB (rej_split on commit def2f94).
 
 It gets worse at ss_3v0_m40, vcm 1.4. In rej_split after the change (8 samples, commit def2f94), sample 4 had V1 - V2 at -19.6 dB of the drive at gain 8 and RA - RB at -43.6 dB, the first stage's share 36.0 dB and the difference stage's 73.3 dB, while A1 and A2 alone still gave at most -63.5 dB (rej_follower, 20 samples at that corner). Which part of the floating resistor, its loops or its mirrors answers the common mode so unevenly in that sample was not found.
 
@@ -219,7 +219,7 @@ At ss_3v0_m40, vcm 1.4, A3 on rnet passes -26.6 dB (rej_a3, 20 samples), and in 
 
 ### VREF
 
-The VREF pin carries the difference stage's reference leg, (V1 - VREF)/80 kOhm. With VREF at 1.2 V and zero input that is -1.25 uA at vcm 1.1 and +2.5 uA at vcm 1.4 (out of the pin when positive), and over full scale -6.25 to +7.5 uA, plus the current of any load returned to VREF. The rows read OUT against the pin. Read against the reference at its source, the source impedance moves the pin with the common mode and adds to the common-mode error. rej_split reads it both ways: through the testbench's 100 Ohm, cmrr8 reads 76.12 dB and cmrr32 88.15 dB without mismatch against 129.0 and 141.0 dB at the pin (tt_3v3_27, vcm 1.1, commit def2f94). A reference that is to cost no rejection must therefore be driven with at most 6 Ohm up to 1 MHz, which puts its own share at 100 dB at gain 8.
+The VREF pin carries the difference stage's reference leg, (V1 - VREF)/80 kOhm. With VREF at 1.2 V and zero input that is -1.25 uA at vcm 1.1 and +2.5 uA at vcm 1.4 (out of the pin when positive), and over full scale -6.25 to +7.5 uA, plus the current of any load returned to VREF. The rows read OUT against the pin. Read against the reference at its source, the source impedance moves the pin with the common mode and adds to the common-mode error. rej_split reads it both ways: through the testbench's 100 Ohm, cmrr8 reads 76.12 dB and cmrr32 88.15 dB without mismatch against 129.0 and 141.0 dB at the pin (tt_3v3_27, vcm 1.1, commit def2f94). A reference that is to cost no rejection must therefore be driven with at most 6 Ohm up to 1 MHz. Its own share is then 100 dB at gain 8 and 113 dB at gain 32, 20 dB under the DC rows.
 
 ### What the wider Rd costs
 
