@@ -79,6 +79,20 @@ echo "cm_hf_first{$range}_db = $&first"
 echo "cm_hf_diff{$range}_db = $&second"
 echo "v12_cm_hf{$range}_db = $&a12"
 echo "rab_cm_hf{$range}_db = $&ab"
+* where the floating resistor's common-mode current may come from: each far node against the
+* opposite terminal, and the gate and well levels, all against the drive
+let xa = 20 * log10(abs((v(xdut.xa) - v(xdut.rb)) / v(cm)))
+let xb = 20 * log10(abs((v(xdut.xb) - v(xdut.ra)) / v(cm)))
+let xab = 20 * log10(abs((v(xdut.xa) - v(xdut.rb) - v(xdut.xb) + v(xdut.ra)) / v(cm)))
+let nw = 20 * log10(abs(v(xdut.nw) / v(cm)))
+let vcn = 20 * log10(abs(v(xdut.vcn) / v(cm)))
+let vcp = 20 * log10(abs(v(xdut.vcp) / v(cm)))
+echo "xa_cm_hf{$range}_db = $&xa"
+echo "xb_cm_hf{$range}_db = $&xb"
+echo "xab_cm_hf{$range}_db = $&xab"
+echo "nw_cm_hf{$range}_db = $&nw"
+echo "vcn_cm_hf{$range}_db = $&vcn"
+echo "vcp_cm_hf{$range}_db = $&vcp"
 alter @VCMS[acmag] = 0
 alter @VSUP[acmag] = 1
 ac lin 1 1meg 1meg
