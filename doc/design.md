@@ -189,7 +189,18 @@ Two kinds of testbench in benches/rejection.toml (not part of sign-off) take the
 | psrr_hf8 | 41.68 (4), 41.64 (4) dB | 41.25 (4), 41.23 (4) dB | 39.26 (4), 39.28 (4) dB | A3, and at ss_3v0_m40 the first stage as well |
 | psrr_hf32 | 47.96 (17), 48.02 (17) dB | 47.58 (17), 47.64 (17) dB | 44.87 (17), 44.91 (17) dB | A3, and at ss_3v0_m40 the first stage as well |
 
-All six rows are still missed, psrr_hf8 only at ss_3v0_m40. The runs were `signoff sim signoff/flovra.toml gain --corner tt_3v3_27 --at vcm=1.1 --samples 20 -j 2` and the same with `--corner tt_3v3_27,ss_3v0_m40 --at vcm=1.4`. Without mismatch (the same runs, after the change) the DC rows read 129 to 146 dB, cmrr_hf8 66.1 to 67.8 dB, cmrr_hf32 71.6 to 106 dB, psrr_hf8 41.1 to 42.6 dB and psrr_hf32 47.3 to 49.3 dB, so psrr_hf32 misses at ss_3v0_m40 even without mismatch.
+The two hot corners were run after the change only, at vcm 1.1:
+
+| Row | ss_3v0_105 | ff_3v6_105 |
+|---|---|---|
+| cmrr8 | 78.22 (8) dB | 77.54 (8) dB |
+| cmrr32 | 79.85 (4) dB | 78.96 (4) dB |
+| cmrr_hf8 | 51.89 (14) dB | 45.82 (4) dB |
+| cmrr_hf32 | 51.83 (7) dB | 45.83 (4) dB |
+| psrr_hf8 | 38.76 (4) dB | 43.83 (17) dB |
+| psrr_hf32 | 44.52 (3) dB | 51.23 (5) dB |
+
+All six rows are still missed, psrr_hf8 only at the slow corners. The runs were `signoff sim signoff/flovra.toml gain --corner tt_3v3_27 --at vcm=1.1 --samples 20 -j 2` and the same with `--corner tt_3v3_27,ss_3v0_m40 --at vcm=1.4` and with `--corner ss_3v0_105,ff_3v6_105 --at vcm=1.1`. Without mismatch (the same runs, after the change) the DC rows read 115 to 146 dB, cmrr_hf8 66.1 to 70.9 dB, cmrr_hf32 71.6 to 106 dB, psrr_hf8 39.5 to 44.4 dB and psrr_hf32 45.2 to 52.0 dB. psrr_hf8 therefore misses at ss_3v0_105 and psrr_hf32 at both slow corners even without mismatch. ss_3v0_105 at vcm 1.4 and ff_3v6_105 at vcm 1.4 were not run.
 
 Unless stated otherwise the block and split figures below are at tt_3v3_27, vcm 1.1.
 
@@ -201,13 +212,13 @@ rej_rnet measures one Rd (RD1, eight units in series) in each sample. With the 1
 
 The Rd units are now rppd 4u/76.89u, 16 times the area at the same 5.00 kOhm (rej_rnet without mismatch: 5.0004 kOhm against 5.0002 kOhm for the 1u/19.19u unit, and RD1 40.004 kOhm), and the same eight units a resistor, so the DC start table still names the same nodes. RD1's spread fell to 0.042 % sigma (0.0169 kOhm), and rnet alone now gives at least 80.8 dB at gain 8 and 92.8 dB at gain 32 over 20 samples (rej_a3 with A3 in place of the ideal amplifier: 81.4 and 93.5 dB).
 
-The first stage is the other half. rej_split before the change (8 samples, commit 43249a6) put its share between 84.2 and 103.4 dB at gain 8 and between 84.0 and 106.5 dB at gain 32, the same in both ranges, which is how an error at the input behaves (an offset of A1, A2 or the nullator loops that moves with the common mode). A1 and A2 alone (rej_follower) give at least 91.4 dB over 20 samples, so most of the first stage's share comes from the floating resistor and its loops. In sample 4 the first stage gives 84.0 dB at gain 32, and cmrr32 stays at 84.1 dB after the change. Sample 8 has 87.7 dB from the first stage and 69.5 dB from the difference stage before the change, and cmrr8 there went from 68.5 to 79.0 dB.
+The first stage is the other half. rej_split before the change (8 samples, commit 43249a6) put its share between 84.2 and 103.4 dB at gain 8 and between 84.0 and 106.5 dB at gain 32, the same in both ranges, which is how an error at the input behaves (an offset of A1, A2 or the nullator loops that moves with the common mode). A1 and A2 alone (rej_follower) give at least 91.4 dB over 20 samples, so most of the first stage's share comes from the floating resistor and its loops. In sample 4 the first stage gives 84.0 dB at gain 32, and cmrr32 stays at 84.1 dB after the change. Sample 8 has 87.7 dB from the first stage and 69.5 dB from the difference stage before the change, and cmrr8 there went from 68.5 to 79.0 dB. At the hot corners sample 4 is lower still at gain 32 (79.85 dB at ss_3v0_105 and 78.96 dB at ff_3v6_105), and those runs were not split.
 
 ### Common-mode rejection at 1 MHz
 
 At 1 MHz the first stage sets the figure. In rej_split (commit 43249a6), V1 - V2 reached -32.0 dB of the common-mode drive in sample 4 at gain 8 (the first stage's share 48.7 dB against 74.6 dB for the difference stage), while RA - RB stayed at -57.0 dB. A1 and A2 hold their inverting inputs, so the V1 - V2 difference is current that RA and RB draw from the feedback resistors: the floating resistor's channel capacitance, its nullator loops and its mirrors answer the common mode at each terminal, and the two terminals do not draw the same current. A1 and A2 alone as followers move V1 - V2 by at most -63.4 dB over 20 samples. A terminal current imbalance dI puts dI Rf on V1 - V2, and the first stage's gain is close to 2 Rf/Rg, so input-referred it counts as dI Rg/2 whatever Rf and its lead capacitor are, and rnet cannot help. Without mismatch the figure is already 67.8 dB at gain 8, and the first stage's share 66.3 dB (rej_split on commit def2f94).
 
-It gets worse at ss_3v0_m40, vcm 1.4. In rej_split after the change (8 samples, commit def2f94), sample 4 had V1 - V2 at -19.6 dB of the drive at gain 8 and RA - RB at -43.6 dB, the first stage's share 36.0 dB and the difference stage's 73.3 dB, while A1 and A2 alone still gave at most -63.5 dB (rej_follower, 20 samples at that corner). Which part of the floating resistor, its loops or its mirrors answers the common mode so unevenly in that sample was not found.
+It gets worse at ss_3v0_m40, vcm 1.4. In rej_split after the change (8 samples, commit def2f94), sample 4 had V1 - V2 at -19.6 dB of the drive at gain 8 and RA - RB at -43.6 dB, the first stage's share 36.0 dB and the difference stage's 73.3 dB, while A1 and A2 alone still gave at most -63.5 dB (rej_follower, 20 samples at that corner). The gate and well levels of the sections do not stay put at 1 MHz. In rej_split on commit d0bfae3 (4 samples) VCN moved by -0.9 to -3.6 dB of the common-mode drive and VCP by -5.4 to -7.7 dB at tt_3v3_27, vcm 1.1, and at ss_3v0_m40, vcm 1.4, VCN moved by +3.4 to +4.9 dB, more than the drive itself, and VCP by -2.4 to +0.8 dB. NW moved by -13 to -17 dB at tt_3v3_27 and by -7 to -22 dB at ss_3v0_m40. The far nodes track well. The difference between the two nullator errors, (XA - RB) - (XB - RA), was at most -54.8 dB of the drive. Carried to V1 - V2 through the halves' conductance (2 Rf g_half, 3.5 at gain 8 and 15.5 at gain 32) it falls 20 dB or more short of V1 - V2, except at gain 32 in sample 4 at tt_3v3_27, where it comes within 4 dB. Which path, with the gates in motion, turns the mismatch between the two halves into the unequal terminal currents of sample 4 was not found.
 
 The difference stage's share was 65.1 to 76.6 dB at gain 8 before the change. It is Rd mismatch at 1 MHz plus A3's own common-mode error. rej_a3 puts the latter near 57 to 61 dB output-referred once Rd matches (57.3 to 60.5 dB after the change against 49.8 to 61.6 dB before).
 
@@ -215,7 +226,7 @@ The difference stage's share was 65.1 to 76.6 dB at gain 8 before the change. It
 
 A1 and A2 each pass about -22 dB of a VDD ripple at 1 MHz to V1 and V2 at gain 8 (-12 dB at gain 32), but they pass it together, so the first stage's share of psrr_hf8 is 62 dB or more (rej_split, 8 samples, commit 43249a6) and the difference stage rejects the common part. What reaches OUT is A3's own supply rejection. rej_a3, with A3 on rnet and an ideal bias current, gives -26.1 dB from VDD to OUT at 1 MHz in every sample. In the whole amplifier the difference stage's share of psrr_hf8 was 42.4 to 42.7 dB over 8 samples (before the change) and 42.6 dB without mismatch. The ac testbench's bw8 of 1.65 MHz puts the differential gain at 1 MHz near 6.8 (16.7 dB), and 26.1 + 16.7 = 42.8 dB, so the bias cell adds little to A3's own figure. At gain 32 the differential gain at 1 MHz is about 14.7 (bw32 0.517 MHz), which gives 49.4 dB against 49.3 dB without mismatch. Only the op-amp itself can move these figures (more loop gain at 1 MHz, or less supply coupling in its output stage). rnet cannot.
 
-At ss_3v0_m40, vcm 1.4, A3 on rnet passes -26.6 dB (rej_a3, 20 samples), and in rej_split the difference stage's share is 40.8 to 41.3 dB at gain 8 and 46.8 to 47.4 dB at gain 32. There the first stage adds its own share in some samples (49.8 dB at gain 8 in sample 4, the sample with the worst common-mode figures), and psrr_hf8 falls to 39.3 dB.
+At ss_3v0_m40, vcm 1.4, A3 on rnet passes -26.6 dB (rej_a3, 20 samples), and in rej_split the difference stage's share is 40.8 to 41.3 dB at gain 8 and 46.8 to 47.4 dB at gain 32. There the first stage adds its own share in some samples (49.8 dB at gain 8 in sample 4, the sample with the worst common-mode figures), and psrr_hf8 falls to 39.3 dB. At ss_3v0_105 psrr_hf8 reads 39.5 dB even without mismatch, which was not split further.
 
 ### VREF
 
@@ -243,9 +254,11 @@ Every run was a `signoff sim` of the named testbench, through signoff/flovra.tom
 | gain rows before | gain | tt_3v3_27 and ss_3v0_m40, 1.4 | 20 | def2f94, d20f311 Rd |
 | gain rows after | gain | tt_3v3_27, 1.1 | 20 | abbef9c |
 | gain rows after | gain | tt_3v3_27 and ss_3v0_m40, 1.4 | 20 | def2f94 |
+| gain rows after | gain | ss_3v0_105 and ff_3v6_105, 1.1 | 20 | 6ad6046 |
 | split before | rej_split | tt_3v3_27, 1.1 | 8 | 43249a6 |
 | split after | rej_split | tt_3v3_27, 1.1 and 1.4 | none | def2f94 |
 | split after | rej_split | ss_3v0_m40, 1.4 | 8 | def2f94 |
+| gate and well levels | rej_split | tt_3v3_27, 1.1, and ss_3v0_m40, 1.4 | 4 | d0bfae3 |
 | blocks before | rej_rnet, rej_a3, rej_follower | tt_3v3_27, 1.1 | 20 | 43249a6 |
 | blocks after | rej_rnet, rej_a3 | tt_3v3_27, 1.1 | 20 | abbef9c |
 | blocks after | rej_rnet, rej_a3, rej_follower | ss_3v0_m40, 1.4 | 20 | def2f94 |
