@@ -210,13 +210,13 @@ With both inputs at the common mode no current flows in the gain resistor, so V1
 
 rej_rnet measures one Rd (RD1, eight units in series) in each sample. With the 1u/19.19u unit its spread was 0.19 % sigma (0.0774 kOhm on 40 kOhm over 20 samples), more than the 0.12 % that the sheet-resistance term alone gives, because the kit's mismatch model also draws a width and a length error of 0.01 um sigma for every unit, which weighs most on a narrow unit. Around an ideal amplifier that gave 67.9 dB at gain 8 for the worst of 20 samples.
 
-The Rd units are now rppd 4u/76.89u, 16 times the area at the same 5.00 kOhm (rej_rnet without mismatch: 5.0004 kOhm against 5.0002 kOhm for the 1u/19.19u unit, and RD1 40.004 kOhm), and the same eight units a resistor, so the DC start table still names the same nodes. RD1's spread fell to 0.042 % sigma (0.0169 kOhm), and rnet alone now gives at least 80.8 dB at gain 8 and 92.8 dB at gain 32 over 20 samples (rej_a3 with A3 in place of the ideal amplifier: 81.4 and 93.5 dB).
+The Rd units are now rppd 4u/76.89u, 16 times the area at the same 5.00 kOhm (rej_rnet without mismatch gives 5.0004 kOhm against 5.0002 kOhm for the 1u/19.19u unit, and RD1 40.004 kOhm), and the same eight units a resistor, so the DC start table still names the same nodes. RD1's spread fell to 0.042 % sigma (0.0169 kOhm), and rnet alone now gives at least 80.8 dB at gain 8 and 92.8 dB at gain 32 over 20 samples (81.4 and 93.5 dB in rej_a3, with A3 in place of the ideal amplifier).
 
 The first stage is the other half. rej_split before the change (8 samples, commit 43249a6) put its share between 84.2 and 103.4 dB at gain 8 and between 84.0 and 106.5 dB at gain 32, the same in both ranges, which is how an error at the input behaves (an offset of A1, A2 or the nullator loops that moves with the common mode). A1 and A2 alone (rej_follower) give at least 91.4 dB over 20 samples, so most of the first stage's share comes from the floating resistor and its loops. In sample 4 the first stage gives 84.0 dB at gain 32, and cmrr32 stays at 84.1 dB after the change. Sample 8 has 87.7 dB from the first stage and 69.5 dB from the difference stage before the change, and cmrr8 there went from 68.5 to 79.0 dB. At the hot corners sample 4 is lower still at gain 32 (79.85 dB at ss_3v0_105 and 78.96 dB at ff_3v6_105), and those runs were not split.
 
 ### Common-mode rejection at 1 MHz
 
-At 1 MHz the first stage sets the figure. In rej_split (commit 43249a6), V1 - V2 reached -32.0 dB of the common-mode drive in sample 4 at gain 8 (the first stage's share 48.7 dB against 74.6 dB for the difference stage), while RA - RB stayed at -57.0 dB. A1 and A2 hold their inverting inputs, so the V1 - V2 difference is current that RA and RB draw from the feedback resistors: the floating resistor's channel capacitance, its nullator loops and its mirrors answer the common mode at each terminal, and the two terminals do not draw the same current. A1 and A2 alone as followers move V1 - V2 by at most -63.4 dB over 20 samples. A terminal current imbalance dI puts dI Rf on V1 - V2, and the first stage's gain is close to 2 Rf/Rg, so input-referred it counts as dI Rg/2 whatever Rf and its lead capacitor are, and rnet cannot help. Without mismatch the figure is already 67.8 dB at gain 8, and the first stage's share 66.3 dB (rej_split on commit def2f94).
+At 1 MHz the first stage sets the figure. In rej_split (commit 43249a6), V1 - V2 reached -32.0 dB of the common-mode drive in sample 4 at gain 8 (the first stage's share 48.7 dB against 74.6 dB for the difference stage), while RA - RB stayed at -57.0 dB. A1 and A2 hold their inverting inputs, so the V1 - V2 difference is current that RA and RB draw from the feedback resistors. The floating resistor's channel capacitance, its nullator loops and its mirrors answer the common mode at each terminal, and the two terminals do not draw the same current. A1 and A2 alone as followers move V1 - V2 by at most -63.4 dB over 20 samples. A terminal current imbalance dI puts dI Rf on V1 - V2, and the first stage's gain is close to 2 Rf/Rg, so input-referred it counts as dI Rg/2 whatever Rf and its lead capacitor are, and rnet cannot help. Without mismatch the figure is already 67.8 dB at gain 8, and the first stage's share 66.3 dB (rej_split on commit def2f94).
 
 It gets worse at ss_3v0_m40, vcm 1.4. In rej_split after the change (8 samples, commit def2f94), sample 4 had V1 - V2 at -19.6 dB of the drive at gain 8 and RA - RB at -43.6 dB, the first stage's share 36.0 dB and the difference stage's 73.3 dB, while A1 and A2 alone still gave at most -63.5 dB (rej_follower, 20 samples at that corner). The gate and well levels of the sections do not stay put at 1 MHz. In rej_split on commit d0bfae3 (4 samples) VCN moved by -0.9 to -3.6 dB of the common-mode drive and VCP by -5.4 to -7.7 dB at tt_3v3_27, vcm 1.1, and at ss_3v0_m40, vcm 1.4, VCN moved by +3.4 to +4.9 dB, more than the drive itself, and VCP by -2.4 to +0.8 dB. NW moved by -13 to -17 dB at tt_3v3_27 and by -7 to -22 dB at ss_3v0_m40. The far nodes track well. The difference between the two nullator errors, (XA - RB) - (XB - RA), was at most -54.8 dB of the drive. Carried to V1 - V2 through the halves' conductance (2 Rf g_half, 3.5 at gain 8 and 15.5 at gain 32) it falls 20 dB or more short of V1 - V2, except at gain 32 in sample 4 at tt_3v3_27, where it comes within 4 dB. Which path, with the gates in motion, turns the mismatch between the two halves into the unequal terminal currents of sample 4 was not found.
 
@@ -230,7 +230,7 @@ At ss_3v0_m40, vcm 1.4, A3 on rnet passes -26.6 dB (rej_a3, 20 samples), and in 
 
 ### VREF
 
-The VREF pin carries the difference stage's reference leg, (V1 - VREF)/80 kOhm. With VREF at 1.2 V and zero input that is -1.25 uA at vcm 1.1 and +2.5 uA at vcm 1.4 (out of the pin when positive), and over full scale -6.25 to +7.5 uA, plus the current of any load returned to VREF. The rows read OUT against the pin. Read against the reference at its source, the source impedance moves the pin with the common mode and adds to the common-mode error. rej_split reads it both ways: through the testbench's 100 Ohm, cmrr8 reads 76.12 dB and cmrr32 88.15 dB without mismatch against 129.0 and 141.0 dB at the pin (tt_3v3_27, vcm 1.1, commit def2f94). A reference that is to cost no rejection must therefore be driven with at most 6 Ohm up to 1 MHz. Its own share is then 100 dB at gain 8 and 113 dB at gain 32, 20 dB under the DC rows.
+The VREF pin carries the difference stage's reference leg, (V1 - VREF)/80 kOhm. With VREF at 1.2 V and zero input that is -1.25 uA at vcm 1.1 and +2.5 uA at vcm 1.4 (out of the pin when positive), and over full scale -6.25 to +7.5 uA, plus the current of any load returned to VREF. The rows read OUT against the pin. Read against the reference at its source, the source impedance moves the pin with the common mode and adds to the common-mode error. rej_split reads it both ways. Through the testbench's 100 Ohm, cmrr8 reads 76.12 dB and cmrr32 88.15 dB without mismatch against 129.0 and 141.0 dB at the pin (tt_3v3_27, vcm 1.1, commit def2f94). A reference that is to cost no rejection must therefore be driven with at most 6 Ohm up to 1 MHz. Its own share is then 100 dB at gain 8 and 113 dB at gain 32, 20 dB under the DC rows.
 
 ### What the wider Rd costs
 

@@ -254,7 +254,7 @@ What is left comes from the first stage and does not scale with gain. Its share,
 
 ## Common-mode rejection at 1 MHz
 
-cmrr_hf8 read 49.18 dB (sample 4) and cmrr_hf32 50.51 dB (sample 14) at tt_3v3_27, vcm 1.1 (signoff sim of gain on commit 43249a6), against 60 dB, and 67.8 and 79.2 dB without mismatch. At ss_3v0_m40, vcm 1.4, sample 4 gave 35.9 and 33.1 dB, and at ff_3v6_105, vcm 1.1, 45.8 dB in both ranges. In sample 4 at gain 8, V1 - V2 carried -32.0 dB of the common-mode drive while RA - RB stayed at -57.0 dB (rej_split, commit 43249a6), so the error is the difference between the currents that RA and RB draw through Rf when both move together: the floating resistor's channel capacitance, its nullator loops and its mirrors. A1 and A2 alone as followers on rnet move V1 - V2 by at most -63.4 dB (rej_follower, 20 samples), and by at most -63.5 dB at ss_3v0_m40, vcm 1.4, where the whole amplifier's sample 4 had V1 - V2 at -19.6 dB and RA - RB at -43.6 dB. Input-referred the error is that current difference times Rg/2, which no change of rnet moves, and the wider Rd left both rows within 0.2 dB (49.11 and 50.38 dB on commit abbef9c). The fix belongs in fres_core, fres_nullator or fres_ctrl and was not tried. At 1 MHz the sections' gate levels follow the common-mode drive (VCN by -3.6 to +4.9 dB of it, VCP by -7.7 to +0.8 dB, rej_split on commit d0bfae3 at tt_3v3_27 and ss_3v0_m40), while the two nullator errors stay alike. Which path turns that into unequal terminal currents in sample 4 was not found.
+cmrr_hf8 read 49.18 dB (sample 4) and cmrr_hf32 50.51 dB (sample 14) at tt_3v3_27, vcm 1.1 (signoff sim of gain on commit 43249a6), against 60 dB, and 67.8 and 79.2 dB without mismatch. At ss_3v0_m40, vcm 1.4, sample 4 gave 35.9 and 33.1 dB, and at ff_3v6_105, vcm 1.1, 45.8 dB in both ranges. In sample 4 at gain 8, V1 - V2 carried -32.0 dB of the common-mode drive while RA - RB stayed at -57.0 dB (rej_split, commit 43249a6), so the error is the difference between the currents that RA and RB draw through Rf when both move together, from the floating resistor's channel capacitance, its nullator loops and its mirrors. A1 and A2 alone as followers on rnet move V1 - V2 by at most -63.4 dB (rej_follower, 20 samples), and by at most -63.5 dB at ss_3v0_m40, vcm 1.4, where the whole amplifier's sample 4 had V1 - V2 at -19.6 dB and RA - RB at -43.6 dB. Input-referred the error is that current difference times Rg/2, which no change of rnet moves, and the wider Rd left both rows within 0.2 dB (49.11 and 50.38 dB on commit abbef9c). The fix belongs in fres_core, fres_nullator or fres_ctrl and was not tried. At 1 MHz the sections' gate levels follow the common-mode drive (VCN by -3.6 to +4.9 dB of it, VCP by -7.7 to +0.8 dB, rej_split on commit d0bfae3 at tt_3v3_27 and ss_3v0_m40), while the two nullator errors stay alike. Which path turns that into unequal terminal currents in sample 4 was not found.
 
 ## Supply rejection at 1 MHz
 
