@@ -189,18 +189,18 @@ Two kinds of testbench in benches/rejection.toml (not part of sign-off) take the
 | psrr_hf8 | 41.68 (4), 41.64 (4) dB | 41.25 (4), 41.23 (4) dB | 39.26 (4), 39.28 (4) dB | A3, and at ss_3v0_m40 the first stage as well |
 | psrr_hf32 | 47.96 (17), 48.02 (17) dB | 47.58 (17), 47.64 (17) dB | 44.87 (17), 44.91 (17) dB | A3, and at ss_3v0_m40 the first stage as well |
 
-The two hot corners were run after the change only, at vcm 1.1:
+The other corners and common-mode ends were run after the change only:
 
-| Row | ss_3v0_105 | ff_3v6_105 |
-|---|---|---|
-| cmrr8 | 78.22 (8) dB | 77.54 (8) dB |
-| cmrr32 | 79.85 (4) dB | 78.96 (4) dB |
-| cmrr_hf8 | 51.89 (14) dB | 45.82 (4) dB |
-| cmrr_hf32 | 51.83 (7) dB | 45.83 (4) dB |
-| psrr_hf8 | 38.76 (4) dB | 43.83 (17) dB |
-| psrr_hf32 | 44.52 (3) dB | 51.23 (5) dB |
+| Row | ss_3v0_m40, vcm 1.1 | ss_3v0_105, vcm 1.1 | ss_3v0_105, vcm 1.4 | ff_3v6_105, vcm 1.1 | ff_3v6_105, vcm 1.4 |
+|---|---|---|---|---|---|
+| cmrr8 | 79.23 (8) dB | 78.22 (8) dB | 78.26 (8) dB | 77.54 (8) dB | 77.60 (8) dB |
+| cmrr32 | 82.44 (4) dB | 79.85 (4) dB | 79.94 (4) dB | 78.96 (4) dB | 79.04 (4) dB |
+| cmrr_hf8 | 44.88 (4) dB | 51.89 (14) dB | 46.51 (4) dB | 45.82 (4) dB | 49.96 (4) dB |
+| cmrr_hf32 | 44.24 (4) dB | 51.83 (7) dB | 43.26 (4) dB | 45.83 (4) dB | 50.14 (4) dB |
+| psrr_hf8 | 39.65 (4) dB | 38.76 (4) dB | 38.71 (4) dB | 43.83 (17) dB | 43.68 (4) dB |
+| psrr_hf32 | 45.72 (17) dB | 44.52 (3) dB | 44.23 (3) dB | 51.23 (5) dB | 50.53 (17) dB |
 
-All six rows are still missed, psrr_hf8 only at the slow corners. The runs were `signoff sim signoff/flovra.toml gain --corner tt_3v3_27 --at vcm=1.1 --samples 20 -j 2` and the same with `--corner tt_3v3_27,ss_3v0_m40 --at vcm=1.4` and with `--corner ss_3v0_105,ff_3v6_105 --at vcm=1.1`. Without mismatch (the same runs, after the change) the DC rows read 115 to 146 dB, cmrr_hf8 66.1 to 70.9 dB, cmrr_hf32 71.6 to 106 dB, psrr_hf8 39.5 to 44.4 dB and psrr_hf32 45.2 to 52.0 dB. psrr_hf8 therefore misses at ss_3v0_105 and psrr_hf32 at both slow corners even without mismatch. ss_3v0_105 at vcm 1.4 and ff_3v6_105 at vcm 1.4 were not run.
+All six rows are still missed after the change, psrr_hf8 only at the slow corners. The worst samples are 77.54 dB for cmrr8 and 78.96 dB for cmrr32 (ff_3v6_105, vcm 1.1), 35.89 and 33.10 dB for the 1 MHz common-mode rows (ss_3v0_m40, vcm 1.4), and 38.71 and 44.23 dB for the 1 MHz supply rows (ss_3v0_105, vcm 1.4). The runs were `signoff sim signoff/flovra.toml gain --corner tt_3v3_27 --at vcm=1.1 --samples 20 -j 2` and the same with the other corners and common modes. Without mismatch (the same runs, after the change) the DC rows read 114 to 146 dB, cmrr_hf8 64.7 to 70.9 dB, cmrr_hf32 71.6 to 106 dB, psrr_hf8 39.5 to 44.5 dB and psrr_hf32 45.2 to 52.0 dB. psrr_hf8 therefore misses at ss_3v0_105 and psrr_hf32 at both slow corners even without mismatch.
 
 Unless stated otherwise the block and split figures below are at tt_3v3_27, vcm 1.1.
 
@@ -212,7 +212,7 @@ rej_rnet measures one Rd (RD1, eight units in series) in each sample. With the 1
 
 The Rd units are now rppd 4u/76.89u, 16 times the area at the same 5.00 kOhm (rej_rnet without mismatch gives 5.0004 kOhm against 5.0002 kOhm for the 1u/19.19u unit, and RD1 40.004 kOhm), and the same eight units a resistor, so the DC start table still names the same nodes. RD1's spread fell to 0.042 % sigma (0.0169 kOhm), and rnet alone now gives at least 80.8 dB at gain 8 and 92.8 dB at gain 32 over 20 samples (81.4 and 93.5 dB in rej_a3, with A3 in place of the ideal amplifier).
 
-The first stage is the other half. rej_split before the change (8 samples, commit 43249a6) put its share between 84.2 and 103.4 dB at gain 8 and between 84.0 and 106.5 dB at gain 32, the same in both ranges, which is how an error at the input behaves (an offset of A1, A2 or the nullator loops that moves with the common mode). A1 and A2 alone (rej_follower) give at least 91.4 dB over 20 samples, so most of the first stage's share comes from the floating resistor and its loops. In sample 4 the first stage gives 84.0 dB at gain 32, and cmrr32 stays at 84.1 dB after the change. Sample 8 has 87.7 dB from the first stage and 69.5 dB from the difference stage before the change, and cmrr8 there went from 68.5 to 79.0 dB. At the hot corners sample 4 is lower still at gain 32 (79.85 dB at ss_3v0_105 and 78.96 dB at ff_3v6_105), and those runs were not split.
+The first stage is the other half. rej_split before the change (8 samples, commit 43249a6) put its share between 84.2 and 103.4 dB at gain 8 and between 84.0 and 106.5 dB at gain 32, the same in both ranges, which is how an error at the input behaves (an offset of A1, A2 or the nullator loops that moves with the common mode). A1 and A2 alone (rej_follower) give at least 91.4 dB over 20 samples, so most of the first stage's share comes from the floating resistor and its loops. In sample 4 the first stage gives 84.0 dB at gain 32, and cmrr32 stays at 84.1 dB after the change. Sample 8 has 87.7 dB from the first stage and 69.5 dB from the difference stage before the change, and cmrr8 there went from 68.5 to 79.0 dB. At the hot corners sample 4 is lower still at gain 32 (79.85 dB at ss_3v0_105 and 78.96 dB at ff_3v6_105, vcm 1.1), and those runs were not split.
 
 ### Common-mode rejection at 1 MHz
 
@@ -255,6 +255,8 @@ Every run was a `signoff sim` of the named testbench, through signoff/flovra.tom
 | gain rows after | gain | tt_3v3_27, 1.1 | 20 | abbef9c |
 | gain rows after | gain | tt_3v3_27 and ss_3v0_m40, 1.4 | 20 | def2f94 |
 | gain rows after | gain | ss_3v0_105 and ff_3v6_105, 1.1 | 20 | 6ad6046 |
+| gain rows after | gain | ss_3v0_105 and ff_3v6_105, 1.4 | 20 | db09e1d |
+| gain rows after | gain | ss_3v0_m40, 1.1 | 20 | 1772be3 |
 | split before | rej_split | tt_3v3_27, 1.1 | 8 | 43249a6 |
 | split after | rej_split | tt_3v3_27, 1.1 and 1.4 | none | def2f94 |
 | split after | rej_split | ss_3v0_m40, 1.4 | 8 | def2f94 |

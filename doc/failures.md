@@ -248,7 +248,7 @@ The fix is a table of starts. benches/start.sp finds the operating point in both
 
 ## DC common-mode rejection short of its rows
 
-cmrr8 read 68.50 dB and cmrr32 78.02 dB in the worst of 20 samples at tt_3v3_27, vcm 1.1 (signoff sim of gain on commit 43249a6), against 80 and 90 dB. In the worst sample (8) the difference stage's share was 69.5 dB at gain 8 (rej_split, same sample and commit). Its common-mode gain is (d2 + d3 - d1 - d4)/2 of the four Rd errors, and each 8-unit Rd of 1u/19.19u rppd spread by 0.19 % sigma (rej_rnet, 20 samples). The Rd units became 4u/76.89u, 16 times the area at the same 5.00 kOhm (commit abbef9c), which cut the Rd spread to 0.042 % sigma and raised rnet's own worst sample from 67.9 to 80.8 dB at gain 8. The gain testbench then gave 79.02 dB at gain 8 (sample 8) and 84.13 dB at gain 32 (sample 4) at tt_3v3_27, vcm 1.1. At vcm 1.4 it gave 79.04 and 84.18 dB at tt_3v3_27 and 79.27 and 82.49 dB at ss_3v0_m40 (signoff sim of gain on commit def2f94), against 68.53 and 78.05 dB, and 68.62 and 78.34 dB, with the old Rd. At vcm 1.1 it gave 78.22 and 79.85 dB at ss_3v0_105 and 77.54 and 78.96 dB at ff_3v6_105 (commit 6ad6046, no run with the old Rd).
+cmrr8 read 68.50 dB and cmrr32 78.02 dB in the worst of 20 samples at tt_3v3_27, vcm 1.1 (signoff sim of gain on commit 43249a6), against 80 and 90 dB. In the worst sample (8) the difference stage's share was 69.5 dB at gain 8 (rej_split, same sample and commit). Its common-mode gain is (d2 + d3 - d1 - d4)/2 of the four Rd errors, and each 8-unit Rd of 1u/19.19u rppd spread by 0.19 % sigma (rej_rnet, 20 samples). The Rd units became 4u/76.89u, 16 times the area at the same 5.00 kOhm (commit abbef9c), which cut the Rd spread to 0.042 % sigma and raised rnet's own worst sample from 67.9 to 80.8 dB at gain 8. The gain testbench then gave 79.02 dB at gain 8 (sample 8) and 84.13 dB at gain 32 (sample 4) at tt_3v3_27, vcm 1.1. At vcm 1.4 it gave 79.04 and 84.18 dB at tt_3v3_27 and 79.27 and 82.49 dB at ss_3v0_m40 (signoff sim of gain on commit def2f94), against 68.53 and 78.05 dB, and 68.62 and 78.34 dB, with the old Rd. At the hot corners it gave 78.22 and 79.85 dB at ss_3v0_105 and 77.54 and 78.96 dB at ff_3v6_105, vcm 1.1 (commit 6ad6046, no run with the old Rd), and within 0.1 dB of those at vcm 1.4.
 
 What is left comes from the first stage and does not scale with gain. Its share, input-referred, was 84 to 103 dB at tt_3v3_27, vcm 1.1 (rej_split, 8 samples, commit 43249a6) and 82 to 113 dB at ss_3v0_m40, vcm 1.4 (commit def2f94), and A1 and A2 alone (rej_follower) give at least 91.4 dB, so most of it comes from the floating resistor and its nullator loops. cmrr32 cannot reach 90 dB from rnet alone, and the hot corners, which were not split, lose another 4 to 5 dB at gain 32. At gain 8 another doubling of the Rd area should add about 3 dB to the difference stage's share, for more capacitance on N3, N4 and OUT, and was not tried.
 
@@ -258,4 +258,4 @@ cmrr_hf8 read 49.18 dB (sample 4) and cmrr_hf32 50.51 dB (sample 14) at tt_3v3_2
 
 ## Supply rejection at 1 MHz
 
-psrr_hf32 read 47.96 dB (sample 17) at tt_3v3_27, vcm 1.1 (signoff sim of gain on commit 43249a6), against 50 dB, and 49.3 dB without mismatch. At ss_3v0_m40, vcm 1.4, it read 44.87 dB, and 47.3 dB without mismatch, and psrr_hf8 missed there as well (39.26 dB against 40). At ss_3v0_105, vcm 1.1, they read 38.76 and 44.52 dB, and 39.5 and 45.2 dB without mismatch (commit 6ad6046). rej_split puts it in the difference stage (48.9 to 49.4 dB over 8 samples, against 62 dB or more for the first stage), and rej_a3, with A3 on rnet and an ideal bias current, passes -26.1 dB of VDD to OUT at 1 MHz in every sample. Divided by the differential gain at 1 MHz (about 14.7 from bw32 of 0.517 MHz), that is 49.4 dB, so A3's own supply rejection sets the row. At ss_3v0_m40 A3 passes -26.6 dB, and the first stage adds a share in some samples (49.8 dB at gain 8 in sample 4, rej_split on commit def2f94). The wider Rd changed both rows by less than 0.1 dB (48.02 dB at tt_3v3_27, vcm 1.1, on commit abbef9c). The fix needs more loop gain in A3 at 1 MHz or less supply coupling in its output stage, which is a change to the op-amp cell, and was not tried.
+psrr_hf32 read 47.96 dB (sample 17) at tt_3v3_27, vcm 1.1 (signoff sim of gain on commit 43249a6), against 50 dB, and 49.3 dB without mismatch. At ss_3v0_m40, vcm 1.4, it read 44.87 dB, and 47.3 dB without mismatch, and psrr_hf8 missed there as well (39.26 dB against 40). At ss_3v0_105 they read 38.76 and 44.52 dB at vcm 1.1 and 38.71 and 44.23 dB at vcm 1.4, and 39.5 and 45.2 dB without mismatch (commits 6ad6046 and db09e1d). rej_split puts it in the difference stage (48.9 to 49.4 dB over 8 samples, against 62 dB or more for the first stage), and rej_a3, with A3 on rnet and an ideal bias current, passes -26.1 dB of VDD to OUT at 1 MHz in every sample. Divided by the differential gain at 1 MHz (about 14.7 from bw32 of 0.517 MHz), that is 49.4 dB, so A3's own supply rejection sets the row. At ss_3v0_m40 A3 passes -26.6 dB, and the first stage adds a share in some samples (49.8 dB at gain 8 in sample 4, rej_split on commit def2f94). The wider Rd changed both rows by less than 0.1 dB (48.02 dB at tt_3v3_27, vcm 1.1, on commit abbef9c). The fix needs more loop gain in A3 at 1 MHz or less supply coupling in its output stage, which is a change to the op-amp cell, and was not tried.
