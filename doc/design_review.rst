@@ -4,7 +4,10 @@ Flovra design review
 This is the project's one review table. It holds the cases found by reading the plan before any circuit existed (R1 to R3),
 a second reading of the plan and the specification (S2), the review of the first whole circuit (V1 to V9) and the
 reading of the start-up sequence, the parked nodes, the NW trim loop, the isolated p-well and the two-pair RT sense
-in a separate reading by review only, without simulation (N1 to N10). Each row gives the failing case, its fix, the bench, row or run
+in a separate reading by review only, without simulation (N1 to N10). The cases of the review of the plan beyond the
+specification that the wake-up, range and rejection work answers (B-1, B-2, B-5, B-6) follow, then a reading of the
+new wake-up structure against the specification and the architecture, by review only, without simulation (W-1 to
+W-15), and a reading of the range change while enabled in the same way (G-1 onwards). Each row gives the failing case, its fix, the bench, row or run
 that covers it, the figure with the run that made it, and whether it is closed.
 
 "CI run" means the signoff run of signoff/flovra.toml in the CI run of commit 697d580 on a clean clone
@@ -438,4 +441,170 @@ the worst over corners, common-mode ends and mismatch samples unless the row say
        device's supply range and is left.
      - loops: pm_servo in both ranges
      - pm_servo 53.9 deg at tt_3v3_27, CI run
+     - closed
+
+   * - B-1
+     - high
+     - DC CMRR of 80 dB at gain 8 cannot hold with 8-unit Rd of 1u/19.19u units (about 70 dB for the
+       worst of 20 samples).
+     - Rd units of rppd 4u/76.89u, 16 times the area at the same 5.00 kOhm. rnet alone then gives at
+       least 80.8 dB at gain 8; the first stage (floating resistor and its loops) sets the rest.
+     - gain: cmrr8_db and cmrr32_db (rows cmrr8, cmrr32, 20 samples, four corners, both ends);
+       benches/rejection.toml: rej_rnet, rej_a3, rej_split
+     - cmrr8 from 68.50 to 77.54 dB at worst (ff_3v6_105, vcm 1.1, sample 8), cmrr32 78.96 dB (signoff
+       sim of gain with 20 samples on commit abbef9c at the four sign-off corners and both ends);
+       per-block figures in the design notes, section Common-mode and supply rejection
+     - open, pending (cmrr8, cmrr32)
+   * - B-2
+     - medium
+     - The bench's 100 Ohm VREF source reads as 76 dB at gain 8 against ground.
+     - The rows read OUT against the VREF pin; the datasheet gives the pin current and the source
+       impedance it needs.
+     - gain: cmrr8_db; rej_split reads the same step against the source as well
+     - against the source through the bench's 100 Ohm 76.12 dB (gain 8) and 88.15 dB (gain 32), against
+       the pin 114 to 146 dB without mismatch (rej_split and gain on commit def2f94, tt_3v3_27)
+     - closed
+   * - B-5
+     - high
+     - Parked copies with a re-armed hold leave section B's PMOS gates swinging through their off region
+       into NW at a range change.
+     - A range sequence in fres_ctrl moves VCNB and VCPB at a limited current while Q is held on P;
+       section B joins or is parked once a timer has run out.
+     - range: range_up, range_down, review_nw_range_enabled, review_well_bias_range; supply:
+       review_nw_range
+     - see N1 and the design notes, section Range change
+     - closed
+   * - B-6
+     - low
+     - VCM, a port of fres_ctrl that nothing inside used, with the Rcm divider loading V1 and V2.
+     - The divider and the port are removed; the wake testbench reads NW against the midpoint of INP
+       and INN.
+     - netlist reading of cells/rnet.spice, cells/fres_ctrl.spice and cells/flovra.spice; the gain
+       and loops rows in the CI run
+     - no VCM net is left in cells/ (grep on commit ecdc4b9); gain and loops rows in the CI run named
+       in the README
+     - closed
+   * - W-1
+     - medium
+     - NW held at RA and RB until RUN puts the park (about 3 kOhm) across Rg for longer than N5
+       allowed, so the first stage runs at a higher gain until RUN and may start from a rail at full
+       scale.
+     - Not changed. Run at full scale at the slow corners.
+     - copy of the wake testbench with the drive at full scale (not committed), vcm 1.1, ss_3v0_m40
+       and ss_3v0_105
+     - wake8 3.68 us and wake32 4.11 us at ss_3v0_m40, 2.86 and 3.98 us at ss_3v0_105; forward bias at
+       most 117 mV (signoff sim on the cells of commit d20f311)
+     - closed
+   * - W-2
+     - medium
+     - The NW trim amplifier runs under the park, so its offset and the follower's become an NW step
+       at RUN under mismatch.
+     - Not changed at first. On supply ramps the follower was later found to fight the park (see
+       W-8); it now drives its own node nw_out until RUN, and the trim amplifier senses nw_out.
+     - wake with 8 fixed-seed samples through a configuration that adds sampled copies of the
+       well-bias rows (not committed), ss_3v0_105 and ff_3v6_105, vcm 1.4
+     - at most 99.2 mV (gain 8) and 151.1 mV (gain 32, ss_3v0_105, sample 3) on the cells of commit
+       d20f311; not run again with mismatch on the nw_out follower
+     - open for mismatch on the final cells
+   * - W-3
+     - medium
+     - The preset follows NMOS beta and rppd only, not the PMOS or vcm, and is not the diode copy of
+       the unit pair that the architecture names.
+     - The bias copy across an rppd is kept (the design notes, section Wake-up, give the reason).
+       The mixed MOS corners (fs, sf) are not in the sign-off set and were not run.
+     - wake at the sign-off corners and at the crossings, both ends
+     - the crossings in W-4; the sign-off corners in the CI run named in the README
+     - open for the mixed MOS corners
+   * - W-4
+     - medium
+     - rppd against MOS: the preset moves by about 10 % with the sheet resistance.
+     - Not changed.
+     - wake and wake_ramp at ss_3v0_m40_rlow, ff_3v0_105 and ff_3v6_m40_rhigh (crossings/crossings.toml)
+     - wake at most 4.07 us and 135 mV, wake_ramp at most 3.60 us and 172 mV (ff_3v6_m40_rhigh),
+       both ends, no mismatch (signoff sim on commit 01adab6; table in doc/crossings.md)
+     - closed
+   * - W-5
+     - low
+     - The preset is stated only at tt_3v3_27.
+     - model: vc_preset_v at each corner, beside the settled level.
+     - model bench in the CI run
+     - in the CI run named in the README
+     - closed
+   * - W-6
+     - low
+     - Charge at the RUN edge: the transmission gates overlap for one inverter delay and the pair gates
+       jump by up to 0.75 V; RUN has no wire load.
+     - Not changed, no wire load added.
+     - wake: review_well_bias8/32 include the RUN edge
+     - the worst forward bias of the wake testbench is at bias_ok, not at RUN (debug copy of the wake
+       testbench on commit cb7573b)
+     - open, low
+   * - W-7
+     - low
+     - The follower connection of the servo amplifier in its preset phase has no stability row.
+     - Not changed, not run.
+     - none
+     - none
+     - open, low
+   * - W-8
+     - medium
+     - On a slow supply ramp the preset and the hold may release with the supply still low; wake_ramp
+       read no forward bias.
+     - wake_ramp now reads it (rows review_ramp_well_bias8/32). It read up to 559 mV, because the
+       bridge ran before the PM sink could; P and PM now stay parked until RUN. The follower then
+       fought the park on the 1 us ramp (review_wake_ramp32 5.06 us); it now drives nw_out until RUN.
+     - wake_ramp: review_ramp_well_bias8/32, review_wake_ramp8/32
+     - at most 176 mV and 4.07 us at ss_3v0_m40 and ss_3v0_105, both ends (signoff sim of wake_ramp on
+       commit f169917); all corners in the CI run named in the README; the design failures, section
+       Well bias on a slow supply ramp
+     - closed
+   * - W-9
+     - medium
+     - A RANGE edge between bias_ok and RUN, or just after RUN.
+     - The range sequence's timers are held until bias_ok (G cases).
+     - range, func
+     - see the G cases
+     - see the G cases
+   * - W-10
+     - low
+     - Power-down of the new nodes.
+     - Found sound by reading: every new node has a path to a rail and there is no DC path.
+     - supply: idd_powerdown
+     - in the CI run named in the README
+     - closed by reading
+   * - W-11
+     - low
+     - Leakage at 105 C on the preset node after RUN.
+     - Found sound by reading: well under the servo balance row.
+     - gain: review_servo_balance at ss_3v0_105 and ff_3v6_105
+     - in the CI run named in the README
+     - closed by reading
+   * - W-12
+     - low
+     - A short EN pulse, or EN low during the preset phase.
+     - Found sound by reading: EN low resets the whole sequence. No bench drives such pulses.
+     - none
+     - none
+     - open, low
+   * - W-13
+     - low
+     - The A1 and A2 common-mode loop with NW parked on RA and RB for longer.
+     - Not probed; the loops testbench runs with RUN high.
+     - none
+     - none
+     - open, low
+   * - W-14
+     - low
+     - Stale comments and documents after the change.
+     - The fres_ctrl and servo_amp comments were corrected, the start table regenerated and the
+       pending list rewritten; the design notes' sequence table was run again.
+     - reading
+     - commits on the wake-up branch, and the final commit named in the README
+     - closed
+   * - W-15
+     - medium
+     - Only the wake testbench had run on the new cells.
+     - The whole sign-off ran in CI.
+     - signoff run of signoff/flovra.toml
+     - the CI run named in the README
      - closed

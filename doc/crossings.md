@@ -11,3 +11,12 @@
 Every figure is inside the specification's limits. The linearity testbench found no operating point at ss_3v0_m40_rlow, vcm 1.4, in that run, even with its transient fallback, as two gain samples did in `make spread` (`doc/failures.md`). Its deck, run again by hand in the same folder with the fallback's supply ramp slowed to 20 us over 60 us, gave the figures in the table (0.045 and 0.0036 %FS). The wake testbench at the crossings also reads the p+ to NW forward bias, which reaches 510 mV at ff_3v0_105 (gain 32, vcm 1.1), as at ff_3v6_105 in the sign-off run, and 291 mV and 250 mV at the two cold crossings.
 
 The present cells differ from those of commit d619b9c by the hold on the RUN ramp (commit 229b5ba) and the RT loop's diodes and sink at 6u/8u (commit 4df5b63); the crossings were not run again on them.
+
+After the wake-up change (the corner-following servo preset, NW, P and PM parked until RUN and the NW follower on its own node until RUN) the wake and wake_ramp testbenches were run again at the three crossings, without mismatch at vcm 1.1 and 1.4 (`signoff sim crossings/crossings.toml wake wake_ramp --samples 0` on commit 01adab6). The gain, linearity and function testbenches were not run again.
+
+| Crossing | wake t8 / t32 us, worst | p+ over NW at wake-up, mV | wake_ramp t8 / t32 us, worst | p+ over NW on the ramps, mV |
+|---|---|---|---|---|
+| ss_3v0_m40_rlow | 2.35 / 2.69 | 114 | 2.35 / 2.49 | 143 |
+| ff_3v0_105 | 2.22 / 2.41 | 117 | 1.86 / 2.09 | 157 |
+| ff_3v6_m40_rhigh | 3.81 / 4.07 | 135 | 3.36 / 3.60 | 172 |
+
