@@ -521,7 +521,7 @@ the worst over corners, common-mode ends and mismatch samples unless the row say
      - Not changed.
      - wake and wake_ramp at ss_3v0_m40_rlow, ff_3v0_105 and ff_3v6_m40_rhigh (crossings/crossings.toml)
      - wake at most 4.07 us and 135 mV, wake_ramp at most 3.60 us and 172 mV (ff_3v6_m40_rhigh),
-       both ends, no mismatch (signoff sim on commit 01adab6; table in doc/crossings.md)
+       both ends, no mismatch (signoff sim on commit 01adab6; table in the notes Crossings outside the sign-off corners)
      - closed
    * - W-5
      - low
