@@ -110,14 +110,14 @@ EN high starts the bias reference. The servo must not move until the plant it co
 | Step | Set by | What it releases |
 |---|---|---|
 | bias_low falls | bias_n up (1 uA against 0.1 uA) | the bridge cascode, so P and Q get their 5 uA, the NW follower's level shifts and the NW trim amplifier |
-| bias_ok rises | 0.5 uA into a 6 x 6 um MIM capacitor | the parks of PM and P, the VCP sink, the slew-boost guides and section B at gain 32 |
-| RUN rises | 0.5 uA into a 13 x 13 um MIM capacitor, held at zero while VCN is out of reach | Q from the Rref tap, NW from the terminals, and servo_amp from its preset to the bridge |
+| bias_ok rises | 0.5 uA into a 6 x 6 um MIM capacitor | the VCP sink, the slew-boost guides and section B at gain 32 |
+| RUN rises | 0.5 uA into a 13 x 13 um MIM capacitor, held at zero while VCN is out of reach | Q from the Rref tap, NW from the terminals, P and PM from NW, the NW follower onto NW, and servo_amp from its preset to the bridge |
 
 Until RUN, Q is held at RT and servo_amp is a follower of a preset level, so VC waits near its final level and the Miller capacitor already holds its running charge. Q is held at RT rather than at P so that the replica's p+ stays 100 mV lower while the replica is still on its way.
 
 The preset must follow the corner, because the settled VC does (1.86 V at ss_3v0_m40, vcm 1.4, up to 2.49 V at ff_3v6_105). It is 5 uA copied from the bias reference into an rppd. The reference is a beta multiplier on rppd, so its current goes as 1/(beta R^2) and the preset as 1/(beta R), which is how the overdrive goes that gives a unit pair a conductance fixed against rppd. Set to 0.93 V at tt_3v3_27, it lands within about 60 mV of the settled level of servo_amp's second stage at the four sign-off corners. An earlier preset, the second stage as a diode, sat near 2.1 V at every corner. At ff_3v6_105 it left the replica's PMOS off at RUN, and Q charged to 0.5 V over NW before the servo caught up (Design failures, "Well bias at wake-up").
 
-NW stays tied to RA and RB until RUN. VCP, and at gain 32 section B's gates, leave their parks at NW at bias_ok, and while their channels are still off their charge couples into the wells. With NW held by the terminals, which A1 and A2 drive, that charge goes into the first stage instead. The trim amplifier runs from bias_low on, and it brings the NW follower to the terminals' level through the park switches, so the follower takes over at RUN without a step.
+NW stays tied to RA and RB until RUN. VCP, and at gain 32 section B's gates, leave their parks at NW at bias_ok, and while their channels are still off their charge couples into the wells. With NW held by the terminals, which A1 and A2 drive, that charge goes into the first stage instead. Until RUN the NW follower drives only a node of its own, nw_out, which the trim amplifier senses, and a transmission gate joins nw_out to NW at RUN. The trim amplifier runs from bias_low on and brings nw_out to the terminals' level, so the follower takes over at RUN without a step and never fights the park. P and PM also stay parked at NW until RUN, because on a slow supply ramp the bridge sources run from about 1.5 V while the PM sink needs about 2.3 V (Design failures, "Well bias on a slow supply ramp").
 
 The sequence was run at tt_3v3_27 at gain 8 with +18.75 mV across the inputs, vcm 1.25 V, EN rising at 0.5 us and RANGE rising at 8.5 us (benches/wake_sequence.sp as committed in bbd6e87, cells of commit 360e48f, core extracted). Times are from the EN edge, and the output is called settled once it stays within 1 % of its final step OUT - VREF.
 
