@@ -98,7 +98,7 @@ crossings: gds
 	@status=0; for corner in $(CROSSINGS); do \
 		signoff sim crossings/crossings.toml gain --corner $$corner --samples 20 -j 4 \
 			--out build/crossings/$$corner/gain || status=1; \
-		for bench in lin func wake; do \
+		for bench in lin func wake wake_ramp; do \
 			signoff sim crossings/crossings.toml $$bench --corner $$corner --samples 0 -j 4 \
 				--out build/crossings/$$corner/$$bench || status=1; \
 		done; \
