@@ -7,7 +7,7 @@ reading of the start-up sequence, the parked nodes, the NW trim loop, the isolat
 in a separate reading by review only, without simulation (N1 to N10). The cases of the review of the plan beyond the
 specification that the wake-up, range and rejection work answers (B-1, B-2, B-5, B-6) follow, then a reading of the
 new wake-up structure against the specification and the architecture, by review only, without simulation (W-1 to
-W-15), and a reading of the range change while enabled in the same way (G-1 onwards). Each row gives the failing case, its fix, the bench, row or run
+W-15). Each row gives the failing case, its fix, the bench, row or run
 that covers it, the figure with the run that made it, and whether it is closed.
 
 "CI run" means the signoff run of signoff/flovra.toml in the CI run of commit 697d580 on a clean clone
@@ -468,12 +468,16 @@ the worst over corners, common-mode ends and mismatch samples unless the row say
      - high
      - Parked copies with a re-armed hold leave section B's PMOS gates swinging through their off region
        into NW at a range change.
-     - A range sequence in fres_ctrl moves VCNB and VCPB at a limited current while Q is held on P;
-       section B joins or is parked once a timer has run out.
-     - range: range_up, range_down, review_nw_range_enabled, review_well_bias_range; supply:
-       review_nw_range
-     - see N1 and the design notes, section Range change
-     - closed
+     - Planned: VCNB and VCPB move at a limited current while Q is held on P, and section B joins or
+       is parked once a timer has run out. A first cut met its rows at the four sign-off corners in
+       block runs, but in a whole sign-off run with it the gain testbench lost its operating point in
+       3 of 160 runs and fell back on the transient operating point in 46, the model's plant deck found
+       no operating point at three corners, and the supply-ramp forward bias read 226 mV at ss_3v0_105,
+       vcm 1.4, gain 32 (CI run of commit 1aa61fb on a branch that was not landed). It is not part of
+       this design yet.
+     - supply: review_nw_range
+     - see N1
+     - open, pending
    * - B-6
      - low
      - VCM, a port of fres_ctrl that nothing inside used, with the Rcm divider loading V1 and V2.
@@ -561,10 +565,11 @@ the worst over corners, common-mode ends and mismatch samples unless the row say
    * - W-9
      - medium
      - A RANGE edge between bias_ok and RUN, or just after RUN.
-     - The range sequence's timers are held until bias_ok (G cases).
-     - range, func
-     - see the G cases
-     - see the G cases
+     - Not changed. A range change while enabled is still an open case (N1, B-5); the datasheet asks
+       for RANGE to be set while EN is low.
+     - supply: review_nw_range
+     - see N1
+     - open, pending with N1
    * - W-10
      - low
      - Power-down of the new nodes.
