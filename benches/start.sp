@@ -12,14 +12,15 @@ XDUT inp inn out vref en range vdd 0 flovra
 
 .control
 * no table of starts here: Newton from the sequence's nodesets, then gmin and source stepping and
-* last a 60 us transient with the supplies ramped over 20 us, as in the DC testbenches
-optran 1 1 1 20n 60u 20u
+* last a transient with the supplies ramped. The ramp is 40 us over 80 us, twice the DC testbenches',
+* because at ss_3v0_m40, vcm 1.4, gain 32 the 20 us ramp stopped with a time step too small.
+optran 1 1 1 10n 80u 40u
 op
 set width=200
 print all > start8.txt
 alterparam rng=1
 reset
-optran 1 1 1 20n 60u 20u
+optran 1 1 1 10n 80u 40u
 op
 print all > start32.txt
 echo "start_runs = 2"

@@ -160,7 +160,7 @@ RANGE high (gain 32) is gated with bias_ok. Transmission gates then connect VCNB
 
 Because section B is a copy of the replica's units on the same gate voltages, the servo does not need to move VC when the range changes. In the sequence run VC, VCN and VCP read the same at 7.9 us (gain 8) and 15.9 us (gain 32), and VCNB and VCPB then equal VCN and VCP. OUT came within 1 % of its gain-32 step 2.42 us after RANGE rose, from 1.350 V to 1.801 V.
 
-The range change while enabled is still an open case. At the change to gain 32, VCNB leaves VSS for VCN, VCPB leaves NW for VCP and the dummies leave VCN and VCP for VSS, and the charge of those gates lands on NW, VCN and VCP. Section B's PMOS gates swing by almost a volt over their own wells. In the sequence run NW fell from 1.240 V to 0.884 V after RANGE rose. The review_nw_range row (the largest NW excursion in the supply testbench, which toggles RANGE while enabled) read 702 mV at ff_3v6_105 in the CI run of commit 697d580 against 200 mV, and stands on the open list with design review case N1.
+The range change while enabled is still an open case. At the change to gain 32, VCNB leaves VSS for VCN, VCPB leaves NW for VCP and the dummies leave VCN and VCP for VSS, and the charge of those gates lands on NW, VCN and VCP. Section B's PMOS gates swing by almost a volt over their own wells. In the sequence run NW fell from 1.240 V to 0.884 V after RANGE rose. The review_nw_range row (the largest NW excursion in the supply testbench, which toggles RANGE while enabled) read 702 mV at ff_3v6_105 in the CI run of commit 697d580 against 200 mV, and stands on the open list with design review case N1. A range sequence that moves section B's gate lines at a limited current met the range rows in block runs but failed the whole sign-off run, so it is not part of this design yet (Design failures, "NW at a range change", attempt 4).
 
 ## Common-mode and supply rejection
 
