@@ -119,17 +119,17 @@ The preset must follow the corner, because the settled VC does (1.86 V at ss_3v0
 
 NW stays tied to RA and RB until RUN. VCP, and at gain 32 section B's gates, leave their parks at NW at bias_ok, and while their channels are still off their charge couples into the wells. With NW held by the terminals, which A1 and A2 drive, that charge goes into the first stage instead. Until RUN the NW follower drives only a node of its own, nw_out, which the trim amplifier senses, and a transmission gate joins nw_out to NW at RUN. The trim amplifier runs from bias_low on and brings nw_out to the terminals' level, so the follower takes over at RUN without a step and never fights the park. P and PM also stay parked at NW until RUN, because on a slow supply ramp the bridge sources run from about 1.5 V while the PM sink needs about 2.3 V (Design failures, "Well bias on a slow supply ramp").
 
-The sequence was run at tt_3v3_27 at gain 8 with +18.75 mV across the inputs, vcm 1.25 V, EN rising at 0.5 us and RANGE rising at 8.5 us (benches/wake_sequence.sp as committed in bbd6e87, cells of commit 360e48f, core extracted). Times are from the EN edge, and the output is called settled once it stays within 1 % of its final step OUT - VREF.
+The sequence was run at tt_3v3_27 at gain 8 with +18.75 mV across the inputs, vcm 1.25 V, EN rising at 0.5 us and RANGE rising later (signoff sim of wake_sequence in benches/worked_example.toml on commit 6ce07b7, core extracted). Times are from the EN edge, and the output is called settled once it stays within 1 % of its final step OUT - VREF.
 
 | Event | Time after EN | VC | VCN | VCP |
 |---|---|---|---|---|
-| bias_low falls | 0.725 us | | | |
-| bias_ok rises | 0.982 us | | | |
-| RUN rises | 1.680 us | 2.044 V | 2.430 V | 0.425 V |
-| OUT settled | 3.048 us | | | |
-| Settled | 7.9 us | 2.124 V | 2.571 V | 0.321 V |
+| bias_low falls | 0.735 us | | | |
+| bias_ok rises | 0.988 us | | | |
+| RUN rises | 1.719 us | 2.069 V | 2.537 V | 0.360 V |
+| OUT settled | 2.319 us | | | |
+| Settled, before the RANGE edge | | 2.124 V | 2.572 V | 0.321 V |
 
-At RUN the preset leaves VC 80 mV below its final level, and the servo closes that gap while the first stage settles. The wake rows judge the same event at every corner with the wake testbench, which keeps its own definition of the settled output. The CI run of commit 2e0346f gave at most 4.47 us at gain 8 (ss_3v0_105, vcm 1.1) and 4.92 us at gain 32 (ss_3v0_m40, vcm 1.4) against the 5 us limit.
+At RUN the preset leaves VC 55 mV below its final level, and the servo closes that gap while the first stage settles. The wake rows judge the same event at every corner with the wake testbench, which keeps its own definition of the settled output. The CI run of commit 2e0346f gave at most 4.47 us at gain 8 (ss_3v0_105, vcm 1.1) and 4.92 us at gain 32 (ss_3v0_m40, vcm 1.4) against the 5 us limit.
 
 ### Supply ramp
 
@@ -158,9 +158,9 @@ In every case the 1 us ramp sets the figure, and it behaves like an EN edge at f
 
 RANGE high (gain 32) is gated with bias_ok. Transmission gates then connect VCNB to VCN and VCPB to VCP, and section B's 24 units a side join section A. At gain 8 VCNB is held at VSS and VCPB is parked at NW. A dummy gate load of the same area as section B's gates is then connected to VCN and VCP instead, so the servo loop sees the same capacitance and has one crossover in both ranges.
 
-Because section B is a copy of the replica's units on the same gate voltages, the servo does not need to move VC when the range changes. In the sequence run VC, VCN and VCP read the same at 7.9 us (gain 8) and 15.9 us (gain 32), and VCNB and VCPB then equal VCN and VCP. OUT came within 1 % of its gain-32 step 2.42 us after RANGE rose, from 1.350 V to 1.801 V.
+Because section B is a copy of the replica's units on the same gate voltages, the servo does not need to move VC when the range changes. In the sequence run VC, VCN and VCP read the same at 7.9 us (gain 8) and 15.9 us (gain 32), and VCNB and VCPB then equal VCN and VCP. OUT came within 1 % of its gain-32 step 2.41 us after RANGE rose, from 1.350 V to 1.801 V.
 
-The range change while enabled is still an open case. At the change to gain 32, VCNB leaves VSS for VCN, VCPB leaves NW for VCP and the dummies leave VCN and VCP for VSS, and the charge of those gates lands on NW, VCN and VCP. Section B's PMOS gates swing by almost a volt over their own wells. In the sequence run NW fell from 1.240 V to 0.884 V after RANGE rose. The review_nw_range row (the largest NW excursion in the supply testbench, which toggles RANGE while enabled) read 702 mV at ff_3v6_105 in the CI run of commit 697d580 against 200 mV, and stands on the open list with design review case N1. A range sequence that moves section B's gate lines at a limited current met the range rows in block runs but failed the whole sign-off run, so it is not part of this design yet (Design failures, "NW at a range change", attempt 4).
+The range change while enabled is still an open case. At the change to gain 32, VCNB leaves VSS for VCN, VCPB leaves NW for VCP and the dummies leave VCN and VCP for VSS, and the charge of those gates lands on NW, VCN and VCP. Section B's PMOS gates swing by almost a volt over their own wells. In the sequence run NW fell from 1.240 V to 0.905 V after RANGE rose. The review_nw_range row (the largest NW excursion in the supply testbench, which toggles RANGE while enabled) read 702 mV at ff_3v6_105 in the CI run of commit 697d580 against 200 mV, and stands on the open list with design review case N1. A range sequence that moves section B's gate lines at a limited current met the range rows in block runs but failed the whole sign-off run, so it is not part of this design yet (Design failures, "NW at a range change", attempt 4).
 
 ## Common-mode and supply rejection
 
