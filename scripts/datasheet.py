@@ -319,17 +319,22 @@ def source(row):
     return " and ".join(sources)
 
 
+def characteristic(row, corners, last):
+    """A table line: the row's least, typical and greatest value, its limit and conditions."""
+    values = [value.value for value in row.values]
+    typical = at_corner(row, TYPICAL)
+    return (f"| {row.about} (`{row.name}`) | {text(min(values))} | "
+            f"{text(np.mean(typical)) if typical else ''} | {text(max(values))} | {row.unit} | "
+            f"{row.limit()} | {conditions(row, corners)} | {last} |")
+
+
 def guaranteed_table(rows, corners, run, report):
     lines = ["| Parameter | Min | Typ | Max | Unit | Limit | Conditions | Source |",
              "|---|---|---|---|---|---|---|---|"]
     for row in rows.values():
         if not row.specification or row.stretch or row.status != "met":
             continue
-        values = [value.value for value in row.values]
-        typical = at_corner(row, TYPICAL)
-        lines.append(f"| {row.about} (`{row.name}`) | {text(min(values))} | "
-                     f"{text(np.mean(typical)) if typical else ''} | {text(max(values))} | {row.unit} | "
-                     f"{row.limit()} | {conditions(row, corners)} | {source(row)} |")
+        lines.append(characteristic(row, corners, source(row)))
     corner_words = ", ".join(f"{name} ({corner['process']}, {corner['vdd']:g} V, {corner['temp']:g} C)"
                              for name, corner in corners.items())
     notes = list(dict.fromkeys(report["checks"]["spec"].get("notes", [])))
@@ -383,11 +388,7 @@ def rejection(rows, corners, run):
         if not row.values:
             lines.append(f"| {row.about} (`{name}`) | | | | {row.unit} | {row.limit()} | | {state} |")
             continue
-        values = [value.value for value in row.values]
-        typical = at_corner(row, TYPICAL)
-        lines.append(f"| {row.about} (`{name}`) | {text(min(values))} | "
-                     f"{text(np.mean(typical)) if typical else ''} | {text(max(values))} | {row.unit} | "
-                     f"{row.limit()} | {conditions(row, corners)} | {state} |")
+        lines.append(characteristic(row, corners, state))
     low = min(INPUT_CM_V) - FULL_SCALE_V / 2 - VREF_V
     high = max(INPUT_CM_V) + FULL_SCALE_V / 2 - VREF_V
     lines += [
