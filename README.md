@@ -33,49 +33,57 @@ At enable, fres_ctrl runs a short start-up sequence before the servo may move: t
 
 ## Results
 
-The figures below come from the CI run of commit ba28c9a on a clean clone with an empty HOME (2026-12-26, CI wall time 1561 s; signoff run of signoff/flovra.toml 1192 s). Each is the worst value over the corners tt_3v3_27, ss_3v0_m40, ss_3v0_105 and ff_3v6_105, both common-mode ends where the row asks, and 20 or 30 fixed-seed mismatch samples for gain and offset. The floating-resistor core is simulated from its extracted layout, the other blocks from their schematics. That run ended in SIGNOFF OPEN: every missed row is on `signoff/pending`, so nothing here is signed off. `doc/results.md` holds the same table with where each worst value occurred, and signoff/fres_core.toml, the drawn core on its own, ended in SIGNOFF PASS in the same run.
+The figures below come from the CI run of commit 480f488 on a clean clone with an empty HOME (2026-12-26, CI wall time 1597 s; signoff run of signoff/flovra.toml 1377 s). Each is the worst value over the corners tt_3v3_27, ss_3v0_m40, ss_3v0_105 and ff_3v6_105, both common-mode ends where the row asks, and 20 or 30 fixed-seed mismatch samples for gain, rejection and offset. The floating-resistor core is simulated from its extracted layout, the other blocks from their schematics. That run ended in SIGNOFF OPEN: every missed row is on `signoff/pending`, so nothing here is signed off. The missed rows are the range change while enabled (review_nw_range), the six rejection rows and the stretch row noise32. `doc/results.md` holds the same table with where each worst value occurred, and signoff/fres_core.toml, the drawn core on its own, ended in SIGNOFF PASS in the same run.
 
 | Row | Worst value | Limit | State |
 |---|---|---|---|
-| function_tt | 0.06075 %FS | at most 3 %FS | met |
-| function | 0.411 %FS | at most 3 %FS | met |
-| gain8 | 1.08 % | at least -3 and at most 3 % | met |
-| gain32 | -1.505 % | at least -3 and at most 3 % | met |
+| function_tt | 0.06092 %FS | at most 3 %FS | met |
+| function | 0.4041 %FS | at most 3 %FS | met |
+| gain8 | 1.298 % | at least -3 and at most 3 % | met |
+| gain32 | 1.351 % | at least -3 and at most 3 % | met |
 | nonlin8 | 0.1432 %FS | at most 0.5 %FS | met |
-| nonlin32 | 0.01088 %FS | at most 0.5 %FS | met |
+| nonlin32 | 0.01086 %FS | at most 0.5 %FS | met |
 | nonlin8_stretch | 0.1432 %FS | at most 0.2 %FS | met |
-| bw8 | 1.239 MHz | at least 1 MHz | met |
-| bw32 | 0.3965 MHz | at least 0.25 MHz | met |
-| wake8 | 4.474 us | at most 5 us | met |
-| wake32 | 4.919 us | at most 5 us | met |
-| offset32 | 1.163 mV | at most 1.5 mV | met |
+| bw8 | 1.268 MHz | at least 1 MHz | met |
+| bw32 | 0.4 MHz | at least 0.25 MHz | met |
+| wake8 | 4.075 us | at most 5 us | met |
+| wake32 | 4.361 us | at most 5 us | met |
+| offset32 | 1.162 mV | at most 1.5 mV | met |
 | idd_active | 0.8612 mA | at most 1.7 mA | met |
-| idd_powerdown | 0.03033 uA | at most 2 uA | met |
+| idd_powerdown | 0.03122 uA | at most 2 uA | met |
 | noise32 | 30.45 nV/rtHz | at most 25 nV/rtHz | missed (stretch) |
-| pm_a1 | 65.67 deg | at least 45 deg | met |
-| pm_a2 | 65.81 deg | at least 45 deg | met |
-| pm_a3 | 55.97 deg | at least 45 deg | met |
-| pm_servo | 53.4 deg | at least 45 deg | met |
+| pm_a1 | 65.35 deg | at least 45 deg | met |
+| pm_a2 | 65.48 deg | at least 45 deg | met |
+| pm_a3 | 51.87 deg | at least 45 deg | met |
+| pm_servo | 52.93 deg | at least 45 deg | met |
 | bias_startup | 0.1051 us | at most 1 us | met |
-| model_gain32 | -0.1739 % | at least -1 and at most 1 % | met |
+| model_gain32 | -0.1825 % | at least -1 and at most 1 % | met |
 | review_a1_open_loop | 104.4 dB | at least 86 dB | met |
-| review_servo_balance | -0.1294 mV | at least -0.3 and at most 0.3 mV | met |
-| review_well_bias8 | 473.8 mV | at most 200 mV | missed |
-| review_well_bias32 | 508.6 mV | at most 200 mV | missed |
-| review_pm_nullator | 60.3 deg | at least 45 deg | met |
-| review_pm_rt | 63.52 deg | at least 45 deg | met |
-| review_pm_nw_trim | 68.62 deg | at least 45 deg | met |
-| review_nw_tracking8 | 12.15 mV | at most 20 mV | met |
-| review_nw_tracking32 | 9.8 mV | at most 20 mV | met |
+| review_servo_balance | -0.1293 mV | at least -0.3 and at most 0.3 mV | met |
+| review_well_bias8 | 136.1 mV | at most 200 mV | met |
+| review_well_bias32 | 111.2 mV | at most 200 mV | met |
+| review_pm_nullator | 60.28 deg | at least 45 deg | met |
+| review_pm_rt | 63.93 deg | at least 45 deg | met |
+| review_pm_nw_trim | 68.46 deg | at least 45 deg | met |
+| review_nw_tracking8 | 13.27 mV | at most 20 mV | met |
+| review_nw_tracking32 | 10.92 mV | at most 20 mV | met |
 | review_nw_over_vdd | 0 mV | at most 200 mV | met |
-| review_nw_range | 691.9 mV | at most 200 mV | missed |
-| review_parked_low | 0.2847 V | at least -0.3 V | met |
+| review_nw_range | 678.8 mV | at most 200 mV | missed |
+| review_parked_low | -0.2294 V | at least -0.3 V | met |
 | review_parked_high | 0 mV | at most 300 mV | met |
-| review_servo_crossover | 0.6115 MHz | at least 0.5 MHz | met |
-| review_rt_crossover | 1.943 MHz | at least 1.7 MHz | met |
-| review_wake_from_rails | 0.01608 us | at most 0.2 us | met |
-| review_wake_ramp8 | 4.092 us | at most 5 us | met |
-| review_wake_ramp32 | 4.444 us | at most 5 us | met |
+| review_servo_crossover | 0.6093 MHz | at least 0.5 MHz | met |
+| review_rt_crossover | 1.924 MHz | at least 1.7 MHz | met |
+| cmrr8 | 76.65 dB | at least 80 dB | missed |
+| cmrr32 | 77.87 dB | at least 90 dB | missed |
+| cmrr_hf8 | 35.72 dB | at least 60 dB | missed |
+| cmrr_hf32 | 32.69 dB | at least 60 dB | missed |
+| psrr_hf8 | 38.64 dB | at least 40 dB | missed |
+| psrr_hf32 | 44.06 dB | at least 50 dB | missed |
+| review_wake_from_rails | 0.006051 us | at most 0.2 us | met |
+| review_wake_ramp8 | 3.781 us | at most 5 us | met |
+| review_wake_ramp32 | 4.071 us | at most 5 us | met |
+| review_ramp_well_bias8 | 166.2 mV | at most 200 mV | met |
+| review_ramp_well_bias32 | 175.5 mV | at most 200 mV | met |
 
 The rows named review_ are the project's own checks of the design review's cases (`doc/design_review.rst`).
 
@@ -83,6 +91,9 @@ The rows named review_ are the project's own checks of the design review's cases
 
 | Run | CI wall time | Signoff runs: wall | user | system | CPU |
 |---|---|---|---|---|---|
+| CI run of commit 480f488 (wake-up change, rejection rows, wider Rd) | 1597 s | 1571 s | 8887 s | 128 s | 9015 s (2.50 h) |
+| of which signoff/flovra.toml | | 1377 s | 8346 s | 125 s | 8470 s (2.35 h) |
+| of which signoff/fres_core.toml | | 194 s | 541 s | 4 s | 545 s (0.15 h) |
 | CI run of commit ba28c9a (DC start table, loop benches split) | 1561 s | 1518 s | 7976 s | 68 s | 8044 s (2.23 h) |
 | of which signoff/flovra.toml | | 1192 s | 7087 s | 63 s | 7151 s (1.99 h) |
 | of which signoff/fres_core.toml | | 326 s | 888 s | 5 s | 893 s (0.25 h) |
@@ -111,7 +122,7 @@ nonlin32 at tt_3v3_27 moved by 10 % of itself because the figure there, about 70
 
 ### Release
 
-`signoff run signoff/flovra.toml --release` was run once, on commit 2e0346f on a clean clone with an empty HOME (2026-12-25, 4245 s, sharing the machine with a CI run for its first half hour). It ended in SIGNOFF FAIL: 34 of the 37 rows passed, both planted circuit faults were caught, and what stands in the way of a release is the three rows review_well_bias8 (473.8 mV), review_well_bias32 (508.6 mV) and review_nw_range (691.9 mV), all at ff_3v6_105 against 200 mV. Each has three recorded attempts in `doc/failures.md`, but a row may stand at a release only as out_of_reach in the locked limits, and that is not the project's to add. The stretch row noise32 (30.45 nV/rtHz at ss_3v0_105 against 25) gates nothing and did not fail the run. `signoff run signoff/fres_core.toml --release` in the same clone ended in SIGNOFF PASS.
+`signoff run signoff/flovra.toml --release` was not run on commit 480f488, because the rejection rows and review_nw_range are missed there and a release run needs every row met or out of reach. The last release run, on commit 2e0346f on a clean clone with an empty HOME (2026-12-25, 4245 s), ended in SIGNOFF FAIL on review_well_bias8, review_well_bias32 and review_nw_range; the two well-bias rows are now met.
 
 ## Cells and benches
 

@@ -8,45 +8,62 @@ Flovra is a duty-cycled instrumentation amplifier on IHP SG13G2 for per-core cur
 
 | Parameter | Min | Typ | Max | Unit | Limit | Conditions | Source |
 |---|---|---|---|---|---|---|---|
-| Duty-cycled read, both ranges, worst error against nominal gain (typical) (`function_tt`) | 0.06075 | 0.06075 | 0.06075 | %FS | at most 3 | tt_3v3_27 | schematic with fres_core extracted |
-| Duty-cycled read, both ranges, worst error against nominal gain (`function`) | 0.06075 | 0.06075 | 0.411 | %FS | at most 3 | every corner | schematic with fres_core extracted |
-| Gain error in the 8 V/V range (`gain8`) | -1.017 | 0.1868 | 1.08 | % | at least -3 and at most 3 | every corner, vcm 1.1 and 1.4 V, 20 samples | schematic with fres_core extracted |
-| Gain error in the 32 V/V range (`gain32`) | -1.504 | 0.07041 | 1.033 | % | at least -3 and at most 3 | every corner, vcm 1.1 and 1.4 V, 20 samples | schematic with fres_core extracted |
-| Nonlinearity over +-100 mV input at gain 8 (`nonlin8`) | 0.02591 | 0.06391 | 0.1432 | %FS | at most 0.5 | every corner, vcm 1.1 and 1.4 V | schematic with fres_core extracted |
-| Nonlinearity over +-25 mV input at gain 32 (`nonlin32`) | 0.001589 | 0.006652 | 0.01097 | %FS | at most 0.5 | every corner, vcm 1.1 and 1.4 V | schematic with fres_core extracted |
-| -3 dB bandwidth at gain 8 (`bw8`) | 1.239 | 1.608 | 1.946 | MHz | at least 1 | every corner | schematic with fres_core extracted |
-| -3 dB bandwidth at gain 32 (`bw32`) | 0.3965 | 0.5122 | 0.613 | MHz | at least 0.25 | every corner | schematic with fres_core extracted |
-| Wake-up to 1% of final output, gain 8 (`wake8`) | 2.69 | 3.058 | 4.474 | us | at most 5 | every corner, vcm 1.1 and 1.4 V | schematic with fres_core extracted |
-| Wake-up to 1% of final output, gain 32 (`wake32`) | 2.823 | 2.873 | 4.919 | us | at most 5 | every corner, vcm 1.1 and 1.4 V | schematic with fres_core extracted |
-| Input-referred offset sigma at gain 32, before trim (`offset32`) | 1.163 | 1.163 | 1.163 | mV | at most 1.5 | tt_3v3_27, sigma of 30 samples | schematic with fres_core extracted |
+| Duty-cycled read, both ranges, worst error against nominal gain (typical) (`function_tt`) | 0.06092 | 0.06092 | 0.06092 | %FS | at most 3 | tt_3v3_27 | schematic with fres_core extracted |
+| Duty-cycled read, both ranges, worst error against nominal gain (`function`) | 0.06092 | 0.06092 | 0.4041 | %FS | at most 3 | every corner | schematic with fres_core extracted |
+| Gain error in the 8 V/V range (`gain8`) | -0.8757 | 0.1586 | 1.298 | % | at least -3 and at most 3 | every corner, vcm 1.1 and 1.4 V, 20 samples | schematic with fres_core extracted |
+| Gain error in the 32 V/V range (`gain32`) | -1.274 | 0.03259 | 1.351 | % | at least -3 and at most 3 | every corner, vcm 1.1 and 1.4 V, 20 samples | schematic with fres_core extracted |
+| Nonlinearity over +-100 mV input at gain 8 (`nonlin8`) | 0.02785 | 0.0634 | 0.1432 | %FS | at most 0.5 | every corner, vcm 1.1 and 1.4 V | schematic with fres_core extracted |
+| Nonlinearity over +-25 mV input at gain 32 (`nonlin32`) | 0.001468 | 0.006172 | 0.01086 | %FS | at most 0.5 | every corner, vcm 1.1 and 1.4 V | schematic with fres_core extracted |
+| -3 dB bandwidth at gain 8 (`bw8`) | 1.268 | 1.652 | 2.005 | MHz | at least 1 | every corner | schematic with fres_core extracted |
+| -3 dB bandwidth at gain 32 (`bw32`) | 0.4 | 0.5169 | 0.6186 | MHz | at least 0.25 | every corner | schematic with fres_core extracted |
+| Wake-up to 1% of final output, gain 8 (`wake8`) | 1.882 | 2.267 | 4.075 | us | at most 5 | every corner, vcm 1.1 and 1.4 V | schematic with fres_core extracted |
+| Wake-up to 1% of final output, gain 32 (`wake32`) | 1.951 | 2.542 | 4.361 | us | at most 5 | every corner, vcm 1.1 and 1.4 V | schematic with fres_core extracted |
+| Input-referred offset sigma at gain 32, before trim (`offset32`) | 1.162 | 1.162 | 1.162 | mV | at most 1.5 | tt_3v3_27, sigma of 30 samples | schematic with fres_core extracted |
 | Active supply current (`idd_active`) | 0.8612 | 0.8612 | 0.8612 | mA | at most 1.7 | tt_3v3_27 | schematic with fres_core extracted |
-| Powered-down supply current at 105 C (`idd_powerdown`) | 0.007128 | 0.01186 | 0.03033 | uA | at most 2 | every corner, temp 105 C | schematic with fres_core extracted |
-| Phase margin, first-stage amplifier A1, both ranges (`pm_a1`) | 65.67 | 95.77 | 114.4 | deg | at least 45 | every corner | schematic with fres_core extracted |
-| Phase margin, first-stage amplifier A2, both ranges (`pm_a2`) | 65.81 | 95.49 | 114.2 | deg | at least 45 | every corner | schematic with fres_core extracted |
-| Phase margin, difference stage A3 (`pm_a3`) | 55.97 | 61.27 | 67.78 | deg | at least 45 | every corner | schematic with fres_core extracted |
-| Phase margin, resistor servo loop, both ranges (`pm_servo`) | 53.4 | 54.37 | 75.15 | deg | at least 45 | every corner | schematic with fres_core extracted |
+| Powered-down supply current at 105 C (`idd_powerdown`) | 0.00731 | 0.01209 | 0.03122 | uA | at most 2 | every corner, temp 105 C | schematic with fres_core extracted |
+| Phase margin, first-stage amplifier A1, both ranges (`pm_a1`) | 65.35 | 95.49 | 114.4 | deg | at least 45 | every corner | schematic with fres_core extracted |
+| Phase margin, first-stage amplifier A2, both ranges (`pm_a2`) | 65.48 | 95.29 | 114.5 | deg | at least 45 | every corner | schematic with fres_core extracted |
+| Phase margin, difference stage A3 (`pm_a3`) | 51.87 | 57.32 | 63.78 | deg | at least 45 | every corner | schematic with fres_core extracted |
+| Phase margin, resistor servo loop, both ranges (`pm_servo`) | 52.93 | 53.9 | 74.43 | deg | at least 45 | every corner | schematic with fres_core extracted |
 | Bias start-up to 90% of its current, from enable and from a slow supply ramp (`bias_startup`) | 0.0729 | 0.08054 | 0.1051 | us | at most 1 | every corner | schematic with fres_core extracted |
-| Model gain against transistor gain, 32 V/V range (`model_gain32`) | -0.1739 | -0.1613 | -0.1573 | % | at least -1 and at most 1 | every corner | model |
+| Model gain against transistor gain, 32 V/V range (`model_gain32`) | -0.1825 | -0.1621 | -0.1568 | % | at least -1 and at most 1 | every corner | model |
 
 Minimum and maximum are taken over every corner, common mode and sample of a row, and typical is the mean of its values at tt_3v3_27. The corners are tt_3v3_27 (tt, 3.3 V, 27 C), ss_3v0_m40 (ss, 3 V, -40 C), ss_3v0_105 (ss, 3 V, 105 C), ff_3v6_105 (ff, 3.6 V, 105 C). Only the specification's binding rows that were met are listed here.
 
-Run: CI run of commit 2e0346f on a clean clone. That run ended in SIGNOFF OPEN.
+Run: CI run of commit 480f488. That run ended in SIGNOFF OPEN.
 
 Notes of the run's spec check:
 
 - function_tt: the whole amplifier is first held at the typical corner alone
 - opamp, fres_nullator, fres_ctrl, servo_amp, rnet and 1 more: simulated from the SPICE netlist, with no layout extracted
-- stretch row nonlin8_stretch, met on the schematic: 0.143225 %FS (at most 0.2) at ss_3v0_105 vcm=1.1; 8 values from 0.025909 to 0.14322
+- stretch row nonlin8_stretch, met on the schematic: 0.143243 %FS (at most 0.2) at ss_3v0_105 vcm=1.1; 8 values from 0.027847 to 0.14324
 - idd_active: the specification states the active current at the typical corner
-- stretch row noise32, missed on the schematic: 30.4494 nV/rtHz (at most 25) at ss_3v0_105; 4 values from 21.939 to 30.449, 2 outside
+- stretch row noise32, missed on the schematic: 30.4495 nV/rtHz (at most 25) at ss_3v0_105; 4 values from 21.939 to 30.45, 2 outside
 - opamp, servo_amp, fres_nullator, fres_ctrl, rnet and 1 more: simulated from the SPICE netlist, with no layout extracted
 - bias: simulated from the SPICE netlist, with no layout extracted
 - review_wake_from_rails: a power-down pull check; the wake rows cover the corners
 - bench gain: an operating point converged only by ngspice's transient fallback, so a node may float or be unsettled
-- bench lin: an operating point converged only by ngspice's transient fallback, so a node may float or be unsettled
-- bench ac: an operating point converged only by ngspice's transient fallback, so a node may float or be unsettled
-- bench noise: an operating point converged only by ngspice's transient fallback, so a node may float or be unsettled
-- the project's own commands, whose figures are taken as printed: loops, model
+- bench offset: an operating point converged only by ngspice's transient fallback, so a node may float or be unsettled
+- the project's own commands, whose figures are taken as printed: loops, model, loops_null, loops_rt, loops_nw
+
+## Rejection
+
+Common-mode and supply rejection are input-referred: the output's response to a common-mode step from 1.1 to 1.4 V, or to a drive at 1 MHz on the input common mode or on VDD, divided by the gain in that range (at 1 MHz, the differential gain at 1 MHz). OUT is read against the VREF pin. These are the project's own rows, read in the gain testbench's runs.
+
+| Parameter | Min | Typ | Max | Unit | Limit | Conditions | State |
+|---|---|---|---|---|---|---|---|
+| DC common-mode rejection over 1.1 to 1.4 V, gain 8 (`cmrr8`) | 76.65 | 92.5 | 141.6 | dB | at least 80 | every corner, vcm 1.1 and 1.4 V, 20 samples | missed |
+| DC common-mode rejection over 1.1 to 1.4 V, gain 32 (`cmrr32`) | 77.87 | 99.48 | 132.3 | dB | at least 90 | every corner, vcm 1.1 and 1.4 V, 20 samples | missed |
+| Common-mode rejection at 1 MHz, gain 8 (`cmrr_hf8`) | 35.72 | 60.14 | 79.9 | dB | at least 60 | every corner, vcm 1.1 and 1.4 V, 20 samples | missed |
+| Common-mode rejection at 1 MHz, gain 32 (`cmrr_hf32`) | 32.69 | 57.67 | 81.38 | dB | at least 60 | every corner, vcm 1.1 and 1.4 V, 20 samples | missed |
+| Supply rejection at 1 MHz, gain 8 (`psrr_hf8`) | 38.64 | 42.52 | 45.02 | dB | at least 40 | every corner, vcm 1.1 and 1.4 V, 20 samples | missed |
+| Supply rejection at 1 MHz, gain 32 (`psrr_hf32`) | 44.06 | 49.4 | 54.37 | dB | at least 50 | every corner, vcm 1.1 and 1.4 V, 20 samples | missed |
+
+The VREF pin carries the reference leg of the difference stage, (V1 - VREF) / 80 kOhm, where V1 is the input common mode plus half the output swing. With VREF at 1.2 V that is -6.25 to +7.50 uA (out of the pin when positive) over 1.1 to 1.4 V and full scale, plus the current of any load that returns to VREF, such as the testbenches' 100 kOhm from OUT.
+
+Read OUT against the VREF pin, as the rows do. Read against the reference at its source, the source impedance moves the pin with the common mode and counts as common-mode error. The testbenches' 100 Ohm alone then reads 76.12 dB at gain 8 and 88.16 dB at gain 32. A reference that must not cost rejection needs at most 6 Ohm up to 1 MHz, whose own error reads 100.6 and 112.6 dB.
+
+Run: CI run of commit 480f488.
 
 ## Pins
 
@@ -55,7 +72,7 @@ Notes of the run's spec check:
 | INP | analog in | Sense input, positive side. Common mode 1.1 to 1.4 V. |
 | INN | analog in | Sense input, negative side. |
 | OUT | analog out | VREF + G (INP - INN), 0.4 to 2.0 V with VREF at 1.2 V. Undriven while EN is low. |
-| VREF | analog in | Output reference. The testbenches drive it at 1.2 V through 100 Ohm. |
+| VREF | analog in | Output reference. The testbenches drive it at 1.2 V through 100 Ohm. It carries the difference stage's reference leg (see Rejection). |
 | EN | digital in | High enables the amplifier, low powers it down. CMOS levels of VDD. |
 | RANGE | digital in | High selects gain 32, low selects gain 8. CMOS levels of VDD. |
 | VDD | supply | 3.0 to 3.6 V. |
@@ -71,7 +88,7 @@ With EN low the bias is off, every gate is pulled to a rail and every internal n
 
 RANGE high switches section B of the gain resistor in beside section A by releasing its gates onto the same control voltages, so both ranges run at the same overdrive. RANGE low parks section B's gates and loads the control voltages with a matched dummy array instead, so the servo loop has the same crossover in both ranges.
 
-RANGE should be set while EN is low. A change while enabled moves the n-well node NW by 691.92 mV in this run (`review_nw_range`, limit at most 200 mV), which is an open row.
+RANGE should be set while EN is low. A change while enabled moves the n-well node NW by 678.81 mV in this run (`review_nw_range`, limit at most 200 mV), which is an open row.
 
 ### Wake-up
 
@@ -81,29 +98,29 @@ The wake-up time runs from the EN edge until OUT stays within 1 % of its final v
 
 Flovra is meant to be enabled for each read and powered down in between. A read sets RANGE, raises EN, waits for the wake-up time, lets the ADC sample OUT against VREF and then drops EN.
 
-Start the ADC conversion no sooner than 4.919 us after EN rises. That is the longest wake-up over every corner and common-mode end in this run (4.474 us at gain 8 and 4.919 us at gain 32). At tt_3v3_27 the model gives 2.812 us at gain 8 and 2.814 us at gain 32. EN must stay high until the ADC has finished sampling.
+Start the ADC conversion no sooner than 4.361 us after EN rises. That is the longest wake-up over every corner and common-mode end in this run (4.075 us at gain 8 and 4.361 us at gain 32). At tt_3v3_27 the model gives 2.085 us at gain 8 and 2.086 us at gain 32. EN must stay high until the ADC has finished sampling.
 
-The average supply current follows from the read rate. The model builds it from the active current (0.8612 mA), the power-down current (0.00654 uA), the charge drawn at enable above the active current (-0.02776 nC; negative where the blocks draw less than their active current while they start) and the charge drawn after EN falls above the power-down current (0.001529 nC). Each read keeps EN high for the model's wake-up at gain 32 and a 1 us sampling window. At tt_3v3_27 it gives:
+The average supply current follows from the read rate. The model builds it from the active current (0.8608 mA), the power-down current (0.006439 uA), the charge drawn at enable above the active current (-0.0294 nC; negative where the blocks draw less than their active current while they start) and the charge drawn after EN falls above the power-down current (-0.0008892 nC). Each read keeps EN high for the model's wake-up at gain 32 and a 1 us sampling window. At tt_3v3_27 it gives:
 
 | Reads per second | Average current (uA) |
 |---|---|
-| 1 | 0.009799 |
-| 10 | 0.03914 |
-| 100 | 0.3324 |
-| 1000 | 3.265 |
-| 10000 | 32.59 |
-| 100000 | 325.9 |
-| 262175 (continuous) | 861.2 |
+| 1 | 0.009065 |
+| 10 | 0.03271 |
+| 100 | 0.2691 |
+| 1000 | 2.633 |
+| 10000 | 26.27 |
+| 100000 | 262.6 |
+| 324044 (continuous) | 860.8 |
 
-Source: model at tt_3v3_27. Run: CI run of commit 2e0346f on a clean clone.
+Source: model at tt_3v3_27. Run: CI run of commit 480f488.
 
 ![Wake-up waveform](datasheet/wake.png)
 
-*Figure 1. OUT after EN rises at tt_3v3_27 and ss_3v0_m40, from the wake testbench at each common-mode end. Dots mark the wake-up time of the row, within 1 % of the final output. Run: CI run of commit 2e0346f on a clean clone.*
+*Figure 1. OUT after EN rises at tt_3v3_27 and ss_3v0_m40, from the wake testbench at each common-mode end. Dots mark the wake-up time of the row, within 1 % of the final output. Run: CI run of commit 480f488.*
 
 ![Average current against read rate](datasheet/current_vs_rate.png)
 
-*Figure 2. Average supply current against read rate from the model at each corner, from 1 read/s to continuous operation. Run: CI run of commit 2e0346f on a clean clone.*
+*Figure 2. Average supply current against read rate from the model at each corner, from 1 read/s to continuous operation. Run: CI run of commit 480f488.*
 
 ## Open rows
 
@@ -111,30 +128,34 @@ These rows were missed or not measured in the run, stretch rows included. Stretc
 
 | Row | About | Figure | Where | Limit | State |
 |---|---|---|---|---|---|
-| `noise32` | Input noise density at 100 kHz, gain 32 | 30.449 nV/rtHz | ss_3v0_105 | at most 25 nV/rtHz | missed (stretch) |
-| `review_well_bias8` | Largest p+ to NW forward bias during wake-up, gain 8 | 473.78 mV | ff_3v6_105 | at most 200 mV | missed |
-| `review_well_bias32` | Largest p+ to NW forward bias during wake-up, gain 32 | 508.6 mV | ff_3v6_105 | at most 200 mV | missed |
-| `review_nw_range` | Largest NW move at a range change, gain 32 to 8 and back | 691.92 mV | ff_3v6_105 | at most 200 mV | missed |
+| `noise32` | Input noise density at 100 kHz, gain 32 | 30.45 nV/rtHz | ss_3v0_105 | at most 25 nV/rtHz | missed (stretch) |
+| `review_nw_range` | Largest NW move at a range change, gain 32 to 8 and back | 678.81 mV | ff_3v6_105 | at most 200 mV | missed |
+| `cmrr8` | DC common-mode rejection over 1.1 to 1.4 V, gain 8 | 76.654 dB | ff_3v6_105 vcm=1.1 sample 4 | at least 80 dB | missed |
+| `cmrr32` | DC common-mode rejection over 1.1 to 1.4 V, gain 32 | 77.874 dB | ff_3v6_105 vcm=1.1 sample 4 | at least 90 dB | missed |
+| `cmrr_hf8` | Common-mode rejection at 1 MHz, gain 8 | 35.721 dB | ss_3v0_m40 vcm=1.4 sample 4 | at least 60 dB | missed |
+| `cmrr_hf32` | Common-mode rejection at 1 MHz, gain 32 | 32.689 dB | ss_3v0_m40 vcm=1.4 sample 4 | at least 60 dB | missed |
+| `psrr_hf8` | Supply rejection at 1 MHz, gain 8 | 38.642 dB | ss_3v0_105 vcm=1.4 sample 4 | at least 40 dB | missed |
+| `psrr_hf32` | Supply rejection at 1 MHz, gain 32 | 44.056 dB | ss_3v0_105 vcm=1.4 sample 14 | at least 50 dB | missed |
 
-Run: CI run of commit 2e0346f on a clean clone.
+Run: CI run of commit 480f488.
 
 ## Typical characteristics
 
 ![Gain error against common mode](datasheet/gain_vs_vcm.png)
 
-*Figure 3. Gain error against input common mode at each corner. Lines are the model. Points are the transistor gain rows at vcm 1.1 and 1.4 V, the mean of the mismatch samples with bars to their least and greatest. Run: CI run of commit 2e0346f on a clean clone.*
+*Figure 3. Gain error against input common mode at each corner. Lines are the model. Points are the transistor gain rows at vcm 1.1 and 1.4 V, the mean of the mismatch samples with bars to their least and greatest. Run: CI run of commit 480f488.*
 
 ![Nonlinearity against input](datasheet/nonlinearity.png)
 
-*Figure 4. Deviation from the best straight line against differential input, as a share of the 0.8 V full-scale output, from the model at each corner, at the common-mode end (1.1 or 1.4 V) where the model's nonlinearity is larger. The table's model figure is the mean of both ends, as the rows are read at both. Run: CI run of commit 2e0346f on a clean clone.*
+*Figure 4. Deviation from the best straight line against differential input, as a share of the 0.8 V full-scale output, from the model at each corner, at the common-mode end (1.1 or 1.4 V) where the model's nonlinearity is larger. The table's model figure is the mean of both ends, as the rows are read at both. Run: CI run of commit 480f488.*
 
 ![Input noise density](datasheet/noise.png)
 
-*Figure 5. Input-referred noise density from the model at each corner. Dots are the noise32 row (.noise at 100 kHz, gain 32) from the transistors. Run: CI run of commit 2e0346f on a clean clone.*
+*Figure 5. Input-referred noise density from the model at each corner. Dots are the noise32 row (.noise at 100 kHz, gain 32) from the transistors. Run: CI run of commit 480f488.*
 
 ![Loop gains](datasheet/loops.png)
 
-*Figure 6. Loop gain of the first-stage amplifiers A1 and A2 (differential mode), the difference stage A3 and the resistor servo at tt_3v3_27, from the Tian probes of the loops testbench. Phase margins are in the legend. Run: CI run of commit 2e0346f on a clean clone.*
+*Figure 6. Loop gain of the first-stage amplifiers A1 and A2 (differential mode), the difference stage A3 and the resistor servo at tt_3v3_27, from the Tian probes of the loops testbench. Phase margins are in the legend. Run: CI run of commit 480f488.*
 
 ## Model against transistors
 
@@ -144,27 +165,30 @@ The behavioural model (flovra/model.py) takes its parameters from block runs at 
 |---|---|---|---|---|
 | gain8 | 8.005 | 8.014 | 7.993 | 7.976 |
 | gain32 | 32 | 32.02 | 31.94 | 31.84 |
-| gain8_err_pct | 0.05931 | 0.177 | -0.08775 | -0.2973 |
-| gain32_err_pct | -0.001835 | 0.05457 | -0.1983 | -0.5094 |
-| nonlin8_pct_fs | 0.06626 | 0.04958 | 0.08967 | 0.07153 |
-| nonlin32_pct_fs | 0.006511 | 0.004852 | 0.006783 | 0.01204 |
+| gain8_err_pct | 0.05932 | 0.1772 | -0.08773 | -0.2975 |
+| gain32_err_pct | -0.001835 | 0.0548 | -0.1983 | -0.5095 |
+| nonlin8_pct_fs | 0.06626 | 0.04958 | 0.08967 | 0.07075 |
+| nonlin32_pct_fs | 0.006511 | 0.004848 | 0.006783 | 0.01139 |
 | offset_sigma_mv | 1.222 | 1.146 | 1.273 | 1.322 |
 | noise_100k_nv | 25.02 | 22.16 | 30.75 | 27.46 |
-| wake8_us | 2.812 | 3.989 | 3.75 | 2.853 |
-| wake32_us | 2.814 | 3.988 | 3.764 | 2.867 |
-| idd_active_ma | 0.8612 | 0.6235 | 0.9186 | 1.25 |
-| idd_powerdown_ua | 0.00654 | 0.005503 | 0.01026 | 0.03086 |
-| q_enable_nc | -0.02776 | -0.1417 | -0.1851 | -0.151 |
-| q_powerdown_nc | 0.001529 | -0.005618 | 0.01156 | 0.0185 |
-| gain 32 on the whole amplifier | 32.05 | 32.07 | 31.99 | 31.89 |
-| model against it, % (`model_gain32`) | -0.1613 | -0.1573 | -0.1574 | -0.1739 |
+| wake8_us | 2.085 | 3.198 | 3.426 | 2.338 |
+| wake32_us | 2.086 | 3.199 | 3.437 | 2.346 |
+| idd_active_ma | 0.8608 | 0.6332 | 0.9186 | 1.242 |
+| idd_powerdown_ua | 0.006439 | 0.005418 | 0.01063 | 0.03255 |
+| q_enable_nc | -0.0294 | -0.1722 | -0.1824 | -0.1409 |
+| q_powerdown_nc | -0.0008892 | -0.004506 | 0.004348 | 0.006352 |
+| gain 32 on the whole amplifier | 32.05 | 32.07 | 31.99 | 31.9 |
+| model against it, % (`model_gain32`) | -0.1621 | -0.1568 | -0.1574 | -0.1825 |
 
 It is then held against the transistor rows at each corner, taking the mean of a row's values there over common mode and samples. The gain row's error is turned into a gain for this. Rows run at another temperature or supply than the corner's own are not compared.
 
 These figures differ by more than a fifth:
 
-- ss_3v0_105, power-down current: model 0.01026 uA, `idd_powerdown` 0.007128 uA (+44 %)
-- ff_3v6_105, nonlinearity at gain 32: model 0.01204 %FS, `nonlin32` 0.00463 %FS (+160 %)
+- ss_3v0_m40, wake-up at gain 32: model 3.199 us, `wake32` 4.062 us (-21 %)
+- ss_3v0_105, nonlinearity at gain 32: model 0.006783 %FS, `nonlin32` 0.009948 %FS (-32 %)
+- ss_3v0_105, wake-up at gain 8: model 3.426 us, `wake8` 2.714 us (+26 %)
+- ss_3v0_105, power-down current: model 0.01063 uA, `idd_powerdown` 0.00731 uA (+45 %)
+- ff_3v6_105, nonlinearity at gain 32: model 0.01139 %FS, `nonlin32` 0.004512 %FS (+152 %)
 
 These were not compared, having no transistor figure at the model's conditions:
 
@@ -172,10 +196,10 @@ These were not compared, having no transistor figure at the model's conditions:
 - offset sigma at gain 32 at ss_3v0_m40, ss_3v0_105, ff_3v6_105
 - active current at ss_3v0_m40, ss_3v0_105, ff_3v6_105
 
-Run: CI run of commit 2e0346f on a clean clone.
+Run: CI run of commit 480f488.
 
 ## Drawn core
 
 ![Drawn floating-resistor core](datasheet/fres_core_layout.png)
 
-*Figure 7. The drawn floating-resistor core (fres_core) as pictured by make layout, copied from the checkout that made this datasheet. Run: CI run of commit 2e0346f on a clean clone.*
+*Figure 7. The drawn floating-resistor core (fres_core) as pictured by make layout, copied from the checkout that made this datasheet. Run: CI run of commit 480f488.*

@@ -129,7 +129,7 @@ The sequence was run at tt_3v3_27 at gain 8 with +18.75 mV across the inputs, vc
 | OUT settled | 2.319 us | | | |
 | Settled, before the RANGE edge | | 2.124 V | 2.572 V | 0.321 V |
 
-At RUN the preset leaves VC 55 mV below its final level, and the servo closes that gap while the first stage settles. The wake rows judge the same event at every corner with the wake testbench, which keeps its own definition of the settled output. The CI run of commit 2e0346f gave at most 4.47 us at gain 8 (ss_3v0_105, vcm 1.1) and 4.92 us at gain 32 (ss_3v0_m40, vcm 1.4) against the 5 us limit.
+At RUN the preset leaves VC 55 mV below its final level, and the servo closes that gap while the first stage settles. The wake rows judge the same event at every corner with the wake testbench, which keeps its own definition of the settled output. The CI run of commit 480f488 gave at most 4.08 us at gain 8 and 4.36 us at gain 32 (both at ss_3v0_m40, vcm 1.4) against the 5 us limit, and a forward bias of a unit p+ node over NW of at most 136 mV (review_well_bias8, ss_3v0_m40, vcm 1.1) against 200 mV. On the supply ramps the same run gave at most 4.07 us (review_wake_ramp32) and 176 mV (review_ramp_well_bias32, ss_3v0_105, vcm 1.4).
 
 ### Supply ramp
 
@@ -200,7 +200,7 @@ The other corners and common-mode ends were run after the change only:
 | psrr_hf8 | 39.65 (4) dB | 38.76 (4) dB | 38.71 (4) dB | 43.83 (17) dB | 43.68 (4) dB |
 | psrr_hf32 | 45.72 (17) dB | 44.52 (3) dB | 44.23 (3) dB | 51.23 (5) dB | 50.53 (17) dB |
 
-All six rows are still missed after the change, psrr_hf8 only at the slow corners. The worst samples are 77.54 dB for cmrr8 and 78.96 dB for cmrr32 (ff_3v6_105, vcm 1.1), 35.89 and 33.10 dB for the 1 MHz common-mode rows (ss_3v0_m40, vcm 1.4), and 38.71 and 44.23 dB for the 1 MHz supply rows (ss_3v0_105, vcm 1.4). The runs were `signoff sim signoff/flovra.toml gain --corner tt_3v3_27 --at vcm=1.1 --samples 20 -j 2` and the same with the other corners and common modes. Without mismatch (the same runs, after the change) the DC rows read 114 to 146 dB, cmrr_hf8 64.7 to 70.9 dB, cmrr_hf32 71.6 to 106 dB, psrr_hf8 39.5 to 44.5 dB and psrr_hf32 45.2 to 52.0 dB. psrr_hf8 therefore misses at ss_3v0_105 and psrr_hf32 at both slow corners even without mismatch.
+The CI run of commit 480f488, on the final cells, gave 76.65 dB for cmrr8 and 77.87 dB for cmrr32 (ff_3v6_105, vcm 1.1, sample 4), 35.72 and 32.69 dB for the 1 MHz common-mode rows (ss_3v0_m40, vcm 1.4, sample 4) and 38.64 and 44.06 dB for the 1 MHz supply rows (ss_3v0_105, vcm 1.4). All six rows are still missed after the change, psrr_hf8 only at the slow corners. The worst samples are 77.54 dB for cmrr8 and 78.96 dB for cmrr32 (ff_3v6_105, vcm 1.1), 35.89 and 33.10 dB for the 1 MHz common-mode rows (ss_3v0_m40, vcm 1.4), and 38.71 and 44.23 dB for the 1 MHz supply rows (ss_3v0_105, vcm 1.4). The runs were `signoff sim signoff/flovra.toml gain --corner tt_3v3_27 --at vcm=1.1 --samples 20 -j 2` and the same with the other corners and common modes. Without mismatch (the same runs, after the change) the DC rows read 114 to 146 dB, cmrr_hf8 64.7 to 70.9 dB, cmrr_hf32 71.6 to 106 dB, psrr_hf8 39.5 to 44.5 dB and psrr_hf32 45.2 to 52.0 dB. psrr_hf8 therefore misses at ss_3v0_105 and psrr_hf32 at both slow corners even without mismatch.
 
 Unless stated otherwise the block and split figures below are at tt_3v3_27, vcm 1.1.
 
