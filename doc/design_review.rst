@@ -530,9 +530,11 @@ the worst over corners, common-mode ends and mismatch samples unless the row say
    * - W-5
      - low
      - The preset is stated only at tt_3v3_27.
-     - model: vc_preset_v at each corner, beside the settled level.
-     - model bench in the CI run
-     - in the CI run named in the README
+     - model: vc_preset_v at each corner, beside the settled level; a table in the design notes,
+       section Wake-up.
+     - model bench: vc_preset_v and vc8_v
+     - VC held until RUN lies 14 mV below the balance at tt_3v3_27, 32 mV above at ss_3v0_m40, 120 mV
+       below at ss_3v0_105 and 86 mV below at ff_3v6_105 (vcm 1.25, gain 8, CI run of commit 480f488)
      - closed
    * - W-6
      - low

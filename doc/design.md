@@ -115,7 +115,16 @@ EN high starts the bias reference. The servo must not move until the plant it co
 
 Until RUN, Q is held at RT and servo_amp is a follower of a preset level, so VC waits near its final level and the Miller capacitor already holds its running charge. Q is held at RT rather than at P so that the replica's p+ stays 100 mV lower while the replica is still on its way.
 
-The preset must follow the corner, because the settled VC does (1.86 V at ss_3v0_m40, vcm 1.4, up to 2.49 V at ff_3v6_105). It is 5 uA copied from the bias reference into an rppd. The reference is a beta multiplier on rppd, so its current goes as 1/(beta R^2) and the preset as 1/(beta R), which is how the overdrive goes that gives a unit pair a conductance fixed against rppd. Set to 0.93 V at tt_3v3_27, it lands within about 60 mV of the settled level of servo_amp's second stage at the four sign-off corners. An earlier preset, the second stage as a diode, sat near 2.1 V at every corner. At ff_3v6_105 it left the replica's PMOS off at RUN, and Q charged to 0.5 V over NW before the servo caught up (Design failures, "Well bias at wake-up").
+The preset must follow the corner, because the settled VC does (1.86 V at ss_3v0_m40, vcm 1.4, up to 2.49 V at ff_3v6_105). It is 5 uA copied from the bias reference into an rppd. The reference is a beta multiplier on rppd, so its current goes as 1/(beta R^2) and the preset as 1/(beta R), which is how the overdrive goes that gives a unit pair a conductance fixed against rppd. Set to 0.93 V at tt_3v3_27, it brings VC close to its settled level at every sign-off corner. The model bench reads both at vcm 1.25 V, gain 8 (CI run of commit 480f488):
+
+| Corner | VC held until RUN | VC at the servo's balance | Difference |
+|---|---|---|---|
+| tt_3v3_27 | 2.110 V | 2.124 V | -14 mV |
+| ss_3v0_m40 | 1.956 V | 1.924 V | +32 mV |
+| ss_3v0_105 | 2.333 V | 2.453 V | -120 mV |
+| ff_3v6_105 | 2.408 V | 2.494 V | -86 mV |
+
+ An earlier preset, the second stage as a diode, sat near 2.1 V at every corner. At ff_3v6_105 it left the replica's PMOS off at RUN, and Q charged to 0.5 V over NW before the servo caught up (Design failures, "Well bias at wake-up").
 
 NW stays tied to RA and RB until RUN. VCP, and at gain 32 section B's gates, leave their parks at NW at bias_ok, and while their channels are still off their charge couples into the wells. With NW held by the terminals, which A1 and A2 drive, that charge goes into the first stage instead. Until RUN the NW follower drives only a node of its own, nw_out, which the trim amplifier senses, and a transmission gate joins nw_out to NW at RUN. The trim amplifier runs from bias_low on and brings nw_out to the terminals' level, so the follower takes over at RUN without a step and never fights the park. P and PM also stay parked at NW until RUN, because on a slow supply ramp the bridge sources run from about 1.5 V while the PM sink needs about 2.3 V (Design failures, "Well bias on a slow supply ramp").
 
