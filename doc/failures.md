@@ -143,7 +143,7 @@ Three attempts, each on the supply testbench copy with signoff sim at ff_3v6_105
 
 None is kept: none meets the row, and the best (attempt 3) has not been through the other testbenches. What remains is the swing of section B's own gates, which any off level imposes at a range change. The next step is to re-arm the hold on Q at a RANGE edge and to bring VCNB and VCPB onto the copies before they meet VCN and VCP.
 
-4. Section B's lines moved at a limited current. At each RANGE edge a timer of about 2.3 us (0.5 uA into 0.73 pF) ran, VCNB rose on 12 uA until a copy of the VCN follower stopped it and fell on 12 uA, VCPB fell on 6 uA until a copy of the VCP follower stopped it and rose on a follower of NW, Q was held on P, and section B joined or was parked when the timer ran out. In the range testbench at the four sign-off corners and both common-mode ends it met every row (range change at most 3.40 us up and 2.70 us down at ss_3v0_m40, vcm 1.4, NW at most 89 mV and forward bias at most 125 mV at ff_3v6_105, vcm 1.1, and review_nw_range 81 mV in the supply testbench). Re-arming the start-up hold at the edge instead took 5.71 us up and 5.24 us down at ss_3v0_m40, vcm 1.4. In the whole sign-off run of the CI run of commit 1aa61fb (a branch that was not landed) the cells with this sequence failed elsewhere: 46 of 164 gain runs fell back on the transient operating point and 3 lost it (ss_3v0_m40, vcm 1.1), the model's plant deck found no operating point at three corners (its nodesets do not cover the sequence's timers), review_ramp_well_bias32 read 226 mV at ss_3v0_105, vcm 1.4 (XB over NW at VDD 1.40 V on the 10 us ramp, before bias_ok, the point that read 176 mV without the sequence; why the sequence adds 50 mV there was not read), and the run took 16641 s of CPU against the 3 hours that CI allows. It is not landed. The range change while enabled stays open under review_nw_range until those are solved.
+4. Section B's lines moved at a limited current. At each RANGE edge a timer of about 2.3 us (0.5 uA into 0.73 pF) ran, VCNB rose on 12 uA until a copy of the VCN follower stopped it and fell on 12 uA, VCPB fell on 6 uA until a copy of the VCP follower stopped it and rose on a follower of NW, Q was held on P, and section B joined or was parked when the timer ran out. In the range testbench at the four sign-off corners and both common-mode ends it met every row (range change at most 3.40 us up and 2.70 us down at ss_3v0_m40, vcm 1.4, NW at most 89 mV and forward bias at most 125 mV at ff_3v6_105, vcm 1.1, and review_nw_range 81 mV in the supply testbench). Re-arming the start-up hold at the edge instead took 5.71 us up and 5.24 us down at ss_3v0_m40, vcm 1.4. In the whole sign-off run of the CI run of commit 1aa61fb (a branch that was not landed) the cells with this sequence failed elsewhere: 46 of 164 gain runs fell back on the transient operating point and 3 lost it (ss_3v0_m40, vcm 1.1), the model's plant deck found no operating point at three corners (trouble with node ibc at VC = 0.6 V; the cause was not read further), review_ramp_well_bias32 read 226 mV at ss_3v0_105, vcm 1.4 (XB over NW at VDD 1.40 V on the 10 us ramp, before bias_ok, the point that read 176 mV without the sequence; why the sequence adds 50 mV there was not read), and the run took 16641 s of CPU against the 3 hours that CI allows. It is not landed. The range change while enabled stays open under review_nw_range until those are solved.
 
 ## Wake-up from the rails
 
