@@ -93,12 +93,12 @@ model: gds
 
 # the shortest benches at the range crossings outside the sign-off corners (not in CI);
 # gain with 20 samples at both common-mode ends, the others without mismatch
-CROSSINGS := ss_3v0_m40_rlow ff_3v0_105 ff_3v6_m40_rhigh
+CROSSINGS := ss_3v0_m40_rlow ss_3v0_m40_rclow ss_3v0_105_rlow ff_3v0_105 ff_3v6_m40_rhigh
 crossings: gds
 	@status=0; for corner in $(CROSSINGS); do \
 		signoff sim crossings/crossings.toml gain --corner $$corner --samples 20 -j 4 \
 			--out build/crossings/$$corner/gain || status=1; \
-		for bench in lin func wake wake_ramp; do \
+		for bench in lin func wake wake_ramp loops; do \
 			signoff sim crossings/crossings.toml $$bench --corner $$corner --samples 0 -j 4 \
 				--out build/crossings/$$corner/$$bench || status=1; \
 		done; \

@@ -615,3 +615,10 @@ the worst over corners, common-mode ends and mismatch samples unless the row say
      - signoff run of signoff/flovra.toml
      - the CI run named in the README
      - closed
+   * - X-1
+     - high
+     - ss MOS, 3.0 V, 105 C, rppd low: VCN on the supply, gain -11 %.
+     - Levels on a supply string with wider units met it but failed three rows; not landed.
+     - crossings/crossings.toml; gain, wake, loops
+     - doc/crossings.md
+     - open

@@ -48,7 +48,7 @@ The replica is seven more unit pairs in the same common-centroid column, with ga
 
 The sink at PM is set by the RT loop. Two PMOS pairs, RA against RT and RB against RT, each on its own 5 uA tail, sum their outputs into a diode whose 2x copy is the PM sink. That sum is linear in RA + RB - 2 RT, so the loop holds RT at the midpoint of the terminals and the replica works at the sections' common mode over the whole input range.
 
-fres_ctrl turns VC into two levels. An NMOS pair compares VC with a fixed vc_mid near 1.8 V and copies its two drain currents into two rppd loads (n_level and p_level). Their sum is fixed by the 4 uA tail, so when n_level rises p_level falls by the same amount. A PMOS follower lifts n_level to VCN, and an NMOS follower drops p_level to VCP. A higher VC therefore gives more overdrive to both unit devices, and VCN + VCP stays close to constant (2.89 V in the worked example below).
+fres_ctrl turns VC into two levels. An NMOS pair compares VC with a fixed vc_mid near 1.8 V and copies its two drain currents into two rppd loads (n_level and p_level). Their sum is fixed by the 4 uA tail, so when n_level rises p_level falls by the same amount. A PMOS follower lifts n_level to VCN, and an NMOS follower drops p_level to VCP. A higher VC therefore gives more overdrive to both unit devices, and VCN + VCP stays close to constant (2.89 V in the worked example below). The sum is twice the tail current times an rppd, so it follows the bias current's 1/(beta R) over the corners: from 2.46 V at ss_3v0_m40 to 3.48 V at ss MOS, 3.0 V, 105 C with rppd low, where VCN needs more than the supply and the servo runs out of range (Design failures, "Servo out of range at slow MOS, low rppd, 3.0 V and 105 C"; an open case).
 
 At balance V(P) = V(Q), so the replica's conductance is 1/Rref = 1/20 kOhm. The replica has the same unit count as one half of section A, so g_half = 1/20 kOhm, Rg = 10 kOhm = 2 Rf/7, and the gain is 1 + 7 = 8, a ratio of rppd units. At gain 32 each half has 31/7 of that conductance and the gain is 1 + 31 = 32.
 

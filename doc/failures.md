@@ -247,6 +247,14 @@ In attempt 1 the input pair moved further into strong inversion, so its gm rose 
 
 Attempt 3 was committed (a3f2767) and its CI run on a clean clone (commit 5453d3f) ended in SIGNOFF FAIL. noise32 was met at every corner (24.51 nV/rtHz at ss_3v0_105, 22.37 at ff_3v6_105, 20.30 at tt_3v3_27, 18.02 at ss_3v0_m40), but three gain runs at ss_3v0_m40, vcm 1.1 (sample 4 and two more) found no operating point, not even with the transient fallback ("Transient op failed, timestep too small"), and the loops bench at ss_3v0_m40 stopped on its own check: the gain-32 full-scale operating point had OUT at 0 V against VREF instead of 0.80 V. That run also carried a second change, the loops bench's two ranges as two decks side by side, so the gain-32 deck started from no earlier solution; which of the two changes lost that operating point was not found. Both were reverted, and the cells are those of commit 2e0346f again. The stretch row is not met, and three attempts are recorded here.
 
+## Servo out of range at slow MOS, low rppd, 3.0 V and 105 C
+
+At the crossing ss MOS, 3.0 V, 105 C with rppd and MIM at their low ends (ss_3v0_105_rlow in crossings/crossings.toml), the present cells give a gain error of -9.93 % at gain 8 and -11.18 % at gain 32 (gain testbench at vcm 1.25 without mismatch) and wake-up of 4.87 and 5.11 us at gain 32, vcm 1.1 and 1.4 (wake testbench), against 3 % and 5 us, with signoff sim of crossings/crossings.toml on commit cf07c96. An operating-point deck at the same crossing, vcm 1.1, gain 32 (signoff sim, not kept) read VC at 3.000 V, VCN at 2.998 V, VCP at 0.480 V and Q - P at 15.6 mV: the servo is at the rail and its loop open. At ss MOS, 3.0 V, -40 C with rppd and MIM low (ss_3v0_m40_rclow) the loops testbench gave pm_servo 44.19 deg against 45. Both crossings stand on the open list.
+
+Cause. fres_ctrl's two levels are loaded to VSS, so their sum is twice the 4 uA tail times an rppd. The tail comes from the beta multiplier, whose current goes as 1/(beta R^2), so the sum goes as 1/(beta R): n_level + p_level is 2.38 V at ss_3v0_m40, 2.90 V at tt_3v3_27, 3.43 V at ss_3v0_105 and 3.75 V at ff_3v6_105 (the DC start table of commit cf07c96) and 3.80 V at the crossing. VCN + VCP follows, from 2.46 V at ss_3v0_m40, where VCP sits at 0.095 V on its sink's floor, to 3.48 V at the crossing. A sweep of seven unit pairs against four rppd units of the reference with VCN + VCP held (signoff sim of a debug deck at each corner, not kept) showed that the 1u/13u units need VCN - VCP of 2.02 to 2.55 V over the sign-off corners and crossings, the most at this crossing. With the sum at 3.48 V that asks for VCN near 3.05 V. The servo also runs out of VC there: vc_mid, a diode level, is at 2.55 V, and with VC at the supply the pair has steered only two thirds of its tail.
+
+Attempt 1, a change of structure, not landed (branch i21, CI run of commit 31bb535 on a clean clone, signoff run of signoff/flovra.toml). Each level got twice one pair current and gave the whole tail current up to a tail copy, so only Ic - Im flowed in its rppd, which returned to a tap of a string across the supply; VCN + VCP became a fixed share of the supply. The units were 1.25 times wider (1.25u/13u and 5.69u/13u, redrawn), the level resistors 0.8 of their value so the loop gain stayed, a second RUN hold waited for a copy of an RT pair input to have room under VDD (without it the centred levels let RUN rise at 1.65 V on the 10 us ramp and review_ramp_well_bias8 read 573 mV), VCP stayed parked at NW until bias_ok, and the NW parks were 10u/0.5u. At the hot crossing it read VC 2.62 V, VCN 2.60 V, VCP 0.26 V and Q - P 0.15 mV, gain errors within 0.14 % at both common-mode ends, wake-up at most 3.01 us, and pm_servo 49.60 deg at the cold crossing (signoff sim of gain, wake and loops there). The CI run met every row that the present cells meet except three: review_rt_crossover 1.6927 MHz at ss_3v0_105 against 1.7 (the wider replica loads PM), review_wake_from_rails 0.266 us at tt_3v3_27 against 0.2 (cause not read), and the stretch row nonlin8_stretch 0.300 %FS at tt_3v3_27, vcm 1.1, against 0.2 (0.143 now). gain32 also spread wider, to -2.05 % at tt_3v3_27, vcm 1.1, sample 20. With VCN + VCP at about 0.92 VDD, VCP sat at 0.43 V at tt_3v3_27, so the unit PMOS were near threshold at vcm 1.1, which is where nonlinearity and spread grew. A share of the supply cannot serve both ends: at 3.0 V the units need VCN + VCP of at least about 2.75 V for VCP to keep 0.2 V at the hot crossing, and at 3.3 V the PMOS wants it below about 2.85 V. The next attempt needs a sum that holds near 2.8 V over supply and temperature, or a VCP level that follows the PMOS threshold, and a replica that does not load PM more.
+
 ## DC operating points took most of CI's time
 
 CI took 67 to 81 minutes on 8 cores and well over 6 hours of CPU, so it could not finish within 120 minutes on a 2-core machine. Most of it went into finding DC operating points. In the gain testbench's logs (signoff sim of gain at tt_3v3_27, vcm 1.1, on the cells of commit b17bc25: 102 s wall, 92 s user) Newton from the sequence's nodesets failed, then dynamic and true gmin stepping failed, and source stepping found each of the two operating points after some 1700 steps; at the slow corners the 60 us transient operating point found them after that. The gain-8 half of that deck with only the transient operating point took 59 s of CPU (plain ngspice on a copy of that run's deck). The loops bench paid the same for each of its 40 ac analyses, because ngspice's ac finds its operating point afresh every time. Setting gminsteps and srcsteps to 0 in a copy of the gain deck did not skip the stepping: optran's first three numbers override those options, and a reset in the deck puts ngspice's own optran flags back (a copy with `optran 1 0 0 ...` before `alterparam rng=1` and `reset` still stepped gmin after the reset).
