@@ -1,6 +1,6 @@
 # Crossings outside the sign-off corners
 
-`make crossings` runs the gain, linearity, function and wake testbenches at three crossings of the specification's ranges that the sign-off corners do not cover (`crossings/crossings.toml`). The figures below come from `make crossings` on the cells of commit d619b9c (2026-12-25), with the floating-resistor core extracted from its layout (capacitance only). Gain ran with 20 fixed-seed mismatch samples at both common-mode ends, the other testbenches without mismatch at vcm 1.1 and 1.4.
+`make crossings` runs the gain, linearity, function, wake, wake_ramp and loops testbenches at five crossings of the specification's ranges that the sign-off corners do not cover (`crossings/crossings.toml`). The first two tables below cover three of them; the last section covers the two added since. The figures below come from `make crossings` on the cells of commit d619b9c (2026-12-25), with the floating-resistor core extracted from its layout (capacitance only). Gain ran with 20 fixed-seed mismatch samples at both common-mode ends, the other testbenches without mismatch at vcm 1.1 and 1.4.
 
 | Crossing | err8 %, least / greatest (sigma) | err32 %, least / greatest (sigma) | nl8 %FS (vcm 1.1 / 1.4) | nl32 %FS (vcm 1.1 / 1.4) | func err %FS | wake t8 / t32 us, worst |
 |---|---|---|---|---|---|---|
@@ -20,3 +20,18 @@ After the wake-up change (the corner-following servo preset, NW, P and PM parked
 | ff_3v0_105 | 2.22 / 2.41 | 117 | 1.86 / 2.09 | 157 |
 | ff_3v6_m40_rhigh | 3.81 / 4.07 | 135 | 3.36 / 3.60 | 172 |
 
+
+## Slow MOS with rppd and MIM low, hot and cold
+
+Two crossings were added to `crossings/crossings.toml` and to `make crossings`: ss MOS, 3.0 V, 105 C and ss MOS, 3.0 V, -40 C, both with rppd and MIM at their low ends (ss_3v0_105_rlow and ss_3v0_m40_rclow). The sign-off corners pair slow MOS with high rppd, which asks the least of the servo, and the earlier crossing ss_3v0_m40_rlow took slow MOS with low rppd only when cold.
+
+At the hot crossing the servo runs out of range. The figures below are from signoff sim of crossings/crossings.toml on commit cf07c96 (the present cells), without mismatch; the whole `make crossings` target has not been run on these two crossings.
+
+| Crossing | Testbench | Figure | Limit |
+|---|---|---|---|
+| ss_3v0_105_rlow | gain, vcm 1.25 | err8 -9.93 %, err32 -11.18 % | 3 % |
+| ss_3v0_105_rlow | wake, vcm 1.1 | t8 4.60 us, t32 4.87 us | 5 us |
+| ss_3v0_105_rlow | wake, vcm 1.4 | t8 4.79 us, t32 5.11 us | 5 us |
+| ss_3v0_m40_rclow | loops | pm_servo 44.19 deg (4 values up to 48.13), servo crossover 1.30 to 1.38 MHz | at least 45 deg |
+
+An operating-point deck at the hot crossing, vcm 1.1, gain 32 (signoff sim, not kept) read VC at 3.000 V, VCN at 2.998 V and Q - P at 15.6 mV. The cause and one attempt at a fix are in `doc/failures.md` (Design failures, "Servo out of range at slow MOS, low rppd, 3.0 V and 105 C"). Both crossings stand on `signoff/pending`.
