@@ -622,3 +622,10 @@ the worst over corners, common-mode ends and mismatch samples unless the row say
      - crossings/crossings.toml; gain, wake, loops
      - doc/crossings.md
      - open
+   * - P-1
+     - medium
+     - Supply ramps slower than 10 us: RUN rises near 1 V and unit p+ nodes forward-bias their wells.
+     - Not changed; the documents limit the claim to ramps of 10 us or faster.
+     - a wake_ramp copy with 60 and 100 us ramps
+     - up to 841 mV (design notes, Supply ramp)
+     - open

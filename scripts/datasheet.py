@@ -659,6 +659,11 @@ def operation(rows):
         "releases the replica node Q from the reference tap and the servo amplifier from its preset. This "
         "order keeps the servo from winding up while the gate drivers are still settling.",
         "",
+        "On supply ramps of 10 us or faster with EN tied to VDD the sequence keeps every unit p+ node within "
+        "200 mV of its well. On slower supply ramps (60 and 100 us failed) RUN can rise at a supply near 1 V, "
+        "and the unit p+ nodes then forward-bias their wells by several hundred millivolts until the supply is "
+        "near its range.",
+        "",
         "### Range",
         "",
         "RANGE high switches section B of the gain resistor in beside section A by releasing its gates onto "

@@ -4,7 +4,7 @@ Flovra is a duty-cycled instrumentation amplifier for per-core current telemetry
 
 It is a three-op-amp instrumentation amplifier whose gain resistor is a floating MOS resistor. Each half of that resistor is a row of complementary NMOS/PMOS unit pairs, and a nullator loop holds its far node at the opposite terminal, so each half is driven symmetrically about the common mode. Four 1:1 cascode mirrors copy each half's current into the other terminal. The unit NMOS sit in the substrate and the unit PMOS in n-wells at NW, which a buffer with a slow trim loop holds at the midpoint of the two terminals. A replica of seven unit pairs is servoed against a 20 kOhm rppd reference, so the gain is a ratio of rppd units and holds over process, supply and temperature at the sign-off corners. It does not hold at slow MOS with rppd at its low end, 3.0 V and 105 C: there VCN would have to rise above the supply, the servo runs out of range and the gain falls by about 10 % (`doc/crossings.md`), an open case on `signoff/pending`. Two matched pairs, RA against RT and RB against RT, hold the reference's centre tap RT at the midpoint of RA and RB, so the replica works at the sections' common mode over the whole input range. Section B switches in at gain 32 by releasing its gates onto the same control voltages, so both ranges run at the same overdrive.
 
-At enable, fres_ctrl runs a short start-up sequence before the servo may move: the bias comes up, then the bridge sources, then the VCP sink, and only then (RUN) are Q released from the reference tap, NW, P and PM from their parks, the NW buffer joined to NW and the servo amplifier released from a preset that follows the corner. This keeps the servo from winding up while the gate drivers are still on their way and keeps every unit p+ node within 200 mV of its well.
+At enable, fres_ctrl runs a short start-up sequence before the servo may move: the bias comes up, then the bridge sources, then the VCP sink, and only then (RUN) are Q released from the reference tap, NW, P and PM from their parks, the NW buffer joined to NW and the servo amplifier released from a preset that follows the corner. This keeps the servo from winding up while the gate drivers are still on their way and, on supply ramps of 10 us or faster, keeps every unit p+ node within 200 mV of its well. On slower supply ramps (60 and 100 us failed) RUN can rise at a supply near 1 V, and the unit p+ nodes then forward-bias their wells by several hundred millivolts until the supply is near its range.
 
 ```
  INP ─► A1+ ┐

@@ -84,6 +84,8 @@ Run: CI run of commit 480f488.
 
 With EN low the bias is off, every gate is pulled to a rail and every internal node to a rail or its terminal, so the supply draws only leakage. When EN rises the bias starts first. The control block then brings up the bridge sources, the VCP sink and the NW buffer in turn, and only then releases the replica node Q from the reference tap and the servo amplifier from its preset. This order keeps the servo from winding up while the gate drivers are still settling.
 
+On supply ramps of 10 us or faster with EN tied to VDD the sequence keeps every unit p+ node within 200 mV of its well. On slower supply ramps (60 and 100 us failed) RUN can rise at a supply near 1 V, and the unit p+ nodes then forward-bias their wells by several hundred millivolts until the supply is near its range.
+
 ### Range
 
 RANGE high switches section B of the gain resistor in beside section A by releasing its gates onto the same control voltages, so both ranges run at the same overdrive. RANGE low parks section B's gates and loads the control voltages with a matched dummy array instead, so the servo loop has the same crossover in both ranges.

@@ -161,7 +161,7 @@ The figures below are from signoff sim of wake_ramp on commit 229b5ba, one corne
 | ff_3v6_105 | 1.1 | 2.41 us | 2.69 us | 2.48 V |
 | ff_3v6_105 | 1.4 | 2.21 us | 2.59 us | 2.50 V |
 
-In every case the 1 us ramp sets the figure, and it behaves like an EN edge at full supply. At ss_3v0_105, vcm 1.1, the 10 us ramp now gives 2.99 us at gain 8 and 2.92 us at gain 32, and VC peaks at 2.72 V. At ss_3v0_m40 the copy stays out of reach until the ramp ends, so RUN waits for the full supply there. Both rows are met, and design review case N6 is closed.
+In every case the 1 us ramp sets the figure, and it behaves like an EN edge at full supply. At ss_3v0_105, vcm 1.1, the 10 us ramp now gives 2.99 us at gain 8 and 2.92 us at gain 32, and VC peaks at 2.72 V. At ss_3v0_m40 the copy stays out of reach until the ramp ends, so RUN waits for the full supply there. Both rows are met, and design review case N6 is closed. The review_ramp_well_bias rows judge the same two ramps, 1 and 10 us. On slower supply ramps (60 and 100 us failed) RUN can rise at a supply near 1 V, and the unit p+ nodes then forward-bias their wells by several hundred millivolts until the supply is near its range. In a copy of the wake_ramp testbench with 60 and 100 us ramps, EN and RANGE riding on VDD through 1 kOhm and zero input, run with signoff sim at tt_3v3_27, ss_3v0_m40 and ff_3v6_105 in both ranges on commit cf07c96 (the copy is not kept), RUN rose for good at 0.83 to 1.10 V where a ramp failed, and the largest forward bias of a unit p+ node over NW was 743 mV (tt_3v3_27), 559 mV (ff_3v6_105) and 90 mV (ss_3v0_m40, which held) on the 60 us ramp, and 731, 543 and 841 mV on the 100 us ramp, above 200 mV from a supply of 1.0 to 1.2 V until it reached 2.2 to 2.5 V. The same copy with a 10 us ramp read at most 165 mV.
 
 ## Range change
 

@@ -39,8 +39,8 @@
 | Spread of wake-up time with Q, X and VC started at either rail, gain 32 | at most 0.2 | 0.1 | us | tt_3v3_27 | 0.1 | 0.1 | met on the schematic |
 | Wake-up on a supply ramp from 0 with EN tied to VDD, from VDD at 90 % to 1% of final output, gain 8 | at most 5 | 3.6 | us | ss_3v0_105 vcm=1.1 | 2.2 | 3.6 | met on the schematic |
 | Wake-up on a supply ramp from 0 with EN tied to VDD, from VDD at 90 % to 1% of final output, gain 32 | at most 5 | 4.2 | us | ss_3v0_105 vcm=1.1 | 2.4 | 4.2 | met on the schematic |
-| Largest forward bias of a resistor p+ node (RA, RB, XA, XB, Q, PM) over NW on the supply ramps, gain 8 | at most 200 | 120 | mV | ss_3v0_105 vcm=1.4 | 80 | 120 | met on the schematic |
-| Largest forward bias of a resistor p+ node (RA, RB, XA, XB, Q, PM) over NW on the supply ramps, gain 32 | at most 200 | 130 | mV | ss_3v0_105 vcm=1.4 | 90 | 130 | met on the schematic |
+| Largest forward bias of a resistor p+ node (RA, RB, XA, XB, Q, PM) over NW on the 1 and 10 us supply ramps, gain 8 | at most 200 | 120 | mV | ss_3v0_105 vcm=1.4 | 80 | 120 | met on the schematic |
+| Largest forward bias of a resistor p+ node (RA, RB, XA, XB, Q, PM) over NW on the 1 and 10 us supply ramps, gain 32 | at most 200 | 130 | mV | ss_3v0_105 vcm=1.4 | 90 | 130 | met on the schematic |
 | DC common-mode rejection over 1.1 to 1.4 V, gain 8 | at least 80 | 82 | dB | tt_3v3_27 vcm=1.1 sample 1 | 82 | 89.5 | met on the schematic |
 | DC common-mode rejection over 1.1 to 1.4 V, gain 32 | at least 90 | 92 | dB | tt_3v3_27 vcm=1.1 sample 1 | 92 | 99.5 | met on the schematic |
 | Common-mode rejection at 1 MHz, gain 8 | at least 60 | 61 | dB | tt_3v3_27 vcm=1.1 sample 1 | 61 | 68.5 | met on the schematic |
