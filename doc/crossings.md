@@ -29,7 +29,9 @@ At the hot crossing the servo runs out of range. The figures below are from sign
 
 | Crossing | Testbench | Figure | Limit |
 |---|---|---|---|
+| ss_3v0_105_rlow | gain, vcm 1.1 | err8 -9.61 %, err32 -10.93 %, Q - P 15.5 mV | 3 %, 0.3 mV |
 | ss_3v0_105_rlow | gain, vcm 1.25 | err8 -9.93 %, err32 -11.18 % | 3 % |
+| ss_3v0_105_rlow | gain, vcm 1.4 | err8 -6.97 %, err32 -7.88 %, Q - P 11.1 mV | 3 %, 0.3 mV |
 | ss_3v0_105_rlow | wake, vcm 1.1 | t8 4.60 us, t32 4.87 us | 5 us |
 | ss_3v0_105_rlow | wake, vcm 1.4 | t8 4.79 us, t32 5.11 us | 5 us |
 | ss_3v0_m40_rclow | loops | pm_servo 44.19 deg (4 values up to 48.13), servo crossover 1.30 to 1.38 MHz | at least 45 deg |

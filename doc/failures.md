@@ -249,7 +249,7 @@ Attempt 3 was committed (a3f2767) and its CI run on a clean clone (commit 5453d3
 
 ## Servo out of range at slow MOS, low rppd, 3.0 V and 105 C
 
-At the crossing ss MOS, 3.0 V, 105 C with rppd and MIM at their low ends (ss_3v0_105_rlow in crossings/crossings.toml), the present cells give a gain error of -9.93 % at gain 8 and -11.18 % at gain 32 (gain testbench at vcm 1.25 without mismatch) and wake-up of 4.87 and 5.11 us at gain 32, vcm 1.1 and 1.4 (wake testbench), against 3 % and 5 us, with signoff sim of crossings/crossings.toml on commit cf07c96. An operating-point deck at the same crossing, vcm 1.1, gain 32 (signoff sim, not kept) read VC at 3.000 V, VCN at 2.998 V, VCP at 0.480 V and Q - P at 15.6 mV: the servo is at the rail and its loop open. At ss MOS, 3.0 V, -40 C with rppd and MIM low (ss_3v0_m40_rclow) the loops testbench gave pm_servo 44.19 deg against 45. Both crossings stand on the open list.
+At the crossing ss MOS, 3.0 V, 105 C with rppd and MIM at their low ends (ss_3v0_105_rlow in crossings/crossings.toml), the present cells give a gain error of -9.61 % at gain 8 and -10.93 % at gain 32 at vcm 1.1, -9.93 and -11.18 % at vcm 1.25 and -6.97 and -7.88 % at vcm 1.4 (gain testbench without mismatch) and wake-up of 4.87 and 5.11 us at gain 32, vcm 1.1 and 1.4 (wake testbench), against 3 % and 5 us, with signoff sim of crossings/crossings.toml on commit cf07c96. An operating-point deck at the same crossing, vcm 1.1, gain 32 (signoff sim, not kept) read VC at 3.000 V, VCN at 2.998 V, VCP at 0.480 V and Q - P at 15.6 mV: the servo is at the rail and its loop open. At ss MOS, 3.0 V, -40 C with rppd and MIM low (ss_3v0_m40_rclow) the loops testbench gave pm_servo 44.19 deg against 45. Both crossings stand on the open list.
 
 Cause. fres_ctrl's two levels are loaded to VSS, so their sum is twice the 4 uA tail times an rppd. The tail comes from the beta multiplier, whose current goes as 1/(beta R^2), so the sum goes as 1/(beta R): n_level + p_level is 2.38 V at ss_3v0_m40, 2.90 V at tt_3v3_27, 3.43 V at ss_3v0_105 and 3.75 V at ff_3v6_105 (the DC start table of commit cf07c96) and 3.80 V at the crossing. VCN + VCP follows, from 2.46 V at ss_3v0_m40, where VCP sits at 0.095 V on its sink's floor, to 3.48 V at the crossing. A sweep of seven unit pairs against four rppd units of the reference with VCN + VCP held (signoff sim of a debug deck at each corner, not kept) showed that the 1u/13u units need VCN - VCP of 2.02 to 2.55 V over the sign-off corners and crossings, the most at this crossing. With the sum at 3.48 V that asks for VCN near 3.05 V. The servo also runs out of VC there: vc_mid, a diode level, is at 2.55 V, and with VC at the supply the pair has steered only two thirds of its tail.
 
