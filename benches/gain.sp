@@ -4,6 +4,8 @@ Flovra gain and rejection: DC gain, common-mode step and 1 MHz drives in each ra
 .include benches/harness.inc
 .include benches/nodeset.inc
 .include benches/start.inc
+* Newton from the DC start needs more than the default 100 iterations in some mismatch samples
+.options itl1=500 itl2=500
 .options method=gear reltol=1e-4
 * gmin 10 pS and node capacitance of 1 fF help the operating point of some mismatch samples at ss_3v0_m40
 .options gmin=1e-11 cshunt=1e-15
@@ -32,23 +34,17 @@ let err8 = 100 * (g8 / 8 - 1)
 let pq8 = 1000 * (v(xdut.p)[6] - v(xdut.q)[6])
 echo "err8_pct = $&err8"
 echo "pq8_mv = $&pq8"
-
-* rejection at zero input, OUT against the VREF pin. The common-mode sweep starts at the run's own
-* common mode, where the DC start holds, and each figure is printed only when its analysis made a plot.
-set gain = "$&g8"
-set before = $curplot
-if vcm_run < 1.25
-  dc VCMS 1.1 1.4 0.1
-else
-  dc VCMS 1.4 1.1 -0.1
-end
-strcmp same $curplot $before
-if $same ne 0
-  let last = length(v(cm)) - 1
-  let step = v(out)[last] - v(vref)[last] - v(out)[0] + v(vref)[0]
-  let cmrr8 = 20 * log10($gain * abs(v(cm)[last] - v(cm)[0]) / abs(step))
-  echo "cmrr8_db = $&cmrr8"
-end
+* room of the servo's gate levels over the sweep
+let room8 = vecmin(v(vdd) - v(xdut.vcn))
+let floor8 = vecmin(v(xdut.vcp))
+set room8 = "$&room8"
+set floor8 = "$&floor8"
+* OUT at zero input (sweep point 0), for the common-mode step
+let out8 = v(out)[0] - v(vref)[0]
+let cm8 = v(cm)[0]
+set out8 = "$&out8"
+set cm8 = "$&cm8"
+set gain8 = "$&g8"
 
 * 1 MHz, one drive at a time: differential (VDP), common mode (VCMS), supply (VSUP)
 set before = $curplot
@@ -89,23 +85,21 @@ let err32 = 100 * (g32 / 32 - 1)
 let pq32 = 1000 * (v(xdut.p)[6] - v(xdut.q)[6])
 echo "err32_pct = $&err32"
 echo "pq32_mv = $&pq32"
-
-* rejection at zero input, OUT against the VREF pin. The common-mode sweep starts at the run's own
-* common mode, where the DC start holds, and each figure is printed only when its analysis made a plot.
-set gain = "$&g32"
-set before = $curplot
-if vcm_run < 1.25
-  dc VCMS 1.1 1.4 0.1
-else
-  dc VCMS 1.4 1.1 -0.1
+let room = vecmin(v(vdd) - v(xdut.vcn))
+let floor = vecmin(v(xdut.vcp))
+if room > $room8
+  let room = $room8
 end
-strcmp same $curplot $before
-if $same ne 0
-  let last = length(v(cm)) - 1
-  let step = v(out)[last] - v(vref)[last] - v(out)[0] + v(vref)[0]
-  let cmrr32 = 20 * log10($gain * abs(v(cm)[last] - v(cm)[0]) / abs(step))
-  echo "cmrr32_db = $&cmrr32"
+if floor > $floor8
+  let floor = $floor8
 end
+echo "vcn_room_v = $&room"
+echo "vcp_low_v = $&floor"
+let out32 = v(out)[0] - v(vref)[0]
+let cm32 = v(cm)[0]
+set out32 = "$&out32"
+set cm32 = "$&cm32"
+set gain32 = "$&g32"
 
 * 1 MHz, one drive at a time: differential (VDP), common mode (VCMS), supply (VSUP)
 set before = $curplot
@@ -135,5 +129,33 @@ if $same ne 0 and $?adm32
 end
 alter @VSUP[acmag] = 0
 alter @VDP[acmag] = 0.5
+
+* DC rejection at zero input, OUT against the VREF pin: the common mode steps to the other end of its
+* range, an operating point from that end's DC start. A DC sweep of VCMS failed to converge at its
+* first point in some mismatch samples where an operating point at the same point converged directly.
+if vcm_run < 1.25
+  alterparam vcm = 1.4
+else
+  alterparam vcm = 1.1
+end
+reset
+optran 1 1 1 20n 60u 20u
+set before = $curplot
+op
+strcmp same $curplot $before
+if $same ne 0
+  let cmrr32 = 20 * log10($gain32 * abs(v(cm) - $cm32) / abs(v(out) - v(vref) - $out32))
+  echo "cmrr32_db = $&cmrr32"
+end
+alterparam rng=0
+reset
+optran 1 1 1 20n 60u 20u
+set before = $curplot
+op
+strcmp same $curplot $before
+if $same ne 0
+  let cmrr8 = 20 * log10($gain8 * abs(v(cm) - $cm8) / abs(v(out) - v(vref) - $out8))
+  echo "cmrr8_db = $&cmrr8"
+end
 .endc
 .end

@@ -28,7 +28,7 @@ XM25 cascode_p bias_n VSS VSS sg13_hv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20
 XM26 drive_p drive_p VDD VDD sg13_hv_pmos w=12.5u l=1u ng=1 as=4.25p ad=4.25p ps=25.68u pd=25.68u  $ VCN source gate, low Vov
 XM27 drive_p bias_n VSS VSS sg13_hv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u  $ 1 uA
 XM28 vc_mid IBC VDD VDD sg13_hv_pmos w=3.2u l=8u ng=1 as=1.088p ad=1.088p ps=7.08u pd=7.08u  $ 1 uA
-XM29 vc_mid vc_mid VSS VSS sg13_hv_nmos w=0.5u l=40u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ VC centre, about 1.8 V
+XM29 vc_mid vc_mid VSS VSS sg13_hv_nmos w=0.6u l=40u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ VC centre, about 1.75 V
 
 * bridge sources
 XM30 p_top IBC VDD VDD sg13_hv_pmos w=32u l=16u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u  $ 5 uA into P, 512 um2 for 0.13% matching
@@ -40,7 +40,8 @@ XM33 Q cascode_bridge q_top VDD sg13_hv_pmos w=16u l=1u ng=1 as=5.44p ad=5.44p p
 * bias_low falls once bias_n is up and turns the bridge on. bias_ok follows about 0.2 us later,
 * once the RT loop's and the servo's input tails have charged, and releases the VCP sink and the
 * slew-boost guides.
-* RUN follows a ramp of about 0.7 us more. Until then NW is parked at the terminals, P and PM at
+* RUN follows a ramp of about 0.7 us more, held reset while the VCN or RT reach holds below act.
+* Until then NW is parked at the terminals, P and PM at
 * NW, Q at the Rref tap, and the servo holds its preset. P and PM stay parked until RUN because on a
 * slow supply ramp the bridge sources run from about 1.5 V while the PM sink needs about 2.3 V.
 XM170 bias_low IBC VDD VDD sg13_hv_pmos w=0.4u l=10u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u  $ 0.1 uA
@@ -63,11 +64,15 @@ XM178 RUN run_b VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u
 XM179 RUN run_b VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * VCN reach hold
-* A small copy of the VCN follower runs from the same gate. While its source cannot reach its level
-* under VDD (a slow supply ramp), its current stops and the RUN ramp is held reset, so the servo keeps
-* its preset instead of winding VC up to the rail. Once RUN is high the hold no longer acts.
+* A small copy of the VCN follower runs from the same source gate, its gate at reach_level, a bias
+* current in an rppd (1.3 V at ss_3v0_m40 to 2.0 V at ff_3v6_105). While its source cannot reach
+* that level under VDD (a slow supply ramp), its current stops and the RUN ramp is held reset, so
+* the servo keeps its preset instead of winding VC up to the rail. Once RUN is high the hold no
+* longer acts.
+XM236 reach_level IBC VDD VDD sg13_hv_pmos w=14u l=8u ng=1 as=4.76p ad=4.76p ps=28.68u pd=28.68u  $ 4.4 uA
+XR7 reach_level VSS VSS rppd w=0.5u l=690u $ 1.6 V at tt
 XM190 reach_source drive_p VDD VDD sg13_hv_pmos w=2.5u l=1u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u  $ 0.2 uA, copy of the VCN source
-XM191 reach_sense n_level reach_source reach_source sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ copy of the follower
+XM191 reach_sense reach_level reach_source reach_source sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ copy of the follower
 XM192 reach_sense reach_sense VSS VSS sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM193 reach_low reach_sense VSS VSS sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ 0.2 uA in reach
 XM194 reach_low IBC VDD VDD sg13_hv_pmos w=0.4u l=20u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u  $ 0.05 uA, trips at a quarter
@@ -75,22 +80,63 @@ XM195 ramp reach_low reach_stack VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0
 XM196 reach_stack run_b VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ only before RUN
 XM197 reach_low EN VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ pull
 
+* RT loop reach hold
+* A copy of an RT pair input, its gate at VREF, from a copy of the pair's tail source. While it has
+* no room under VDD (a slow supply ramp), the PM sink cannot hold the bridge, and the RUN ramp is
+* held reset as above.
+XM224 rt_reach_source IBC VDD VDD sg13_hv_pmos w=3.2u l=16u ng=1 as=1.088p ad=1.088p ps=7.08u pd=7.08u  $ 0.5 uA, copy of the RT tail source
+XM225 rt_reach_sense VREF rt_reach_source rt_reach_source sg13_hv_pmos w=6.4u l=4u ng=1 as=2.176p ad=2.176p ps=13.48u pd=13.48u  $ copy of a pair input at its current density
+XM226 rt_reach_sense rt_reach_sense VSS VSS sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM227 rt_low rt_reach_sense VSS VSS sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ 0.5 uA in reach
+XM228 rt_low IBC VDD VDD sg13_hv_pmos w=0.4u l=8u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u  $ 0.125 uA, trips at a quarter
+XM229 ramp rt_low rt_stack VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ reset
+XM230 rt_stack run_b VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ only before RUN
+XM231 rt_low EN VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ pull
+
 * bridge cascode gates
 XM180 cascode_bridge bias_up cascode_p VSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XM181 cascode_bridge bias_low cascode_p VDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XM182 cascode_bridge bias_up VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ bridge off
 
-* VC to complementary levels; the two levels sum to R times the tail current
+* VC to complementary levels
+* Each level takes twice one pair current, gives a copy of the whole tail back and gets the
+* reference current Iref, so n_level = R (Ic - Im + Iref) and p_level = R (Im - Ic + Iref). The
+* servo's plant gain is still gm times R, while the levels' sum, 2 R Iref, is set by the reference
+* below and no longer by the tail. VCN + VCP follows that sum.
+XM232 tail_bias IBC VDD VDD sg13_hv_pmos w=6.4u l=8u ng=1 as=2.176p ad=2.176p ps=13.48u pd=13.48u  $ 2 uA
+XM233 tail_bias tail_bias VSS VSS sg13_hv_nmos w=10u l=6u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u  $ tail diode, long so the tail and its copies match
 XM40 drain_c VC tail VSS sg13_hv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ pair, Vov 0.5 V for a wide linear range
 XM41 drain_m vc_mid tail VSS sg13_hv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ pair
-XM42 tail bias_n VSS VSS sg13_hv_nmos w=20u l=2u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u  $ tail, 2 uA
-XM43 tail bias_n VSS VSS sg13_hv_nmos w=20u l=2u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u  $ tail, 2 uA
+XM42 tail tail_bias VSS VSS sg13_hv_nmos w=10u l=6u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u  $ tail, 2 uA
+XM43 tail tail_bias VSS VSS sg13_hv_nmos w=10u l=6u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u  $ tail, 2 uA
 XM44 drain_c drain_c VDD VDD sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ load diode
 XM45 drain_m drain_m VDD VDD sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ load diode
 XM46 n_level drain_c VDD VDD sg13_hv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ x2 copy
 XM47 p_level drain_m VDD VDD sg13_hv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ x2 copy
-XR1 n_level VSS VSS rppd w=0.5u l=690u
-XR2 p_level VSS VSS rppd w=0.5u l=690u
+XM48 n_level tail_bias VSS VSS sg13_hv_nmos w=10u l=6u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u  $ copy of the tail, 2 uA
+XM49 n_level tail_bias VSS VSS sg13_hv_nmos w=10u l=6u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u  $ copy of the tail, 2 uA
+XM86 p_level tail_bias VSS VSS sg13_hv_nmos w=10u l=6u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u  $ copy of the tail, 2 uA
+XM87 p_level tail_bias VSS VSS sg13_hv_nmos w=10u l=6u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u  $ copy of the tail, 2 uA
+XM219 n_level ref_d VDD VDD sg13_hv_pmos w=16u l=8u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u  $ Iv, 1:1 copy of the reference
+XM220 p_level ref_d VDD VDD sg13_hv_pmos w=16u l=8u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u  $ Iv
+XM234 n_level IBC VDD VDD sg13_hv_pmos w=2.67u l=8u ng=1 as=0.908p ad=0.908p ps=6.02u pd=6.02u  $ 0.83 uA of bias current, rises hot
+XM235 p_level IBC VDD VDD sg13_hv_pmos w=2.67u l=8u ng=1 as=0.908p ad=0.908p ps=6.02u pd=6.02u  $ 0.83 uA
+XR1 n_level VSS VSS rppd w=0.5u l=620u $ 320 kOhm, sets the servo's gain with the pair's gm
+XR2 p_level VSS VSS rppd w=0.5u l=620u
+
+* level reference
+* Iref = Iv + 0.83 uA, with Iv an NMOS gate-source voltage over an rppd of the levels' width, so
+* R Iv = 1.21 Vgs whatever the rppd. Vgs falls with temperature and the bias share rises, so the
+* sum 2 R Iref stays within 2.6 to 3.0 V, where VCN and VCP both keep room at 3.0 V.
+XM218 ref_d ref_d VDD VDD sg13_hv_pmos w=16u l=8u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u  $ diode, Iv about 3 uA
+XM212 ref_d ref_y ref_x VSS sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ pass, holds ref_x at the Vgs of XM210
+XR6 ref_x VSS VSS rppd w=0.5u l=512u $ 266 kOhm
+XM210 ref_y ref_x VSS VSS sg13_hv_nmos w=3.2u l=8u ng=1 as=1.088p ad=1.088p ps=7.08u pd=7.08u  $ the Vgs, long for matching
+XM211 ref_y ref_d VDD VDD sg13_hv_pmos w=8u l=8u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  $ Iv/2 into XM210
+XC5 ref_y VSS cap_cmim w=8u l=8u  $ dominant pole of the reference loop
+XM216 ref_y IBC VDD VDD sg13_hv_pmos w=0.4u l=8u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u  $ 0.125 uA, keeps the loop out of its zero state
+XM222 ref_kick IBC VDD VDD sg13_hv_pmos w=3.2u l=8u ng=1 as=1.088p ad=1.088p ps=7.08u pd=7.08u  $ 1 uA start-up current
+XM223 ref_y bias_ok ref_kick VDD sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ until bias_ok
 
 * VCN driver
 XM50 VCN n_level VSS VCN sg13_hv_pmos w=40u l=1u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u  $ follower, weak inversion for gm
@@ -198,6 +244,10 @@ XM139 shift_down bias_up VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p
 XM141 bias_n enb VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ pull
 XM142 vc_mid enb VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ pull
 XM143 tail enb VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ pull
+XM237 tail_bias enb VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ pull
+XM214 ref_d EN VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ pull
+XM215 ref_y enb VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ pull
+XM221 ref_x enb VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ pull
 XM144 VC enb VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ pull
 XM145 VCN enb VSS VSS sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ pull
 XM147 Q run_b RT VSS sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ Q to the Rref tap until RUN
@@ -233,4 +283,6 @@ XCW_cascode_p cascode_p VSS cparasitic c=5f
 XCW_n_level n_level VSS cparasitic c=5f
 XCW_p_level p_level VSS cparasitic c=5f
 XCW_minus minus VSS cparasitic c=5f
+XCW_ref_d ref_d VSS cparasitic c=5f
+XCW_tail_bias tail_bias VSS cparasitic c=5f
 .ends fres_ctrl

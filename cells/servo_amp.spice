@@ -41,7 +41,7 @@ XM50 minus runb core VSS sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68
 XM51 minus RUN core VDD sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XM52 preset_top IBIAS VDD VDD sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u  $ 5 uA
 XM53 preset RUN preset_top VDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ off once RUN
-XR2 preset VSS VSS rppd w=0.5u l=357u $ 0.93 V at tt, the settled level of core
+XR2 preset VSS VSS rppd w=0.5u l=319u $ 0.83 V at tt, the settled level of core
 
 * power-down pulls
 XM30 IBIAS EN VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ pull up

@@ -7,7 +7,8 @@ reading of the start-up sequence, the parked nodes, the NW trim loop, the isolat
 in a separate reading by review only, without simulation (N1 to N10). The cases of the review of the plan beyond the
 specification that the wake-up, range and rejection work answers (B-1, B-2, B-5, B-6) follow, then a reading of the
 new wake-up structure against the specification and the architecture, by review only, without simulation (W-1 to
-W-15). Each row gives the failing case, its fix, the bench, row or run
+W-15). Two cases from the crossings (X-1, P-1) follow, and last a reading of the servo's level reference against
+the specification, by review only, without simulation (L-1 to L-13). Each row gives the failing case, its fix, the bench, row or run
 that covers it, the figure with the run that made it, and whether it is closed.
 
 "CI run" means the signoff run of signoff/flovra.toml in the CI run of commit 697d580 on a clean clone
@@ -618,10 +619,10 @@ the worst over corners, common-mode ends and mismatch samples unless the row say
    * - X-1
      - high
      - ss MOS, 3.0 V, 105 C, rppd low: VCN on the supply, gain -11 %.
-     - Levels on a supply string with wider units met it but failed three rows; not landed.
+     - The levels' sum is set by a Vgs/R reference instead of the tail (failures, attempt 2).
      - crossings/crossings.toml; gain, wake, loops
-     - doc/crossings.md
-     - open
+     - gain8 -0.71 to 0.87 %, gain32 -0.82 to 0.84 %, wake32 2.82 us, pm_servo 53.2 deg (doc/crossings.md)
+     - closed
    * - P-1
      - medium
      - Supply ramps slower than 10 us: RUN rises near 1 V and unit p+ nodes forward-bias their wells.
@@ -629,3 +630,94 @@ the worst over corners, common-mode ends and mismatch samples unless the row say
      - a wake_ramp copy with 60 and 100 us ramps
      - up to 841 mV (design notes, Supply ramp)
      - open
+   * - L-1
+     - high
+     - The VCN reach hold senses a fixed level, not the level VCN must reach; at ss_3v0_m40 the copy comes into reach about 0.3 V of supply early on the 10 us ramp.
+     - Not changed; the ramp rows judge the result.
+     - wake_ramp: review_wake_ramp8/32, review_ramp_well_bias8/32
+     - 3.60 us and 173 mV at most at tt_3v3_27 and ss_3v0_m40 (signoff sim of wake_ramp on commit 1300d5b); all corners in the CI run named in the README
+     - closed for 1 and 10 us ramps; slower ramps are P-1
+   * - L-2
+     - high
+     - The gate levels' room was not checked with mismatch; the sum rests on 0.5 um rppds and on tail copies that must cancel.
+     - review_vcn_room and review_vcp_floor take the gain rows' 20 samples.
+     - gain
+     - VDD - VCN 0.208 V, VCP 0.196 V at the hot crossing (signoff sim of crossings/crossings.toml on commit 1300d5b)
+     - closed
+   * - L-3
+     - medium
+     - The RT reach hold senses VREF, not the RT pairs' gates, so at vcm 1.4 it releases early, and its threshold follows an outside pin.
+     - Not changed.
+     - wake_ramp at vcm 1.4; VREF other than 1.2 V was not run
+     - review_ramp_well_bias rows as in L-1
+     - open, low
+   * - L-4
+     - medium
+     - VCP now sits near 0.22 V at every corner, so the replica PMOS conduct more and load PM, and the units' split moves.
+     - None needed where the rows hold.
+     - loops_rt (review_rt_crossover, review_pm_rt), lin, gain
+     - review_rt_crossover 1.88 MHz at ss_3v0_105 (signoff sim of loops_rt on commit 1300d5b); all rows in the CI run named in the README
+     - closed
+   * - L-5
+     - medium
+     - The level resistors are 10 % shorter, so the servo's plant gain and crossover fall.
+     - None needed where the row holds.
+     - loops (review_servo_crossover)
+     - 0.530 MHz at the hot crossing against 0.5 (signoff sim on commit 1300d5b)
+     - closed
+   * - L-6
+     - low
+     - The preset and vc_mid moved together; the preset's distance from the settled VC at each corner must be read again.
+     - Preset 0.5u/319u.
+     - wake, model (preset table of the design notes)
+     - the CI run named in the README
+     - closed
+   * - L-7
+     - low
+     - The DC start table must follow the cells, and Newton must converge from it with mismatch.
+     - Table regenerated; the gain testbench's common-mode step became two operating points.
+     - signoff run logs, CPU time
+     - failures, DC operating points; the CI run named in the README
+     - closed
+   * - L-8
+     - low
+     - The level reference is a new loop with no row.
+     - review_pm_ref, a Tian probe at XM212's gate.
+     - loops_nw
+     - at least 73.9 deg at ff_3v6_105 and ss_3v0_105 (signoff sim of loops_nw on commit 1300d5b)
+     - closed
+   * - L-9
+     - low
+     - The reference's start-up current ends at bias_ok whether or not it has started; on a slow ramp it comes up on the 0.125 uA trickle, and no hold waits for it.
+     - Not changed.
+     - wake, wake_ramp
+     - rows met; a copy saving ref_d on slow ramps was not run
+     - open, low
+   * - L-10
+     - low
+     - rt_reach_source and rt_reach_sense are not pulled in power-down, as reach_source was not before.
+     - Not changed; no path from VDD was found.
+     - supply (idd_powerdown)
+     - the CI run named in the README
+     - open, low
+   * - L-11
+     - low
+     - The reference, its copies, the tail diode and the holds add about 20 uA at tt.
+     - Not changed.
+     - supply (idd_active)
+     - the CI run named in the README
+     - closed
+   * - L-12
+     - low
+     - The tail copies' drains sit at the levels while the tail sits lower, a systematic error; ref_d and tail_bias had no wire loads.
+     - Wire loads of 5 fF added; the error is taken out by the servo.
+     - gain
+     - gain rows as in L-2
+     - closed
+   * - L-13
+     - low
+     - Stale comments and documents after the change.
+     - fres_ctrl comments, design notes, failures, crossings and pending rewritten.
+     - reading
+     - the commits of this change
+     - closed

@@ -29,6 +29,7 @@ PROBES = (
 # loops that close inside a block: loop, instance, its subcircuit, device, terminal (from 0) cut
 INNER_PROBES = (
     ("nw", "XCTRL", "fres_ctrl", "XM123", 2),
+    ("ref", "XCTRL", "fres_ctrl", "XM212", 2),
 )
 
 # runs: name, {loop: AC phase of its drive}; A1 and A2 are driven together, in antiphase for
@@ -42,6 +43,7 @@ RUNS = (
     ("null_b", {"null_b": 0}),
     ("rt", {"rt": 0}),
     ("nw", {"nw": 0}),
+    ("ref", {"ref": 0}),
 )
 
 # the servo and RT loops again at full-scale input, where the RT pairs' gain falls; VSEQ carries
@@ -55,7 +57,7 @@ GROUPS = {
     "amplifiers": ("dm", "cm", "a3", "servo"),
     "nullators": ("null_a", "null_b"),
     "rt": ("rt",),
-    "nw": ("nw",),
+    "nw": ("nw", "ref"),
 }
 
 # the operating point: Newton from the DC start table (benches/start.inc), else gmin and source
@@ -157,6 +159,7 @@ def deck(header, netlist, top, nets, paths, vdd, vcm, temp, group):
 .include {header}
 .include {netlist}
 .param vdd={vdd} vcm={vcm} rng=0 tc={temp}
+.options itl1=500 itl2=500
 {top}
 {HARNESS.read_text()}
 {START[0].read_text()}

@@ -89,6 +89,9 @@ def test_inner_probe_cuts_the_device_terminal():
     assert lines.index("VI_nw NW_G NW dc 0 ac 0") < lines.index(".ends fres_ctrl")
     assert nodes["nw"] == "xdut.xctrl.nw_g"
     assert paths["nw"] == "xdut.xctrl."
+    # the reference loop is cut at its pass device's gate
+    assert "XM212 ref_d ref_y_G ref_x VSS sg13_hv_nmos w=4u l=1u" in lines
+    assert nodes["ref"] == "xdut.xctrl.ref_y_g"
 
 
 def test_inner_probe_on_a_missing_device_fails():

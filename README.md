@@ -2,9 +2,9 @@
 
 Flovra is a duty-cycled instrumentation amplifier for per-core current telemetry on IHP SG13G2. It reads the drop across an on-die sense strap whose common mode sits between 1.1 and 1.4 V, with gains of 8 and 32 V/V, and it wakes from power-down to a settled output within 5 us. It runs from 3.0 to 3.6 V over -40 to 105 C and uses sg13_hv MOS throughout.
 
-It is a three-op-amp instrumentation amplifier whose gain resistor is a floating MOS resistor. Each half of that resistor is a row of complementary NMOS/PMOS unit pairs, and a nullator loop holds its far node at the opposite terminal, so each half is driven symmetrically about the common mode. Four 1:1 cascode mirrors copy each half's current into the other terminal. The unit NMOS sit in the substrate and the unit PMOS in n-wells at NW, which a buffer with a slow trim loop holds at the midpoint of the two terminals. A replica of seven unit pairs is servoed against a 20 kOhm rppd reference, so the gain is a ratio of rppd units and holds over process, supply and temperature at the sign-off corners. It does not hold at slow MOS with rppd at its low end, 3.0 V and 105 C: there VCN would have to rise above the supply, the servo runs out of range and the gain falls by about 10 % (`doc/crossings.md`), an open case on `signoff/pending`. Two matched pairs, RA against RT and RB against RT, hold the reference's centre tap RT at the midpoint of RA and RB, so the replica works at the sections' common mode over the whole input range. Section B switches in at gain 32 by releasing its gates onto the same control voltages, so both ranges run at the same overdrive.
+It is a three-op-amp instrumentation amplifier whose gain resistor is a floating MOS resistor. Each half of that resistor is a row of complementary NMOS/PMOS unit pairs, and a nullator loop holds its far node at the opposite terminal, so each half is driven symmetrically about the common mode. Four 1:1 cascode mirrors copy each half's current into the other terminal. The unit NMOS sit in the substrate and the unit PMOS in n-wells at NW, which a buffer with a slow trim loop holds at the midpoint of the two terminals. A replica of seven unit pairs is servoed against a 20 kOhm rppd reference, so the gain is a ratio of rppd units and holds over process, supply and temperature, at the sign-off corners and at the crossings of `doc/crossings.md`. The servo's two gate levels sum to a reference of their own (an NMOS Vgs over rppd), so the NMOS and PMOS gate drives keep room under the supply even at slow MOS, low rppd, 3.0 V and 105 C. Two matched pairs, RA against RT and RB against RT, hold the reference's centre tap RT at the midpoint of RA and RB, so the replica works at the sections' common mode over the whole input range. Section B switches in at gain 32 by releasing its gates onto the same control voltages, so both ranges run at the same overdrive.
 
-At enable, fres_ctrl runs a short start-up sequence before the servo may move: the bias comes up, then the bridge sources, then the VCP sink, and only then (RUN) are Q released from the reference tap, NW, P and PM from their parks, the NW buffer joined to NW and the servo amplifier released from a preset that follows the corner. This keeps the servo from winding up while the gate drivers are still on their way and, on supply ramps of 10 us or faster, keeps every unit p+ node within 200 mV of its well. On slower supply ramps (60 and 100 us failed) RUN can rise at a supply near 1 V, and the unit p+ nodes then forward-bias their wells by several hundred millivolts until the supply is near its range.
+At enable, fres_ctrl runs a short start-up sequence before the servo may move: the bias comes up, then the bridge sources, then the VCP sink, and only then (RUN) are Q released from the reference tap, NW, P and PM from their parks, the NW buffer joined to NW and the servo amplifier released from a preset that follows the corner. This keeps the servo from winding up while the gate drivers are still on their way and, on supply ramps of 10 us or faster, keeps every unit p+ node within 200 mV of its well. On slower supply ramps (60 and 100 us failed on the cells before the servo's level reference, and were not run since) RUN can rise at a supply near 1 V, and the unit p+ nodes then forward-bias their wells by several hundred millivolts until the supply is near its range.
 
 ```
  INP ─► A1+ ┐
@@ -134,15 +134,15 @@ Each leaf block is a SPICE subcircuit in `cells/`, with the reason for each devi
 | servo_amp | Two-stage Miller amplifier with 800 um2 input and load devices; until RUN a follower of a preset that follows the corner |
 | fres_core | Sections A and B, the replica, the shunt and copy devices and the four cascode mirrors; drawn |
 | fres_nullator | Both nullator amplifiers, the cascode and sink biases, the X terminations |
-| fres_ctrl | Start-up sequence, VCN and VCP from VC, range switches and dummy gate load, bridge sources, PM sink with its RT loop, NW buffer with its trim loop |
+| fres_ctrl | Start-up sequence with its reach holds, VCN and VCP from VC with the levels' Vgs/R reference, range switches and dummy gate load, bridge sources, PM sink with its RT loop, NW buffer with its trim loop |
 | rnet | Every matched rppd unit (Rf, Rd, Rref) and the phase-lead capacitors |
 | bias | Beta-multiplier reference with start-up and power-down, seven 10 uA sinks |
 
 `cells/rnet.spice` and `cells/fres_core.spice` are typed out by `scripts/gen_rnet.py` and `scripts/gen_fres_core.py`. fres_core is the only drawn block: `scripts/draw_fres_core.py` draws it with gdstk from the generator's lists, and every bench of `signoff/flovra.toml` simulates its extracted layout (doc/layout.md).
 
-The benches in `benches/` are plain ngspice decks, one for each figure prefix of the limits (func, gain, lin, ac, wake, offset, supply, noise, startup) plus the review benches (among them wake_ramp, wake-up on a supply ramp). The gain bench also reads the common-mode and supply rejection in its mismatch runs, and `benches/rejection.toml` (not part of sign-off) splits those figures between the stages and runs rnet, A3 and the first-stage amplifiers on their own. The four loop benches are one command, `flovra/loops.py`, which cuts Tian probes into a run-time copy of the top level and of fres_ctrl; its argument picks the group of loops, so that signoff runs them side by side: loops (A1 and A2 in both modes, A3 and the servo, the locked margins), loops_null (both nullator loops), loops_rt (the PM sink loop) and loops_nw (the NW trim loop), each in both ranges.
+The benches in `benches/` are plain ngspice decks, one for each figure prefix of the limits (func, gain, lin, ac, wake, offset, supply, noise, startup) plus the review benches (among them wake_ramp, wake-up on a supply ramp). The gain bench also reads the common-mode and supply rejection in its mismatch runs, and `benches/rejection.toml` (not part of sign-off) splits those figures between the stages and runs rnet, A3 and the first-stage amplifiers on their own. The four loop benches are one command, `flovra/loops.py`, which cuts Tian probes into a run-time copy of the top level and of fres_ctrl; its argument picks the group of loops, so that signoff runs them side by side: loops (A1 and A2 in both modes, A3 and the servo, the locked margins), loops_null (both nullator loops), loops_rt (the PM sink loop) and loops_nw (the NW trim loop and the servo levels' reference loop), each in both ranges.
 
-The DC testbenches (gain, lin, ac, offset, noise), the loop benches and the model's gain run start ngspice's Newton iteration from `benches/start.inc`: every named node's settled voltage at each sign-off corner, common-mode end and range, as nodesets that follow the corner through vdd and the temperature (the deck reads ngspice's `$temp`), the common mode and the range. `scripts/gen_start.py` (`make start`) types it out from `benches/start.sp`. Where that start is off, as after a change to the cells until `make start` is run again, Newton fails and the decks go on to gmin and source stepping and a 60 us transient operating point, which end in the same place and only cost time. Benches drive INP and INN through 50 Ohm, EN and RANGE with 2 ns edges and VREF through 100 Ohm, and load OUT with 10 pF and 100 kOhm to VREF. The wake_ramp testbench instead ties EN to the supply and ramps both from 0 V. Waveforms are reduced by `flovra/post.py`, whose measurement code in `flovra/measure.py` and `flovra/raw.py` has its own tests in `tests/`.
+The DC testbenches (gain, lin, ac, offset, noise), the loop benches and the model's gain run start ngspice's Newton iteration, with up to 500 iterations, from `benches/start.inc`: every named node's settled voltage at each sign-off corner, common-mode end and range, as nodesets that follow the corner through vdd and the temperature (the deck reads ngspice's `$temp`), the common mode and the range. `scripts/gen_start.py` (`make start`) types it out from `benches/start.sp`. Where that start is off, as after a change to the cells until `make start` is run again, Newton fails and the decks go on to gmin and source stepping and a 60 us transient operating point, which end in the same place and only cost time. Benches drive INP and INN through 50 Ohm, EN and RANGE with 2 ns edges and VREF through 100 Ohm, and load OUT with 10 pF and 100 kOhm to VREF. The wake_ramp testbench instead ties EN to the supply and ramps both from 0 V. Waveforms are reduced by `flovra/post.py`, whose measurement code in `flovra/measure.py` and `flovra/raw.py` has its own tests in `tests/`.
 
 ## Setting up and running
 

@@ -25,15 +25,16 @@ After the wake-up change (the corner-following servo preset, NW, P and PM parked
 
 Two crossings were added to `crossings/crossings.toml` and to `make crossings`: ss MOS, 3.0 V, 105 C and ss MOS, 3.0 V, -40 C, both with rppd and MIM at their low ends (ss_3v0_105_rlow and ss_3v0_m40_rclow). The sign-off corners pair slow MOS with high rppd, which asks the least of the servo, and the earlier crossing ss_3v0_m40_rlow took slow MOS with low rppd only when cold.
 
-At the hot crossing the servo runs out of range. The figures below are from signoff sim of crossings/crossings.toml on commit cf07c96 (the present cells), without mismatch; the whole `make crossings` target has not been run on these two crossings.
+The hot crossing is where the unit pairs need the most gate drive. With the servo's levels set by the Vgs/R reference (design notes, "Replica, reference and servo"), both crossings meet their rows. The gain testbench ran with 20 fixed-seed mismatch samples at both common-mode ends, and the wake and loops testbenches without mismatch (signoff sim of crossings/crossings.toml on commit 1300d5b, core extracted).
 
 | Crossing | Testbench | Figure | Limit |
 |---|---|---|---|
-| ss_3v0_105_rlow | gain, vcm 1.1 | err8 -9.61 %, err32 -10.93 %, Q - P 15.5 mV | 3 %, 0.3 mV |
-| ss_3v0_105_rlow | gain, vcm 1.25 | err8 -9.93 %, err32 -11.18 % | 3 % |
-| ss_3v0_105_rlow | gain, vcm 1.4 | err8 -6.97 %, err32 -7.88 %, Q - P 11.1 mV | 3 %, 0.3 mV |
-| ss_3v0_105_rlow | wake, vcm 1.1 | t8 4.60 us, t32 4.87 us | 5 us |
-| ss_3v0_105_rlow | wake, vcm 1.4 | t8 4.79 us, t32 5.11 us | 5 us |
-| ss_3v0_m40_rclow | loops | pm_servo 44.19 deg (4 values up to 48.13), servo crossover 1.30 to 1.38 MHz | at least 45 deg |
+| ss_3v0_105_rlow | gain | err8 -0.71 to 0.87 %, err32 -0.82 to 0.84 % | 3 % |
+| ss_3v0_105_rlow | gain | VDD - VCN at least 0.208 V, VCP at least 0.196 V | 0.2 V, 0.15 V |
+| ss_3v0_105_rlow | wake | t8 at most 2.65 us, t32 at most 2.82 us | 5 us |
+| ss_3v0_105_rlow | loops | review_servo_crossover 0.530 MHz | at least 0.5 MHz |
+| ss_3v0_m40_rclow | gain | err8 -0.89 to 1.24 %, err32 -1.17 to 1.21 % | 3 % |
+| ss_3v0_m40_rclow | gain | cmrr8 79.61 dB (vcm 1.4, sample 19) | at least 80 dB |
+| ss_3v0_m40_rclow | loops | pm_servo 53.22 deg | at least 45 deg |
 
-An operating-point deck at the hot crossing, vcm 1.1, gain 32 (signoff sim, not kept) read VC at 3.000 V, VCN at 2.998 V and Q - P at 15.6 mV. The cause and one attempt at a fix are in `doc/failures.md` (Design failures, "Servo out of range at slow MOS, low rppd, 3.0 V and 105 C"). Both crossings stand on `signoff/pending`.
+cmrr8 misses by 0.4 dB at the cold crossing in one sample and stands on `signoff/pending`. The other rows of the gain testbench that miss there (cmrr32, cmrr_hf8, cmrr_hf32) miss at the sign-off corners as well. Before the change the hot crossing read gain errors down to -11.18 % with VCN on the supply, and the cold crossing pm_servo 44.19 deg (doc/failures.md, "Servo out of range at slow MOS, low rppd, 3.0 V and 105 C"). The whole `make crossings` target has not been run on these cells.

@@ -48,7 +48,22 @@ The replica is seven more unit pairs in the same common-centroid column, with ga
 
 The sink at PM is set by the RT loop. Two PMOS pairs, RA against RT and RB against RT, each on its own 5 uA tail, sum their outputs into a diode whose 2x copy is the PM sink. That sum is linear in RA + RB - 2 RT, so the loop holds RT at the midpoint of the terminals and the replica works at the sections' common mode over the whole input range.
 
-fres_ctrl turns VC into two levels. An NMOS pair compares VC with a fixed vc_mid near 1.8 V and copies its two drain currents into two rppd loads (n_level and p_level). Their sum is fixed by the 4 uA tail, so when n_level rises p_level falls by the same amount. A PMOS follower lifts n_level to VCN, and an NMOS follower drops p_level to VCP. A higher VC therefore gives more overdrive to both unit devices, and VCN + VCP stays close to constant (2.89 V in the worked example below). The sum is twice the tail current times an rppd, so it follows the bias current's 1/(beta R) over the corners: from 2.46 V at ss_3v0_m40 to 3.48 V at ss MOS, 3.0 V, 105 C with rppd low, where VCN needs more than the supply and the servo runs out of range (Design failures, "Servo out of range at slow MOS, low rppd, 3.0 V and 105 C"; an open case).
+fres_ctrl turns VC into two levels. An NMOS pair compares VC with a fixed vc_mid near 1.75 V. Each level (n_level and p_level) is an rppd to VSS that takes twice one drain current, gives a copy of the whole 4 uA tail back and gets a reference current Iref, so n_level = R (Ic - Im + Iref) and p_level = R (Im - Ic + Iref). A PMOS follower lifts n_level to VCN, and an NMOS follower drops p_level to VCP. A higher VC therefore gives more overdrive to both unit devices, while VCN + VCP stays close to the levels' sum, 2 R Iref.
+
+That sum decides how the gate drive is shared between the units' NMOS and PMOS, and it has to leave room for both followers at 3.0 V. Iref is the gate-source voltage of a long NMOS (XM210) over an rppd of the levels' own width, plus 0.83 uA of bias current, so R Iref does not depend on the rppd's sheet value. The Vgs falls with temperature and the bias share rises, and the sum stays between 2.61 and 2.97 V over the sign-off corners and the crossings:
+
+| Corner | VC | VCN | VCP | n_level + p_level |
+|---|---|---|---|---|
+| tt_3v3_27 | 2.036 V | 2.457 V | 0.219 V | 2.653 V |
+| ss_3v0_m40 | 1.881 V | 2.553 V | 0.223 V | 2.735 V |
+| ss_3v0_105 | 2.335 V | 2.546 V | 0.208 V | 2.755 V |
+| ff_3v6_105 | 2.359 V | 2.416 V | 0.220 V | 2.614 V |
+| ss MOS, 3.0 V, 105 C, rppd low | 2.698 V | 2.764 V | 0.209 V | 2.967 V |
+| ss MOS, 3.0 V, -40 C, rppd low | 2.060 V | 2.685 V | 0.239 V | 2.882 V |
+
+These are operating points at vcm 1.1 V, gain 8, zero input, without mismatch (signoff sim of an operating-point deck, not kept, on the cells of commit 1300d5b). Before, the levels' sum was twice the tail times R, which follows the bias reference's 1/(beta R) and reached 3.80 V at the hot crossing, where VCN ran into the supply (Design failures, "Servo out of range at slow MOS, low rppd, 3.0 V and 105 C"). The review_vcn_room and review_vcp_floor rows of the gain testbench keep both followers' room with mismatch.
+
+The reference is a small loop of its own (XM210, XM212 and XR6, with XM211 feeding XM210 half the reference current), compensated by a MIM capacitor on XM210's drain. A 0.125 uA trickle keeps it out of its zero-current state, and 1 uA more is injected until bias_ok. The review_pm_ref row reads its phase margin with a Tian probe at the gate of XM212.
 
 At balance V(P) = V(Q), so the replica's conductance is 1/Rref = 1/20 kOhm. The replica has the same unit count as one half of section A, so g_half = 1/20 kOhm, Rg = 10 kOhm = 2 Rf/7, and the gain is 1 + 7 = 8, a ratio of rppd units. At gain 32 each half has 31/7 of that conductance and the gain is 1 + 31 = 32.
 
@@ -58,7 +73,7 @@ The unit PMOS wells (the sections and the replica, and nothing else) sit at NW. 
 
 ## Worked example
 
-Here is the amplifier at gain 8 with +75 mV across the inputs (75 % of full scale), vcm 1.25 V, at tt_3v3_27. Every number comes from one run of benches/worked_example.sp on commit 66638a5, with the core extracted from its layout:
+Here is the amplifier at gain 8 with +75 mV across the inputs (75 % of full scale), vcm 1.25 V, at tt_3v3_27. Every number comes from one run of benches/worked_example.sp on commit e9abccf, with the core extracted from its layout:
 
     signoff sim benches/worked_example.toml worked_example --corner tt_3v3_27 --samples 0 -j 1 --out build/worked
 
@@ -71,31 +86,31 @@ The testbench sweeps the input from zero to +75 mV so that the solver follows on
 | RB | 1.24997 V | 1.21247 V |
 | XA - RB | -26.3 uV | -24.6 uV |
 | XB - RA | -26.3 uV | -28.6 uV |
-| Current into RA | -0.033 uA | 7.466 uA |
-| Current into RB | -0.033 uA | -7.533 uA |
-| V1 | 1.24881 V | 1.54878 V |
-| V2 | 1.24881 V | 0.94879 V |
-| OUT | 1.20000 V | 1.80096 V |
-| VREF at the pin | 1.20006 V | 1.20103 V |
+| Current into RA | -0.033 uA | 7.473 uA |
+| Current into RB | -0.033 uA | -7.541 uA |
+| V1 | 1.24881 V | 1.54905 V |
+| V2 | 1.24881 V | 0.94852 V |
+| OUT | 1.20000 V | 1.80151 V |
+| VREF at the pin | 1.20006 V | 1.20104 V |
 
-At +75 mV the terminals follow the inputs, and X sits within 30 uV of the opposite terminal. The two terminal currents carry a common standing part of -33 nA (the imbalance between the 10 uA sources, sinks and mirrors, the same at zero input), and without it each terminal carries 7.500 uA, into RA and out of RB. V1 - V2 is 0.59999 V, a first-stage gain of 7.9999, and OUT - VREF is 0.59993 V.
+At +75 mV the terminals follow the inputs, and X sits within 30 uV of the opposite terminal. The two terminal currents carry a common standing part of -33 nA (the imbalance between the 10 uA sources, sinks and mirrors, the same at zero input), and without it each terminal carries 7.507 uA, into RA and out of RB. V1 - V2 is 0.60054 V, a first-stage gain of 8.0071, and OUT - VREF is 0.60047 V.
 
 | Servo and control | Zero input | +75 mV |
 |---|---|---|
-| VC | 2.12377 V | 2.12346 V |
-| VCN | 2.57132 V | 2.57059 V |
-| VCP | 0.32138 V | 0.32193 V |
+| VC | 2.02512 V | 2.02473 V |
+| VCN | 2.43460 V | 2.43383 V |
+| VCP | 0.23628 V | 0.23688 V |
 | VCNB, VCPB (gain 8) | 0 V, 1.23996 V | 0 V, 1.23803 V |
 | NW | 1.23996 V | 1.23803 V |
-| P, Q | 1.29862 V, 1.29869 V | 1.29860 V, 1.29868 V |
-| RT, PM | 1.24934 V, 1.20006 V | 1.24932 V, 1.20004 V |
+| P, Q | 1.29815 V, 1.29822 V | 1.29812 V, 1.29819 V |
+| RT, PM | 1.24887 V, 1.19959 V | 1.24884 V, 1.19956 V |
 | Bridge current into Q | 4.928 uA | 4.928 uA |
 | Rref from its current | 20.001 kOhm | 20.001 kOhm |
 | Replica conductance | 49.960 uS | 49.960 uS |
 
-The servo holds P and Q within 0.074 mV, so the replica is at 1/20.016 kOhm. The bridge sources give 4.93 uA rather than 5, which does not matter because both sides carry the same current. RT is 0.6 mV below the terminals' midpoint, and the replica spans PM to Q, 1.200 to 1.299 V, centred on the sections' common mode. At gain 8 VCNB is held at VSS and VCPB is parked at NW, so section B is off. NW sits 10 mV below the terminals' midpoint, which is what the trim loop leaves (the review_nw_tracking rows allow 20 mV).
+The servo holds P and Q within 0.074 mV, so the replica is at 1/20.016 kOhm. The bridge sources give 4.93 uA rather than 5, which does not matter because both sides carry the same current. RT is 1.1 mV below the terminals' midpoint, and the replica spans PM to Q, 1.200 to 1.299 V, centred on the sections' common mode. At gain 8 VCNB is held at VSS and VCPB is parked at NW, so section B is off. NW sits 10 mV below the terminals' midpoint, which is what the trim loop leaves (the review_nw_tracking rows allow 20 mV).
 
-The sections' conductance per half follows from the terminal current. Over the step from zero to +75 mV it is (7.466 + 0.033) uA / (2 x 75 mV) = 49.992 uS, within 0.07 % of the replica. Taken at +75 mV alone, with the standing -33 nA still in it, it reads 49.771 uS. The terminals therefore see Rg = 1/(2 x 49.992 uS) = 10.002 kOhm.
+The sections' conductance per half follows from the terminal current. Over the step from zero to +75 mV it is (7.473 + 0.033) uA / (2 x 75 mV) = 50.044 uS, 0.17 % above the replica. Taken at +75 mV alone, with the standing -33 nA still in it, it reads 49.823 uS. The terminals therefore see Rg = 1/(2 x 50.044 uS) = 9.991 kOhm.
 
 ## Power-down
 
@@ -111,11 +126,11 @@ EN high starts the bias reference. The servo must not move until the plant it co
 |---|---|---|
 | bias_low falls | bias_n up (1 uA against 0.1 uA) | the bridge cascode, so P and Q get their 5 uA, the NW follower's level shifts and the NW trim amplifier |
 | bias_ok rises | 0.5 uA into a 6 x 6 um MIM capacitor | the VCP sink, the slew-boost guides and section B at gain 32 |
-| RUN rises | 0.5 uA into a 13 x 13 um MIM capacitor, held at zero while VCN is out of reach | Q from the Rref tap, NW from the terminals, P and PM from NW, the NW follower onto NW, and servo_amp from its preset to the bridge |
+| RUN rises | 0.5 uA into a 13 x 13 um MIM capacitor, held at zero while VCN or the RT pairs are out of reach | Q from the Rref tap, NW from the terminals, P and PM from NW, the NW follower onto NW, and servo_amp from its preset to the bridge |
 
 Until RUN, Q is held at RT and servo_amp is a follower of a preset level, so VC waits near its final level and the Miller capacitor already holds its running charge. Q is held at RT rather than at P so that the replica's p+ stays 100 mV lower while the replica is still on its way.
 
-The preset must follow the corner, because the settled VC does (1.86 V at ss_3v0_m40, vcm 1.4, up to 2.49 V at ff_3v6_105). It is 5 uA copied from the bias reference into an rppd. The reference is a beta multiplier on rppd, so its current goes as 1/(beta R^2) and the preset as 1/(beta R), which is how the overdrive goes that gives a unit pair a conductance fixed against rppd. Set to 0.93 V at tt_3v3_27, it brings VC close to its settled level at every sign-off corner. The model bench reads both at vcm 1.25 V, gain 8 (CI run of commit 480f488):
+The preset must follow the corner, because the settled VC does (1.84 V at ss_3v0_m40, vcm 1.4, up to 2.36 V at ff_3v6_105, vcm 1.1, in the operating points above). It is 5 uA copied from the bias reference into an rppd. The reference is a beta multiplier on rppd, so its current goes as 1/(beta R^2) and the preset as 1/(beta R), which is how the overdrive goes that gives a unit pair a conductance fixed against rppd. Set to 0.83 V at tt_3v3_27, it brings VC close to its settled level at every sign-off corner. The model bench reads both at vcm 1.25 V, gain 8 (CI run of commit 480f488):
 
 | Corner | VC held until RUN | VC at the servo's balance | Difference |
 |---|---|---|---|
@@ -128,15 +143,15 @@ The preset must follow the corner, because the settled VC does (1.86 V at ss_3v0
 
 NW stays tied to RA and RB until RUN. VCP, and at gain 32 section B's gates, leave their parks at NW at bias_ok, and while their channels are still off their charge couples into the wells. With NW held by the terminals, which A1 and A2 drive, that charge goes into the first stage instead. Until RUN the NW follower drives only a node of its own, nw_out, which the trim amplifier senses, and a transmission gate joins nw_out to NW at RUN. The trim amplifier runs from bias_low on and brings nw_out to the terminals' level, so the follower takes over at RUN without a step and never fights the park. P and PM also stay parked at NW until RUN, because on a slow supply ramp the bridge sources run from about 1.5 V while the PM sink needs about 2.3 V (Design failures, "Well bias on a slow supply ramp").
 
-The sequence was run at tt_3v3_27 at gain 8 with +18.75 mV across the inputs, vcm 1.25 V, EN rising at 0.5 us and RANGE rising later (signoff sim of wake_sequence in benches/worked_example.toml on commit 6ce07b7, core extracted). Times are from the EN edge, and the output is called settled once it stays within 1 % of its final step OUT - VREF.
+The sequence was run at tt_3v3_27 at gain 8 with +18.75 mV across the inputs, vcm 1.25 V, EN rising at 0.5 us and RANGE rising later (signoff sim of wake_sequence in benches/worked_example.toml on commit e9abccf, core extracted). Times are from the EN edge, and the output is called settled once it stays within 1 % of its final step OUT - VREF.
 
 | Event | Time after EN | VC | VCN | VCP |
 |---|---|---|---|---|
-| bias_low falls | 0.735 us | | | |
-| bias_ok rises | 0.988 us | | | |
-| RUN rises | 1.719 us | 2.069 V | 2.537 V | 0.360 V |
-| OUT settled | 2.319 us | | | |
-| Settled, before the RANGE edge | | 2.124 V | 2.572 V | 0.321 V |
+| bias_low falls | 0.771 us | | | |
+| bias_ok rises | 1.037 us | | | |
+| RUN rises | 1.774 us | 1.970 V | 2.414 V | 0.300 V |
+| OUT settled | 2.124 us | | | |
+| Settled, before the RANGE edge | | 2.025 V | 2.435 V | 0.236 V |
 
 At RUN the preset leaves VC 55 mV below its final level, and the servo closes that gap while the first stage settles. The wake rows judge the same event at every corner with the wake testbench, which keeps its own definition of the settled output. The CI run of commit 480f488 gave at most 4.08 us at gain 8 and 4.36 us at gain 32 (both at ss_3v0_m40, vcm 1.4) against the 5 us limit, and a forward bias of a unit p+ node over NW of at most 136 mV (review_well_bias8, ss_3v0_m40, vcm 1.1) against 200 mV. On the supply ramps the same run gave at most 4.07 us (review_wake_ramp32) and 176 mV (review_ramp_well_bias32, ss_3v0_105, vcm 1.4).
 
@@ -146,22 +161,22 @@ With EN tied to VDD the sequence starts as soon as the bias reference does, whil
 
 A fixed delay alone releases RUN far too early on the slow ramp (1.53 V at ss_3v0_105 before the hold below existed). Where the settled VCN is close to VDD (ss_3v0_105, vcm 1.1, 2.89 V at 3.0 V), VCN then cannot reach its level while the supply rises, the servo takes VC up with the supply to 2.96 V and VCP down to 0 V, and VC needs about 3.5 us to come back once the ramp ends. That gave 5.17 us at gain 8 and 5.52 us at gain 32 against 5 us (Design failures, "Servo wound up on a slow supply ramp").
 
-fres_ctrl therefore holds the RUN ramp at zero while VCN is out of reach. A small copy of the VCN follower runs from the same gate (n_level) and the same kind of source, and when its current falls below a quarter of its nominal 0.2 uA the ramp is reset. The hold acts only while RUN is low. Once the servo runs, its own overshoot often takes VCN to the rail for a moment, and that must not stop the servo again. After an EN edge at full supply the hold costs little where the preset VC lies below its settled level (wake testbench at ff_3v6_105, vcm 1.1, under 0.01 us slower). At ss_3v0_m40, where the preset lies above it, the copy comes into reach about 0.2 us after bias_ok, and wake-up at gain 32 there went from 4.79 to 4.93 us at vcm 1.4 and from 3.99 to 4.28 us at vcm 1.1 (signoff sim of wake on commits 38acbc3 and 229b5ba).
+fres_ctrl therefore holds the RUN ramp at zero while VCN is out of reach. A small copy of the VCN follower runs from the same kind of source, its gate at reach_level (4.4 uA of bias current in an rppd, 1.3 V at ss_3v0_m40 and 2.0 V at ff_3v6_105), and when its current falls below a quarter of its nominal 0.2 uA the ramp is reset. A second hold does the same while a copy of an RT pair input, its gate at VREF, has no room under VDD, because until then the PM sink cannot hold the bridge. The holds act only while RUN is low. Once the servo runs, its own overshoot often takes VCN to the rail for a moment, and that must not stop the servo again. Note that reach_level does not follow the level that VCN will settle at, so at ss_3v0_m40 the copy comes into reach before VCN could (design review case L-1). The ramp rows below judge the result.
 
-The figures below are from signoff sim of wake_ramp on commit 229b5ba, one corner and common-mode end per run, without mismatch. Each time is the worse of the two ramps, and the last column is the supply at which RUN rose on the 10 us ramp.
+The figures below are from the wake_ramp testbench in the CI run of commit c515a27, without mismatch. Each time is the worse of the two ramps, and the last column is the supply at which RUN rose on the 10 us ramp (gain 8).
 
 | Corner | vcm | Gain 8 | Gain 32 | RUN at |
 |---|---|---|---|---|
-| tt_3v3_27 | 1.1 | 2.59 us | 2.34 us | 2.59 V |
-| tt_3v3_27 | 1.4 | 2.57 us | 2.45 us | 2.53 V |
-| ss_3v0_m40 | 1.1 | 3.23 us | 3.78 us | 3.0 V |
-| ss_3v0_m40 | 1.4 | 3.92 us | 4.45 us | 3.0 V |
-| ss_3v0_105 | 1.1 | 4.08 us | 4.12 us | 2.58 V |
-| ss_3v0_105 | 1.4 | 3.68 us | 3.89 us | 2.58 V |
-| ff_3v6_105 | 1.1 | 2.41 us | 2.69 us | 2.48 V |
-| ff_3v6_105 | 1.4 | 2.21 us | 2.59 us | 2.50 V |
+| tt_3v3_27 | 1.1 | 2.70 us | 3.00 us | 2.44 V |
+| tt_3v3_27 | 1.4 | 2.70 us | 2.97 us | 2.44 V |
+| ss_3v0_m40 | 1.1 | 2.58 us | 3.54 us | 2.37 V |
+| ss_3v0_m40 | 1.4 | 3.15 us | 3.60 us | 2.32 V |
+| ss_3v0_105 | 1.1 | 2.45 us | 3.12 us | 2.66 V |
+| ss_3v0_105 | 1.4 | 2.73 us | 3.41 us | 2.70 V |
+| ff_3v6_105 | 1.1 | 1.33 us | 1.86 us | 2.66 V |
+| ff_3v6_105 | 1.4 | 1.70 us | 1.99 us | 2.69 V |
 
-In every case the 1 us ramp sets the figure, and it behaves like an EN edge at full supply. At ss_3v0_105, vcm 1.1, the 10 us ramp now gives 2.99 us at gain 8 and 2.92 us at gain 32, and VC peaks at 2.72 V. At ss_3v0_m40 the copy stays out of reach until the ramp ends, so RUN waits for the full supply there. Both rows are met, and design review case N6 is closed. The review_ramp_well_bias rows judge the same two ramps, 1 and 10 us. On slower supply ramps (60 and 100 us failed) RUN can rise at a supply near 1 V, and the unit p+ nodes then forward-bias their wells by several hundred millivolts until the supply is near its range. In a copy of the wake_ramp testbench with 60 and 100 us ramps, EN and RANGE riding on VDD through 1 kOhm and zero input, run with signoff sim at tt_3v3_27, ss_3v0_m40 and ff_3v6_105 in both ranges on commit cf07c96 (the copy is not kept), RUN rose for good at 0.83 to 1.10 V where a ramp failed, and the largest forward bias of a unit p+ node over NW was 743 mV (tt_3v3_27), 559 mV (ff_3v6_105) and 90 mV (ss_3v0_m40, which held) on the 60 us ramp, and 731, 543 and 841 mV on the 100 us ramp, above 200 mV from a supply of 1.0 to 1.2 V until it reached 2.2 to 2.5 V. The same copy with a 10 us ramp read at most 165 mV.
+At ss_3v0_m40 RUN now rises at 2.3 to 2.4 V, before VCN could reach its settled level, because reach_level sits lower than the level VCN needs there (design review case L-1). The servo then runs while the supply is still rising, and both rows are still met, with the largest forward bias of a unit p+ node over NW at 142 mV there. The review_ramp_well_bias rows judge the same two ramps, 1 and 10 us. On slower supply ramps (60 and 100 us failed) RUN can rise at a supply near 1 V, and the unit p+ nodes then forward-bias their wells by several hundred millivolts until the supply is near its range. In a copy of the wake_ramp testbench with 60 and 100 us ramps, EN and RANGE riding on VDD through 1 kOhm and zero input, run with signoff sim at tt_3v3_27, ss_3v0_m40 and ff_3v6_105 in both ranges on commit cf07c96 (the copy is not kept), RUN rose for good at 0.83 to 1.10 V where a ramp failed, and the largest forward bias of a unit p+ node over NW was 743 mV (tt_3v3_27), 559 mV (ff_3v6_105) and 90 mV (ss_3v0_m40, which held) on the 60 us ramp, and 731, 543 and 841 mV on the 100 us ramp, above 200 mV from a supply of 1.0 to 1.2 V until it reached 2.2 to 2.5 V. The same copy with a 10 us ramp read at most 165 mV. Those slower ramps were not run on the present cells (design review case P-1).
 
 ## Range change
 

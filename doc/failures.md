@@ -249,11 +249,15 @@ Attempt 3 was committed (a3f2767) and its CI run on a clean clone (commit 5453d3
 
 ## Servo out of range at slow MOS, low rppd, 3.0 V and 105 C
 
-At the crossing ss MOS, 3.0 V, 105 C with rppd and MIM at their low ends (ss_3v0_105_rlow in crossings/crossings.toml), the present cells give a gain error of -9.61 % at gain 8 and -10.93 % at gain 32 at vcm 1.1, -9.93 and -11.18 % at vcm 1.25 and -6.97 and -7.88 % at vcm 1.4 (gain testbench without mismatch) and wake-up of 4.87 and 5.11 us at gain 32, vcm 1.1 and 1.4 (wake testbench), against 3 % and 5 us, with signoff sim of crossings/crossings.toml on commit cf07c96. An operating-point deck at the same crossing, vcm 1.1, gain 32 (signoff sim, not kept) read VC at 3.000 V, VCN at 2.998 V, VCP at 0.480 V and Q - P at 15.6 mV: the servo is at the rail and its loop open. At ss MOS, 3.0 V, -40 C with rppd and MIM low (ss_3v0_m40_rclow) the loops testbench gave pm_servo 44.19 deg against 45. Both crossings stand on the open list.
+At the crossing ss MOS, 3.0 V, 105 C with rppd and MIM at their low ends (ss_3v0_105_rlow in crossings/crossings.toml), the present cells give a gain error of -9.61 % at gain 8 and -10.93 % at gain 32 at vcm 1.1, -9.93 and -11.18 % at vcm 1.25 and -6.97 and -7.88 % at vcm 1.4 (gain testbench without mismatch) and wake-up of 4.87 and 5.11 us at gain 32, vcm 1.1 and 1.4 (wake testbench), against 3 % and 5 us, with signoff sim of crossings/crossings.toml on commit cf07c96. An operating-point deck at the same crossing, vcm 1.1, gain 32 (signoff sim, not kept) read VC at 3.000 V, VCN at 2.998 V, VCP at 0.480 V and Q - P at 15.6 mV: the servo is at the rail and its loop open. At ss MOS, 3.0 V, -40 C with rppd and MIM low (ss_3v0_m40_rclow) the loops testbench gave pm_servo 44.19 deg against 45. Both crossings stood on the open list until attempt 2 below.
 
 Cause. fres_ctrl's two levels are loaded to VSS, so their sum is twice the 4 uA tail times an rppd. The tail comes from the beta multiplier, whose current goes as 1/(beta R^2), so the sum goes as 1/(beta R): n_level + p_level is 2.38 V at ss_3v0_m40, 2.90 V at tt_3v3_27, 3.43 V at ss_3v0_105 and 3.75 V at ff_3v6_105 (the DC start table of commit cf07c96) and 3.80 V at the crossing. VCN + VCP follows, from 2.46 V at ss_3v0_m40, where VCP sits at 0.095 V on its sink's floor, to 3.48 V at the crossing. A sweep of seven unit pairs against four rppd units of the reference with VCN + VCP held (signoff sim of a debug deck at each corner, not kept) showed that the 1u/13u units need VCN - VCP of 2.02 to 2.55 V over the sign-off corners and crossings, the most at this crossing. With the sum at 3.48 V that asks for VCN near 3.05 V. The servo also runs out of VC there: vc_mid, a diode level, is at 2.55 V, and with VC at the supply the pair has steered only two thirds of its tail.
 
 Attempt 1, a change of structure, not landed (branch i21, CI run of commit 31bb535 on a clean clone, signoff run of signoff/flovra.toml). Each level got twice one pair current and gave the whole tail current up to a tail copy, so only Ic - Im flowed in its rppd, which returned to a tap of a string across the supply; VCN + VCP became a fixed share of the supply. The units were 1.25 times wider (1.25u/13u and 5.69u/13u, redrawn), the level resistors 0.8 of their value so the loop gain stayed, a second RUN hold waited for a copy of an RT pair input to have room under VDD (without it the centred levels let RUN rise at 1.65 V on the 10 us ramp and review_ramp_well_bias8 read 573 mV), VCP stayed parked at NW until bias_ok, and the NW parks were 10u/0.5u. At the hot crossing it read VC 2.62 V, VCN 2.60 V, VCP 0.26 V and Q - P 0.15 mV, gain errors within 0.14 % at both common-mode ends, wake-up at most 3.01 us, and pm_servo 49.60 deg at the cold crossing (signoff sim of gain, wake and loops there). The CI run met every row that the present cells meet except three: review_rt_crossover 1.6927 MHz at ss_3v0_105 against 1.7 (the wider replica loads PM), review_wake_from_rails 0.266 us at tt_3v3_27 against 0.2 (cause not read), and the stretch row nonlin8_stretch 0.300 %FS at tt_3v3_27, vcm 1.1, against 0.2 (0.143 now). gain32 also spread wider, to -2.05 % at tt_3v3_27, vcm 1.1, sample 20. With VCN + VCP at about 0.92 VDD, VCP sat at 0.43 V at tt_3v3_27, so the unit PMOS were near threshold at vcm 1.1, which is where nonlinearity and spread grew. A share of the supply cannot serve both ends: at 3.0 V the units need VCN + VCP of at least about 2.75 V for VCP to keep 0.2 V at the hot crossing, and at 3.3 V the PMOS wants it below about 2.85 V. The next attempt needs a sum that holds near 2.8 V over supply and temperature, or a VCP level that follows the PMOS threshold, and a replica that does not load PM more.
+
+Attempt 2, a change of structure (commit 1300d5b). The levels keep their rppd loads to VSS, so the servo's plant gain stays gm times R, but each level also gives a copy of the whole tail back and gets a reference current Iref, so that n_level + p_level = 2 R Iref. Iref is an NMOS gate-source voltage over an rppd of the levels' width plus 0.83 uA of bias current. R Iref then does not follow the rppd, the Vgs falls with temperature while the bias share rises, and the sum stays between 2.61 V (ff_3v6_105) and 2.97 V (the hot crossing). The tail and its copies run from their own diode, the level resistors are 0.5u/620u, vc_mid's diode 0.6u/40u and the servo amplifier's preset 0.5u/319u. The units, the core and its layout are unchanged. The VCN reach hold now senses a fixed level (4.4 uA of bias current in an rppd), because the levels before RUN no longer sit where VCN will need to be, and a second hold keeps RUN low while a copy of an RT pair input, its gate at VREF, has no room under VDD. With its gate at RA instead, the CI run of commit 5d7c368 (on a branch that did not land) read review_wake_from_rails at 0.903 us against 0.2 us at tt_3v3_27, because RA settles late when X and Q start at the upper rail.
+
+At the hot crossing the gain testbench with 20 samples at both common-mode ends read gain8 from -0.71 to 0.87 % and gain32 from -0.82 to 0.84 %, VDD - VCN at least 0.208 V and VCP at least 0.196 V (signoff sim of crossings/crossings.toml on commit 1300d5b). The wake testbench there read at most 2.65 us at gain 8 and 2.82 us at gain 32, and at the cold crossing the loops testbench read pm_servo 53.22 deg (same commit). Both crossings now meet their rows and leave the open list.
 
 ## DC operating points took most of CI's time
 
@@ -265,6 +269,14 @@ What did not work, each run with plain ngspice on copies of the gain deck with t
 - a shorter transient operating point with no gmin or source stepping: a 10 us supply ramp took 27 s at tt_3v3_27 and gave the same gain to 1e-7; a 2 us ramp landed on a wrong operating point (gain-8 error -28.6 %, and every later sweep point ran the transient again); no ramp stopped with "timestep too small".
 
 The fix is a table of starts. benches/start.sp finds the operating point in both ranges at each sign-off corner and both common-mode ends the slow way, and scripts/gen_start.py (make start) writes every named node's voltage into benches/start.inc as a nodeset that follows the corner through vdd and the temperature (which the deck reads from ngspice's $temp), the common mode and the range. From that start Newton converged directly in every run of gain (164), lin, ac, noise, offset and the four loop benches in the CI run of commit ba28c9a: no gmin, source or transient stepping in any of their logs. The 164 gain runs took 916 s of CPU (signoff sim of gain at all four corners with 20 samples, 3 at a time, on the table of commit ac746f5) against about 5 hours before. Each gain figure moved by at most 0.0018 % against the same samples of the CI run of commit b17bc25, and the servo balance by at most 0.4 uV: Newton stops within reltol (1e-4) of the solution, which on OUT is about 0.1 mV, so the gain figures carry about 0.02 % of that tolerance. A table that has fallen behind the cells costs time only: Newton then fails, and the decks go on to gmin and source stepping and the 60 us transient as before, which is why every deck sets optran again after each reset.
+
+The new level reference of commit 1300d5b brought the fallback back. With a fresh table, the gain testbench at ss_3v0_105 with 20 samples needed the transient operating point in 11 of 42 runs and took 4.7 minutes on 8 cores. There every fallback was in the common-mode sweep (`dc VCMS`), at its first point, although an `op` at the very same point just before it converged directly (a copy of the deck, samples 1 and 2 at vcm 1.1). The common-mode rejection only needs the two ends, so the testbench now takes the second end as an operating point of its own after `alterparam vcm` and a reset, which picks up that end's start. At ss_3v0_105 the 42 runs then converged directly in 1.3 minutes, and cmrr8 and cmrr32 moved by at most 0.3 dB.
+
+At tt_3v3_27 the operating points from the table still failed in mismatch samples, at any of the four starts of a run. In sample 2 at vcm 1.1 (plain ngspice on a copy of the deck) Newton converged in 5 s from the sample's own operating point as nodesets, and failed from the table, whose nodes were at most 59 mV off. Putting any one of several groups back at the sample's values (the level reference, the levels, the servo amplifier, the first stage, NW) was enough, and so was leaving the reference's drain node ref_y or VC without a nodeset. With both left free, 7 of 21 runs at tt_3v3_27, vcm 1.1, still fell back, each taking about 100 s against 22 s, and at ss_3v0_m40 a free VC made the first operating point at gain 32 after the sweep fail in every sample that was run (8 of 8), so no node is left free. What the starts lacked was iterations. With itl1 and itl2 at 500 instead of 100 and 50, samples 1 to 8 at tt_3v3_27, vcm 1.1, all converged directly, against 3 of 8 falling back with the defaults, and the gain figures agreed to 0.01 % (signoff sim of copies of gain on the cells of commit e9abccf). Every testbench that starts from the table now sets both. With the full table and 500 iterations, gain at the four sign-off corners (signoff sim, 158 of the 164 runs finished before it was stopped) fell back in 4 runs, all at tt_3v3_27 (samples 17 and 18 at both common-mode ends).
+
+The common-mode rejection from two separate operating points is only as good as the Newton tolerance on OUT (reltol 1e-4, about 0.1 mV), while 80 dB at gain 8 is a 0.24 mV step. In sample 11 at tt_3v3_27 two runs that started from slightly different tables read cmrr8 at 82.3 and 89.9 dB. In sample 19, where the row misses (78.69 dB), the runs from the two common-mode ends agree to 0.02 dB.
+
+The CI run of commit c515a27 on a clean clone (empty HOME) ended in SIGNOFF FAIL after 2886 s of wall time and 18703 s (5.20 h) of CPU for signoff/flovra.toml alone, against 40 minutes and 3 hours. Two runs gave no value. The gain run at tt_3v3_27, vcm 1.1, sample 17 had not finished after its 30-minute time-out: it fell back to the transient operating point again and again, and each fallback's gmin stepping now takes up to 500 iterations a step. The model bench at ss_3v0_105 stopped in plant_tran.sp with "timestep too small" at 101 ns, trouble with node vc, where the plant deck lets VC go at the EN edge. The model bench also took 10 to 28 minutes a corner against about 8 before, because its plant decks start from their own few nodesets and go through gmin stepping on the new cells, and the wake_ramp runs could only start 30 minutes into the run. Every other row held or stayed on the open list, among them wake8 and wake32, the ramp rows (at most 3.60 us and 181 mV) and review_wake_from_rails. The change therefore did not land. What is left is a start that converges for every mismatch sample without 500-iteration gmin stepping (a per-range DC sweep from a converged zero-input point instead of separate operating points, or a gentler fallback than gmin stepping), and a plant_tran deck that releases VC without a step the new levels cannot follow.
 
 ## DC common-mode rejection short of its rows
 

@@ -23,10 +23,13 @@
 | Model gain against transistor gain, 32 V/V range | at least -1, at most 1 |  | % |  |  |  | not measured |
 | Open-loop gain of A1 on its real load, both ranges | at least 86 | 100 | dB | tt_3v3_27 | 100 | 100 | met on the schematic |
 | Servo bridge V(P) - V(Q) at gain 32 | at least -0.3, at most 0.3 | 0.1 | mV | tt_3v3_27 | 0.1 | 0.1 | met on the schematic |
+| VDD - VCN, least over both ranges' DC sweeps: room of the VCN follower under the supply | at least 0.2 | 0.3 | V | ss_3v0_105 vcm=1.1 sample 3 | 0.3 | 0.6 | met on the schematic |
+| VCP, least over both ranges' DC sweeps: room of the VCP follower over its sink | at least 0.15 | 0.2 | V | ss_3v0_105 vcm=1.1 sample 3 | 0.2 | 0.3 | met on the schematic |
 | Largest forward bias of a resistor p+ node (RA, RB, XA, XB, Q, PM) over NW during wake-up, gain 8 | at most 200 | 100 | mV | tt_3v3_27 | 100 | 100 | met on the schematic |
 | Largest forward bias of a resistor p+ node (RA, RB, XA, XB, Q, PM) over NW during wake-up, gain 32 | at most 200 | 150 | mV | tt_3v3_27 | 150 | 150 | met on the schematic |
 | Phase margin of both nullator loops, both ranges | at least 45 | 60 | deg | tt_3v3_27 | 60 | 60 | met on the schematic |
 | Phase margin of the PM sink loop that holds RT at the sections' midpoint, both ranges | at least 45 | 55 | deg | tt_3v3_27 | 55 | 55 | met on the schematic |
+| Phase margin of fres_ctrl's level reference loop, cut at the gate of its pass device, both ranges | at least 45 | 70 | deg | tt_3v3_27 | 70 | 70 | met on the schematic |
 | Phase margin of the NW trim loop, cut at the trim amplifier's NW input, both ranges | at least 45 | 70 | deg | tt_3v3_27 | 70 | 70 | met on the schematic |
 | NW against the input common mode, settled after wake-up, gain 8 | at most 20 | 10 | mV | tt_3v3_27 | 10 | 10 | met on the schematic |
 | NW against the input common mode, settled after wake-up, gain 32 | at most 20 | 10 | mV | tt_3v3_27 | 10 | 10 | met on the schematic |
