@@ -4,8 +4,6 @@ Flovra bandwidth: differential AC in both ranges
 .include benches/harness.inc
 .include benches/nodeset.inc
 .include benches/start.inc
-* Newton from the DC start needs more than the default 100 iterations in some mismatch samples
-.options itl1=500 itl2=500
 .options method=gear reltol=1e-4
 VEN en 0 {vdd}
 VRANGE range 0 {vdd*rng}

@@ -4,8 +4,6 @@ Flovra noise: input-referred density at 100 kHz, gain 32
 .include benches/harness.inc
 .include benches/nodeset.inc
 .include benches/start.inc
-* Newton from the DC start needs more than the default 100 iterations in some mismatch samples
-.options itl1=500 itl2=500
 VEN en 0 {vdd}
 VRANGE range 0 {vdd}
 VSEQ seq cm 0

@@ -4,8 +4,6 @@ Flovra rejection split: the first stage against the difference stage, whole ampl
 .include benches/harness.inc
 .include benches/nodeset.inc
 .include benches/start.inc
-* Newton from the DC start needs more than the default 100 iterations in some mismatch samples
-.options itl1=500 itl2=500
 .options method=gear reltol=1e-4
 * gmin 10 pS and node capacitance of 1 fF help the operating point of some mismatch samples at ss_3v0_m40
 .options gmin=1e-11 cshunt=1e-15

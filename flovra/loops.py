@@ -159,7 +159,6 @@ def deck(header, netlist, top, nets, paths, vdd, vcm, temp, group):
 .include {header}
 .include {netlist}
 .param vdd={vdd} vcm={vcm} rng=0 tc={temp}
-.options itl1=500 itl2=500
 {top}
 {HARNESS.read_text()}
 {START[0].read_text()}

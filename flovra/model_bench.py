@@ -60,9 +60,11 @@ VMB rb rbc 0
 HIRA ira 0 VMA 1
 HIRB irb 0 VMB 1
 VN3 n3 0 {vref}
-* VC is let go in power-down, where the servo's pulls would otherwise fight the source
+* VC is let go in power-down, where the servo's pulls would otherwise fight the source. Enabled it
+* is held through 1 kOhm, which turns on smoothly with EN: a step of 1 S at the EN edge stopped the
+* transient at ss_3v0_105 (timestep too small on VC).
 VVC vcs 0 dc {vc} ac 1
-BVC vcs vc i = v(vcs, vc) * (v(en) > {vdd} / 2 ? 1 : 1e-12)
+BVC vcs vc i = v(vcs, vc) * (1e-12 + 1e-3 * (0.5 + 0.5 * tanh((v(en) - {vdd} / 2) / (0.02 * {vdd}))))
 XCORE rac rbc xa xb vcn vcp vcnb vcpb nw q pm vgna vgnb vcasn vcasp vbn ibf en enb vdd 0 fres_core
 XNULL rac rbc xa xb vgna vgnb vcasn vcasp vbn ibf en enb vdd 0 fres_nullator
 XCTRL vc ra rb p q rt pm range en ibc vcn vcp vcnb vcpb nw run n3 vdd 0 fres_ctrl
