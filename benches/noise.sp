@@ -8,6 +8,8 @@ VEN en 0 {vdd}
 VRANGE range 0 {vdd}
 VSEQ seq cm 0
 XDUT inp inn out vref en range vdd 0 flovra
+* ngspice 45 has no noise analysis with KLU, the sign-off options' solver: this deck uses its sparse solver
+.options sparse
 
 .control
 * the DC start (benches/start.inc) follows the corner's temperature, which only the reset reads

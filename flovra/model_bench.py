@@ -457,8 +457,13 @@ def plant_wake(corner, vc_preset):
 
 # noise
 
+# ngspice 45 has no noise analysis with KLU, the sign-off options' solver: the noise decks use its
+# sparse solver
+SPARSE = ".options sparse\n"
+
+
 def opamp_noise(corner):
-    corner.run("opamp_noise", FOLLOWER.format(**corner.values()),
+    corner.run("opamp_noise", SPARSE + FOLLOWER.format(**corner.values()),
                "op\nnoise v(out) VCMS dec 10 100 10meg\nsetplot noise1\nwrite opamp_noise.raw inoise_spectrum")
     plot = corner.raw("opamp_noise.raw")
     return np.real(trace(plot, "frequency")), np.abs(trace(plot, "inoise_spectrum"))
@@ -467,7 +472,7 @@ def opamp_noise(corner):
 def plant_noise(corner, vc_balance):
     """The floating resistor's noise referred to the difference RA - RB: RB mirrors RA about vcm,
     so the input source carries half the difference, and the output is I(RA) - I(RB)."""
-    corner.run("plant_noise", PLANT.format(**plant_deck_values(corner, vc_balance)),
+    corner.run("plant_noise", SPARSE + PLANT.format(**plant_deck_values(corner, vc_balance)),
                "alter vrange dc = {}\nop\nnoise v(ira, irb) VRA dec 10 100 10meg\nsetplot noise1\n"
                "write plant_noise.raw inoise_spectrum".format(corner.vdd))
     plot = corner.raw("plant_noise.raw")

@@ -142,7 +142,7 @@ Each leaf block is a SPICE subcircuit in `cells/`, with the reason for each devi
 
 The benches in `benches/` are plain ngspice decks, one for each figure prefix of the limits (func, gain, lin, ac, wake, offset, supply, noise, startup) plus the review benches (among them wake_ramp, wake-up on a supply ramp). The gain bench also reads the common-mode and supply rejection in its mismatch runs, and `benches/rejection.toml` (not part of sign-off) splits those figures between the stages and runs rnet, A3 and the first-stage amplifiers on their own. The four loop benches are one command, `flovra/loops.py`, which cuts Tian probes into a run-time copy of the top level and of fres_ctrl; its argument picks the group of loops, so that signoff runs them side by side: loops (A1 and A2 in both modes, A3 and the servo, the locked margins), loops_null (both nullator loops), loops_rt (the PM sink loop) and loops_nw (the NW trim loop and the servo levels' reference loop), each in both ranges.
 
-The DC testbenches (gain, lin, ac, offset, noise), the loop benches and the model's gain run start ngspice's Newton iteration, with up to 500 iterations, from `benches/start.inc`: every named node's settled voltage at each sign-off corner, common-mode end and range, as nodesets that follow the corner through vdd and the temperature (the deck reads ngspice's `$temp`), the common mode and the range. `scripts/gen_start.py` (`make start`) types it out from `benches/start.sp`. Where that start is off, as after a change to the cells until `make start` is run again, Newton fails and the decks go on to gmin and source stepping and a 60 us transient operating point, which end in the same place and only cost time. Benches drive INP and INN through 50 Ohm, EN and RANGE with 2 ns edges and VREF through 100 Ohm, and load OUT with 10 pF and 100 kOhm to VREF. The wake_ramp testbench instead ties EN to the supply and ramps both from 0 V. Waveforms are reduced by `flovra/post.py`, whose measurement code in `flovra/measure.py` and `flovra/raw.py` has its own tests in `tests/`.
+The DC testbenches (gain, lin, ac, offset, noise), the loop benches and the model's gain run start ngspice's Newton iteration from `benches/start.inc`: every named node's settled voltage at each sign-off corner, common-mode end and range, as nodesets that follow the corner through vdd and the temperature (the deck reads ngspice's `$temp`), the common mode and the range. `scripts/gen_start.py` (`make start`) types it out from `benches/start.sp`. Where that start is off, as after a change to the cells until `make start` is run again, Newton fails and the decks go on to gmin and source stepping and a 60 us transient operating point, which end in the same place and only cost time. Every bench runs with ngspice's KLU solver (`klu` in the sign-off options of `signoff/flovra.toml`): with its default sparse solver Newton on the whole amplifier could circle within about 0.2 mV of the solution at OUT without meeting its tolerance, in some mismatch samples and from some starts (doc/failures.md, DC operating points took most of CI's time). Benches drive INP and INN through 50 Ohm, EN and RANGE with 2 ns edges and VREF through 100 Ohm, and load OUT with 10 pF and 100 kOhm to VREF. The wake_ramp testbench instead ties EN to the supply and ramps both from 0 V. Waveforms are reduced by `flovra/post.py`, whose measurement code in `flovra/measure.py` and `flovra/raw.py` has its own tests in `tests/`.
 
 ## Setting up and running
 

@@ -25,16 +25,17 @@ After the wake-up change (the corner-following servo preset, NW, P and PM parked
 
 Two crossings were added to `crossings/crossings.toml` and to `make crossings`: ss MOS, 3.0 V, 105 C and ss MOS, 3.0 V, -40 C, both with rppd and MIM at their low ends (ss_3v0_105_rlow and ss_3v0_m40_rclow). The sign-off corners pair slow MOS with high rppd, which asks the least of the servo, and the earlier crossing ss_3v0_m40_rlow took slow MOS with low rppd only when cold.
 
-The hot crossing is where the unit pairs need the most gate drive. With the servo's levels set by the Vgs/R reference (design notes, "Replica, reference and servo"), both crossings meet their rows. The gain testbench ran with 20 fixed-seed mismatch samples at both common-mode ends, and the wake and loops testbenches without mismatch (signoff sim of crossings/crossings.toml on commit 1300d5b, core extracted).
+The hot crossing is where the unit pairs need the most gate drive. With the servo's levels set by the Vgs/R reference (design notes, "Replica, reference and servo"), both crossings meet their rows. The gain testbench ran with 20 fixed-seed mismatch samples at both common-mode ends, and the wake and loops testbenches without mismatch (signoff sim of crossings/crossings.toml on commit 1300d5b with ngspice's default solver, and again on commit 1c7ed16 with KLU, as the sign-off options now have it; core extracted). The two runs gave the same figures to the digits below, except cmrr8 at the cold crossing (below).
 
 | Crossing | Testbench | Figure | Limit |
 |---|---|---|---|
 | ss_3v0_105_rlow | gain | err8 -0.71 to 0.87 %, err32 -0.82 to 0.84 % | 3 % |
 | ss_3v0_105_rlow | gain | VDD - VCN at least 0.208 V, VCP at least 0.196 V | 0.2 V, 0.15 V |
+| ss_3v0_105_rlow | gain | cmrr8 at least 81.53 dB (vcm 1.1, sample 19) | at least 80 dB |
 | ss_3v0_105_rlow | wake | t8 at most 2.65 us, t32 at most 2.82 us | 5 us |
 | ss_3v0_105_rlow | loops | review_servo_crossover 0.530 MHz | at least 0.5 MHz |
 | ss_3v0_m40_rclow | gain | err8 -0.89 to 1.24 %, err32 -1.17 to 1.21 % | 3 % |
-| ss_3v0_m40_rclow | gain | cmrr8 79.61 dB (vcm 1.4, sample 19) | at least 80 dB |
+| ss_3v0_m40_rclow | gain | cmrr8 at least 81.73 dB (vcm 1.1, sample 12) | at least 80 dB |
 | ss_3v0_m40_rclow | loops | pm_servo 53.22 deg | at least 45 deg |
 
-cmrr8 misses by 0.4 dB at the cold crossing in one sample and stands on `signoff/pending`. The other rows of the gain testbench that miss there (cmrr32, cmrr_hf8, cmrr_hf32) miss at the sign-off corners as well. Before the change the hot crossing read gain errors down to -11.18 % with VCN on the supply, and the cold crossing pm_servo 44.19 deg (doc/failures.md, "Servo out of range at slow MOS, low rppd, 3.0 V and 105 C"). The whole `make crossings` target has not been run on these cells.
+On commit 1300d5b, with the default solver, cmrr8 at the cold crossing read 79.61 dB at vcm 1.4, sample 19. That figure came from two operating points whose OUT was only as good as Newton's tolerance of about 0.1 mV, against a step of 0.24 mV at 80 dB. With KLU Newton converges well inside its tolerance (doc/failures.md, "DC operating points took most of CI's time"), and the same samples read at least 81.73 dB. The other rows of the gain testbench that miss at the crossings (cmrr32, cmrr_hf8, cmrr_hf32, and psrr_hf32 at the hot crossing) miss at the sign-off corners as well. Before the change the hot crossing read gain errors down to -11.18 % with VCN on the supply, and the cold crossing pm_servo 44.19 deg (doc/failures.md, "Servo out of range at slow MOS, low rppd, 3.0 V and 105 C"). The whole `make crossings` target has not been run on these cells.

@@ -276,7 +276,11 @@ At tt_3v3_27 the operating points from the table still failed in mismatch sample
 
 The common-mode rejection from two separate operating points is only as good as the Newton tolerance on OUT (reltol 1e-4, about 0.1 mV), while 80 dB at gain 8 is a 0.24 mV step. In sample 11 at tt_3v3_27 two runs that started from slightly different tables read cmrr8 at 82.3 and 89.9 dB. In sample 19, where the row misses (78.69 dB), the runs from the two common-mode ends agree to 0.02 dB.
 
-The CI run of commit c515a27 on a clean clone (empty HOME) ended in SIGNOFF FAIL after 2886 s of wall time and 18703 s (5.20 h) of CPU for signoff/flovra.toml alone, against 40 minutes and 3 hours. Two runs gave no value. The gain run at tt_3v3_27, vcm 1.1, sample 17 had not finished after its 30-minute time-out: it fell back to the transient operating point again and again, and each fallback's gmin stepping now takes up to 500 iterations a step. The model bench at ss_3v0_105 stopped in plant_tran.sp with "timestep too small" at 101 ns, trouble with node vc, where the plant deck lets VC go at the EN edge. The model bench also took 10 to 28 minutes a corner against about 8 before, because its plant decks start from their own few nodesets and go through gmin stepping on the new cells, and the wake_ramp runs could only start 30 minutes into the run. Every other row held or stayed on the open list, among them wake8 and wake32, the ramp rows (at most 3.60 us and 181 mV) and review_wake_from_rails. The change therefore did not land. What is left is a start that converges for every mismatch sample without 500-iteration gmin stepping (a per-range DC sweep from a converged zero-input point instead of separate operating points, or a gentler fallback than gmin stepping), and a plant_tran deck that releases VC without a step the new levels cannot follow.
+The CI run of commit c515a27 on a clean clone (empty HOME) ended in SIGNOFF FAIL after 2886 s of wall time and 18703 s (5.20 h) of CPU for signoff/flovra.toml alone, against 40 minutes and 3 hours. Two runs gave no value. The gain run at tt_3v3_27, vcm 1.1, sample 17 had not finished after its 30-minute time-out: it fell back to the transient operating point again and again, and each fallback's gmin stepping now takes up to 500 iterations a step. The model bench at ss_3v0_105 stopped in plant_tran.sp with "timestep too small" at 101 ns, trouble with node vc, where the plant deck lets VC go at the EN edge. The model bench also took 10 to 28 minutes a corner against about 8 before, because its plant decks start from their own few nodesets and go through gmin stepping on the new cells, and the wake_ramp runs could only start 30 minutes into the run. Every other row held or stayed on the open list, among them wake8 and wake32, the ramp rows (at most 3.60 us and 181 mV) and review_wake_from_rails. The change therefore did not land.
+
+The cause was ngspice's default linear solver, not the start. In sample 17 of that run (tt_3v3_27, vcm 1.1), run by hand on a copy of its deck with Newton alone (`optran 1 0 0 0 0 0`), Newton from the table stopped after 500 iterations with ngspice's dump of its last two iterates showing every node settled but OUT, the rnet nodes between N4 and OUT and the VREF source's current: OUT alternated between 1.21820 and 1.21838 V, against a tolerance of 0.12 mV. From the sample's own operating point as nodesets Newton converged, and so it did from the table with any one of eight groups of about 34 nodes put back at the sample's values. With the sparse solver's pivot threshold (pivrel) raised from 1e-3 to 0.1, 0.5 or 0.9 the same operating point converged in 16 iterations, and so it did with KLU. pivrel alone was not enough: with 0.5 and ngspice's default iteration limits, 16 gain runs at tt_3v3_27 and ss_3v0_m40 still fell back before the run was stopped with 64 of its 164 runs started (signoff sim of gain at all corners with 20 samples), and at 0.1 or 0.3 the gain-32 sweep of the typical run without mismatch stopped at its fifth point. KLU with the default limits converged in every analysis of the 16 decks that had fallen back (plain ngspice, Newton alone), in about 7 s each, and signoff sim of gain at the four sign-off corners with 20 samples (164 runs, commit 1c7ed16) found no gmin, source or transient stepping in any log, in 8 minutes on 5 cores. In sample 17 the gain and rejection figures agreed to 1e-6 % and 1e-4 dB between KLU and the sparse solver with pivrel 0.5 or 0.9. The wake testbench at ss_3v0_m40 without mismatch gave the same times to 1e-4 us with either solver (3.7736 us at gain 32, vcm 1.4) and ran 10 to 16 % faster with KLU. Every bench now runs with `klu` in the sign-off options (`signoff/flovra.toml`, `signoff/fres_core.toml`), and the decks are back at the default iteration limits. The kit's own ngspice start-up file says that KLU does not work correctly for every simulation; every figure of this project from the CI run of commit 1c7ed16 on comes from KLU, and none of the runs above showed a difference beyond the solver's tolerance.
+
+The model bench's plant_tran deck at ss_3v0_105 still stopped at the EN edge with the sparse solver at pivrel 0.5 (plain ngspice on a copy of that deck). The deck held VC through a B source whose conductance stepped from 1 pS to 1 S when EN crossed half the supply, and at that instant the time step shrank to 6e-21 s. It now holds VC through 1 kOhm that turns on with a tanh of EN over about 0.1 V, and the same copy then ran to its end in 22 s.
 
 ## DC common-mode rejection short of its rows
 
