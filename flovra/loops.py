@@ -159,6 +159,9 @@ def deck(header, netlist, top, nets, paths, vdd, vcm, temp, group):
 .include {header}
 .include {netlist}
 .param vdd={vdd} vcm={vcm} rng=0 tc={temp}
+* ngspice's sparse solver with up to 500 Newton iterations: with KLU, the sign-off options' solver,
+* Newton, gmin and source stepping all failed on this probed netlist at tt_3v3_27 (doc/failures.md)
+.options sparse itl1=500 itl2=500
 {top}
 {HARNESS.read_text()}
 {START[0].read_text()}
