@@ -180,9 +180,12 @@ class Corner:
 
     def run(self, name, body, control, expect=(), header=None):
         """Write NAME.sp from the header, the netlist, the circuit and its control lines, run
-        ngspice and return its figures; a failed run or a missing figure stops the bench."""
+        ngspice and return its figures; a failed run or a missing figure stops the bench.
+        The block runs use ngspice's sparse solver rather than the sign-off options' KLU: ngspice 45
+        has no noise analysis with KLU, and with KLU the plant's coarse VC sweep at ss_3v0_m40 found
+        no operating point (CI run of commit 65c33e1). The transistor gain run keeps KLU."""
         deck = (f"Flovra model block run {name}\n.include {header or self.header}\n.include {self.netlist}\n"
-                f".param vdd={self.vdd} vcm={self.vcm} vd=0 rng=0\n.options gmin=1e-11\n{body}\n"
+                f".param vdd={self.vdd} vcm={self.vcm} vd=0 rng=0\n.options gmin=1e-11 sparse\n{body}\n"
                 f".control\nset num_threads=1\n{control}\necho \"{name}_done = 1\"\n.endc\n.end\n")
         path = self.folder / f"{name}.sp"
         path.write_text(deck)
@@ -457,13 +460,8 @@ def plant_wake(corner, vc_preset):
 
 # noise
 
-# ngspice 45 has no noise analysis with KLU, the sign-off options' solver: the noise decks use its
-# sparse solver
-SPARSE = ".options sparse\n"
-
-
 def opamp_noise(corner):
-    corner.run("opamp_noise", SPARSE + FOLLOWER.format(**corner.values()),
+    corner.run("opamp_noise", FOLLOWER.format(**corner.values()),
                "op\nnoise v(out) VCMS dec 10 100 10meg\nsetplot noise1\nwrite opamp_noise.raw inoise_spectrum")
     plot = corner.raw("opamp_noise.raw")
     return np.real(trace(plot, "frequency")), np.abs(trace(plot, "inoise_spectrum"))
@@ -472,7 +470,7 @@ def opamp_noise(corner):
 def plant_noise(corner, vc_balance):
     """The floating resistor's noise referred to the difference RA - RB: RB mirrors RA about vcm,
     so the input source carries half the difference, and the output is I(RA) - I(RB)."""
-    corner.run("plant_noise", SPARSE + PLANT.format(**plant_deck_values(corner, vc_balance)),
+    corner.run("plant_noise", PLANT.format(**plant_deck_values(corner, vc_balance)),
                "alter vrange dc = {}\nop\nnoise v(ira, irb) VRA dec 10 100 10meg\nsetplot noise1\n"
                "write plant_noise.raw inoise_spectrum".format(corner.vdd))
     plot = corner.raw("plant_noise.raw")
