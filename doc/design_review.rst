@@ -642,7 +642,7 @@ the worst over corners, common-mode ends and mismatch samples unless the row say
      - The gate levels' room was not checked with mismatch; the sum rests on 0.5 um rppds and on tail copies that must cancel.
      - review_vcn_room and review_vcp_floor take the gain rows' 20 samples.
      - gain
-     - VDD - VCN 0.208 V, VCP 0.196 V at the hot crossing (signoff sim of crossings/crossings.toml on commit 1300d5b)
+     - VDD - VCN 0.208 V, VCP 0.196 V at the hot crossing (signoff sim of crossings/crossings.toml on commits 1300d5b and 1c7ed16); at least 0.418 V and 0.194 V at the four sign-off corners (CI run of commit 7068b37)
      - closed
    * - L-3
      - medium

@@ -33,57 +33,60 @@ At enable, fres_ctrl runs a short start-up sequence before the servo may move: t
 
 ## Results
 
-The figures below come from the CI run of commit 480f488 on a clean clone with an empty HOME (2026-12-26, CI wall time 1597 s; signoff run of signoff/flovra.toml 1377 s). Each is the worst value over the corners tt_3v3_27, ss_3v0_m40, ss_3v0_105 and ff_3v6_105, both common-mode ends where the row asks, and 20 or 30 fixed-seed mismatch samples for gain, rejection and offset. The floating-resistor core is simulated from its extracted layout, the other blocks from their schematics. That run ended in SIGNOFF OPEN: every missed row is on `signoff/pending`, so nothing here is signed off. The missed rows are the range change while enabled (review_nw_range), the six rejection rows and the stretch row noise32. `doc/results.md` holds the same table with where each worst value occurred, and signoff/fres_core.toml, the drawn core on its own, ended in SIGNOFF PASS in the same run.
+The figures below come from the CI run of commit 7068b37 on a clean clone with an empty HOME (2026-12-27, CI wall time 1377 s; signoff run of signoff/flovra.toml 1143 s). Each is the worst value over the corners tt_3v3_27, ss_3v0_m40, ss_3v0_105 and ff_3v6_105, both common-mode ends where the row asks, and 20 or 30 fixed-seed mismatch samples for gain, rejection and offset. The floating-resistor core is simulated from its extracted layout, the other blocks from their schematics. That run ended in SIGNOFF OPEN: every missed row is on `signoff/pending`, so nothing here is signed off. The missed rows are the range change while enabled (review_nw_range), five rejection rows (cmrr32 and the four 1 MHz rows) and the stretch row noise32. `doc/results.md` holds the same table with where each worst value occurred, and signoff/fres_core.toml, the drawn core on its own, ended in SIGNOFF PASS in the same run.
 
 | Row | Worst value | Limit | State |
 |---|---|---|---|
-| function_tt | 0.06092 %FS | at most 3 %FS | met |
-| function | 0.4041 %FS | at most 3 %FS | met |
-| gain8 | 1.298 % | at least -3 and at most 3 % | met |
-| gain32 | 1.351 % | at least -3 and at most 3 % | met |
-| nonlin8 | 0.1432 %FS | at most 0.5 %FS | met |
-| nonlin32 | 0.01086 %FS | at most 0.5 %FS | met |
-| nonlin8_stretch | 0.1432 %FS | at most 0.2 %FS | met |
-| bw8 | 1.268 MHz | at least 1 MHz | met |
-| bw32 | 0.4 MHz | at least 0.25 MHz | met |
-| wake8 | 4.075 us | at most 5 us | met |
-| wake32 | 4.361 us | at most 5 us | met |
-| offset32 | 1.162 mV | at most 1.5 mV | met |
-| idd_active | 0.8612 mA | at most 1.7 mA | met |
-| idd_powerdown | 0.03122 uA | at most 2 uA | met |
+| function_tt | 0.08412 %FS | at most 3 %FS | met |
+| function | 0.1091 %FS | at most 3 %FS | met |
+| gain8 | 1.456 % | at least -3 and at most 3 % | met |
+| gain32 | 1.352 % | at least -3 and at most 3 % | met |
+| nonlin8 | 0.1627 %FS | at most 0.5 %FS | met |
+| nonlin32 | 0.01278 %FS | at most 0.5 %FS | met |
+| nonlin8_stretch | 0.1627 %FS | at most 0.2 %FS | met |
+| bw8 | 1.271 MHz | at least 1 MHz | met |
+| bw32 | 0.3998 MHz | at least 0.25 MHz | met |
+| wake8 | 3.352 us | at most 5 us | met |
+| wake32 | 3.774 us | at most 5 us | met |
+| offset32 | 1.163 mV | at most 1.5 mV | met |
+| idd_active | 0.8817 mA | at most 1.7 mA | met |
+| idd_powerdown | 0.03278 uA | at most 2 uA | met |
 | noise32 | 30.45 nV/rtHz | at most 25 nV/rtHz | missed (stretch) |
-| pm_a1 | 65.35 deg | at least 45 deg | met |
-| pm_a2 | 65.48 deg | at least 45 deg | met |
-| pm_a3 | 51.87 deg | at least 45 deg | met |
-| pm_servo | 52.93 deg | at least 45 deg | met |
+| pm_a1 | 65.95 deg | at least 45 deg | met |
+| pm_a2 | 66.09 deg | at least 45 deg | met |
+| pm_a3 | 51.86 deg | at least 45 deg | met |
+| pm_servo | 61.76 deg | at least 45 deg | met |
 | bias_startup | 0.1051 us | at most 1 us | met |
-| model_gain32 | -0.1825 % | at least -1 and at most 1 % | met |
+| model_gain32 | -0.1734 % | at least -1 and at most 1 % | met |
 | review_a1_open_loop | 104.4 dB | at least 86 dB | met |
-| review_servo_balance | -0.1293 mV | at least -0.3 and at most 0.3 mV | met |
-| review_well_bias8 | 136.1 mV | at most 200 mV | met |
-| review_well_bias32 | 111.2 mV | at most 200 mV | met |
+| review_servo_balance | -0.1286 mV | at least -0.3 and at most 0.3 mV | met |
+| review_vcn_room | 0.418 V | at least 0.2 V | met |
+| review_vcp_floor | 0.1945 V | at least 0.15 V | met |
+| review_well_bias8 | 120.8 mV | at most 200 mV | met |
+| review_well_bias32 | 110.9 mV | at most 200 mV | met |
 | review_pm_nullator | 60.28 deg | at least 45 deg | met |
-| review_pm_rt | 63.93 deg | at least 45 deg | met |
-| review_pm_nw_trim | 68.46 deg | at least 45 deg | met |
+| review_pm_rt | 65.16 deg | at least 45 deg | met |
+| review_pm_ref | 73.86 deg | at least 45 deg | met |
+| review_pm_nw_trim | 68.63 deg | at least 45 deg | met |
 | review_nw_tracking8 | 13.27 mV | at most 20 mV | met |
 | review_nw_tracking32 | 10.92 mV | at most 20 mV | met |
 | review_nw_over_vdd | 0 mV | at most 200 mV | met |
-| review_nw_range | 678.8 mV | at most 200 mV | missed |
-| review_parked_low | -0.2294 V | at least -0.3 V | met |
+| review_nw_range | 446.7 mV | at most 200 mV | missed |
+| review_parked_low | 0.4486 V | at least -0.3 V | met |
 | review_parked_high | 0 mV | at most 300 mV | met |
-| review_servo_crossover | 0.6093 MHz | at least 0.5 MHz | met |
-| review_rt_crossover | 1.924 MHz | at least 1.7 MHz | met |
-| cmrr8 | 76.65 dB | at least 80 dB | missed |
-| cmrr32 | 77.87 dB | at least 90 dB | missed |
-| cmrr_hf8 | 35.72 dB | at least 60 dB | missed |
-| cmrr_hf32 | 32.69 dB | at least 60 dB | missed |
-| psrr_hf8 | 38.64 dB | at least 40 dB | missed |
-| psrr_hf32 | 44.06 dB | at least 50 dB | missed |
-| review_wake_from_rails | 0.006051 us | at most 0.2 us | met |
-| review_wake_ramp8 | 3.781 us | at most 5 us | met |
-| review_wake_ramp32 | 4.071 us | at most 5 us | met |
-| review_ramp_well_bias8 | 166.2 mV | at most 200 mV | met |
-| review_ramp_well_bias32 | 175.5 mV | at most 200 mV | met |
+| review_servo_crossover | 0.5607 MHz | at least 0.5 MHz | met |
+| review_rt_crossover | 1.884 MHz | at least 1.7 MHz | met |
+| cmrr8 | 81.27 dB | at least 80 dB | met |
+| cmrr32 | 84.58 dB | at least 90 dB | missed |
+| cmrr_hf8 | 39.35 dB | at least 60 dB | missed |
+| cmrr_hf32 | 36.5 dB | at least 60 dB | missed |
+| psrr_hf8 | 38.76 dB | at least 40 dB | missed |
+| psrr_hf32 | 44.08 dB | at least 50 dB | missed |
+| review_wake_from_rails | 0.09959 us | at most 0.2 us | met |
+| review_wake_ramp8 | 3.147 us | at most 5 us | met |
+| review_wake_ramp32 | 3.602 us | at most 5 us | met |
+| review_ramp_well_bias8 | 177.1 mV | at most 200 mV | met |
+| review_ramp_well_bias32 | 181.4 mV | at most 200 mV | met |
 
 The rows named review_ are the project's own checks of the design review's cases (`doc/design_review.rst`).
 
@@ -91,6 +94,9 @@ The rows named review_ are the project's own checks of the design review's cases
 
 | Run | CI wall time | Signoff runs: wall | user | system | CPU |
 |---|---|---|---|---|---|
+| CI run of commit 7068b37 (servo levels referred to rppd, KLU solver) | 1377 s | 1344 s | 7935 s | 116 s | 8051 s (2.24 h) |
+| of which signoff/flovra.toml | | 1143 s | 7393 s | 112 s | 7505 s (2.08 h) |
+| of which signoff/fres_core.toml | | 201 s | 542 s | 4 s | 546 s (0.15 h) |
 | CI run of commit 480f488 (wake-up change, rejection rows, wider Rd) | 1597 s | 1571 s | 8887 s | 128 s | 9015 s (2.50 h) |
 | of which signoff/flovra.toml | | 1377 s | 8346 s | 125 s | 8470 s (2.35 h) |
 | of which signoff/fres_core.toml | | 194 s | 541 s | 4 s | 545 s (0.15 h) |
@@ -99,7 +105,7 @@ The rows named review_ are the project's own checks of the design review's cases
 | of which signoff/fres_core.toml | | 326 s | 888 s | 5 s | 893 s (0.25 h) |
 | CI run of commit b17bc25 (before) | 6331 s, then SIGNOFF FAIL | | 24302 s | 105 s | 24407 s (6.78 h), .ci/run as a whole |
 
-`make test` prints these figures for each signoff run and for all of them (`scripts/timed.py`: wall time, and the user and system time of signoff and every simulation it waited for), and .ci/run prints the CI wall time. Both runs were on this 8-core machine, each on a clean clone with an empty HOME. The run of commit ba28c9a shared the machine for its first 20 minutes with the last ngspice run of the one before it. The run of commit b17bc25 shared it throughout with the bench runs of this work, and its loops bench at ss_3v0_m40 (one ngspice thread) had not finished after its 60-minute time-out, so that run ended in SIGNOFF FAIL before signoff/fres_core.toml; its user and system time are those of .ci/run as a whole, read with /usr/bin/time. The 2.23 hours of CPU of the signoff runs are about 67 minutes on 2 cores, against CI's 120; the longest single run is now the model bench at about 8 minutes a corner, so no one run holds the end of CI back.
+`make test` prints these figures for each signoff run and for all of them (`scripts/timed.py`: wall time, and the user and system time of signoff and every simulation it waited for), and .ci/run prints the CI wall time. Each run was on this 8-core machine, on a clean clone with an empty HOME. The run of commit ba28c9a shared the machine for its first 20 minutes with the last ngspice run of the one before it. The run of commit b17bc25 shared it throughout with the bench runs of this work, and its loops bench at ss_3v0_m40 (one ngspice thread) had not finished after its 60-minute time-out, so that run ended in SIGNOFF FAIL before signoff/fres_core.toml; its user and system time are those of .ci/run as a whole, read with /usr/bin/time. The 2.24 hours of CPU of the signoff runs of commit 7068b37 are about 67 minutes on 2 cores, against CI's 120. Three CI runs before it did not pass: that of commit c515a27 (2886 s and 5.20 h of CPU for signoff/flovra.toml, a gain run cut off by its time-out and the model bench stopped at ss_3v0_105) that of commit 42ef3df (stopped after 25 minutes, its loop benches going through the transient operating point with KLU) and that of commit 65c33e1 (1562 s, SIGNOFF FAIL: the model bench's plant deck found no operating point with KLU at ss_3v0_m40); doc/failures.md, DC operating points took most of CI's time, gives both.
 
 Where the time went, from the run folders (first file to last, per bench, summed; on a shared machine these are wall times): in the run of commit b17bc25 gain 16,577 s over 164 runs, loops 6,276 s over 4 (one cut off by its time-out), wake_ramp 2,407, model 2,382, wake 1,260, supply 1,138, lin 1,133, the rest under 560 each; in the run of commit ba28c9a model 1,852, wake_ramp 1,845, wake 1,107, supply 1,043, gain 874, func 409, the four loop benches 223 together and the rest under 120 each. Almost all of the saving is the DC operating point: Newton now converges directly from the table in `benches/start.inc` (doc/failures.md, DC operating points took most of CI's time) instead of failing through gmin and source stepping to a 60 us transient, and ngspice's ac finds its operating point afresh for each of the loop benches' 40 analyses. The transient benches (wake_ramp, wake, supply, func) now take most of the time; their 5 ns step was left as it is, so that their figures do not move.
 
@@ -142,7 +148,7 @@ Each leaf block is a SPICE subcircuit in `cells/`, with the reason for each devi
 
 The benches in `benches/` are plain ngspice decks, one for each figure prefix of the limits (func, gain, lin, ac, wake, offset, supply, noise, startup) plus the review benches (among them wake_ramp, wake-up on a supply ramp). The gain bench also reads the common-mode and supply rejection in its mismatch runs, and `benches/rejection.toml` (not part of sign-off) splits those figures between the stages and runs rnet, A3 and the first-stage amplifiers on their own. The four loop benches are one command, `flovra/loops.py`, which cuts Tian probes into a run-time copy of the top level and of fres_ctrl; its argument picks the group of loops, so that signoff runs them side by side: loops (A1 and A2 in both modes, A3 and the servo, the locked margins), loops_null (both nullator loops), loops_rt (the PM sink loop) and loops_nw (the NW trim loop and the servo levels' reference loop), each in both ranges.
 
-The DC testbenches (gain, lin, ac, offset, noise), the loop benches and the model's gain run start ngspice's Newton iteration from `benches/start.inc`: every named node's settled voltage at each sign-off corner, common-mode end and range, as nodesets that follow the corner through vdd and the temperature (the deck reads ngspice's `$temp`), the common mode and the range. `scripts/gen_start.py` (`make start`) types it out from `benches/start.sp`. Where that start is off, as after a change to the cells until `make start` is run again, Newton fails and the decks go on to gmin and source stepping and a 60 us transient operating point, which end in the same place and only cost time. Every bench runs with ngspice's KLU solver (`klu` in the sign-off options of `signoff/flovra.toml`): with its default sparse solver Newton on the whole amplifier could circle within about 0.2 mV of the solution at OUT without meeting its tolerance, in some mismatch samples and from some starts (doc/failures.md, DC operating points took most of CI's time). Benches drive INP and INN through 50 Ohm, EN and RANGE with 2 ns edges and VREF through 100 Ohm, and load OUT with 10 pF and 100 kOhm to VREF. The wake_ramp testbench instead ties EN to the supply and ramps both from 0 V. Waveforms are reduced by `flovra/post.py`, whose measurement code in `flovra/measure.py` and `flovra/raw.py` has its own tests in `tests/`.
+The DC testbenches (gain, lin, ac, offset, noise), the loop benches and the model's gain run start ngspice's Newton iteration from `benches/start.inc`: every named node's settled voltage at each sign-off corner, common-mode end and range, as nodesets that follow the corner through vdd and the temperature (the deck reads ngspice's `$temp`), the common mode and the range. `scripts/gen_start.py` (`make start`) types it out from `benches/start.sp`. Where that start is off, as after a change to the cells until `make start` is run again, Newton fails and the decks go on to gmin and source stepping and a 60 us transient operating point, which end in the same place and only cost time. The benches run with ngspice's KLU solver (`klu` in the sign-off options of `signoff/flovra.toml`): with its default sparse solver Newton on the whole amplifier could circle within about 0.2 mV of the solution at OUT without meeting its tolerance, in some mismatch samples and from some starts. The noise decks (ngspice has no noise analysis with KLU) and the loop benches (where Newton failed with KLU on the probed netlist) set the sparse solver again (doc/failures.md, DC operating points took most of CI's time). Benches drive INP and INN through 50 Ohm, EN and RANGE with 2 ns edges and VREF through 100 Ohm, and load OUT with 10 pF and 100 kOhm to VREF. The wake_ramp testbench instead ties EN to the supply and ramps both from 0 V. Waveforms are reduced by `flovra/post.py`, whose measurement code in `flovra/measure.py` and `flovra/raw.py` has its own tests in `tests/`.
 
 ## Setting up and running
 

@@ -8,42 +8,41 @@ Flovra is a duty-cycled instrumentation amplifier on IHP SG13G2 for per-core cur
 
 | Parameter | Min | Typ | Max | Unit | Limit | Conditions | Source |
 |---|---|---|---|---|---|---|---|
-| Duty-cycled read, both ranges, worst error against nominal gain (typical) (`function_tt`) | 0.06092 | 0.06092 | 0.06092 | %FS | at most 3 | tt_3v3_27 | schematic with fres_core extracted |
-| Duty-cycled read, both ranges, worst error against nominal gain (`function`) | 0.06092 | 0.06092 | 0.4041 | %FS | at most 3 | every corner | schematic with fres_core extracted |
-| Gain error in the 8 V/V range (`gain8`) | -0.8757 | 0.1586 | 1.298 | % | at least -3 and at most 3 | every corner, vcm 1.1 and 1.4 V, 20 samples | schematic with fres_core extracted |
-| Gain error in the 32 V/V range (`gain32`) | -1.274 | 0.03259 | 1.351 | % | at least -3 and at most 3 | every corner, vcm 1.1 and 1.4 V, 20 samples | schematic with fres_core extracted |
-| Nonlinearity over +-100 mV input at gain 8 (`nonlin8`) | 0.02785 | 0.0634 | 0.1432 | %FS | at most 0.5 | every corner, vcm 1.1 and 1.4 V | schematic with fres_core extracted |
-| Nonlinearity over +-25 mV input at gain 32 (`nonlin32`) | 0.001468 | 0.006172 | 0.01086 | %FS | at most 0.5 | every corner, vcm 1.1 and 1.4 V | schematic with fres_core extracted |
-| -3 dB bandwidth at gain 8 (`bw8`) | 1.268 | 1.652 | 2.005 | MHz | at least 1 | every corner | schematic with fres_core extracted |
-| -3 dB bandwidth at gain 32 (`bw32`) | 0.4 | 0.5169 | 0.6186 | MHz | at least 0.25 | every corner | schematic with fres_core extracted |
-| Wake-up to 1% of final output, gain 8 (`wake8`) | 1.882 | 2.267 | 4.075 | us | at most 5 | every corner, vcm 1.1 and 1.4 V | schematic with fres_core extracted |
-| Wake-up to 1% of final output, gain 32 (`wake32`) | 1.951 | 2.542 | 4.361 | us | at most 5 | every corner, vcm 1.1 and 1.4 V | schematic with fres_core extracted |
-| Input-referred offset sigma at gain 32, before trim (`offset32`) | 1.162 | 1.162 | 1.162 | mV | at most 1.5 | tt_3v3_27, sigma of 30 samples | schematic with fres_core extracted |
-| Active supply current (`idd_active`) | 0.8612 | 0.8612 | 0.8612 | mA | at most 1.7 | tt_3v3_27 | schematic with fres_core extracted |
-| Powered-down supply current at 105 C (`idd_powerdown`) | 0.00731 | 0.01209 | 0.03122 | uA | at most 2 | every corner, temp 105 C | schematic with fres_core extracted |
-| Phase margin, first-stage amplifier A1, both ranges (`pm_a1`) | 65.35 | 95.49 | 114.4 | deg | at least 45 | every corner | schematic with fres_core extracted |
-| Phase margin, first-stage amplifier A2, both ranges (`pm_a2`) | 65.48 | 95.29 | 114.5 | deg | at least 45 | every corner | schematic with fres_core extracted |
-| Phase margin, difference stage A3 (`pm_a3`) | 51.87 | 57.32 | 63.78 | deg | at least 45 | every corner | schematic with fres_core extracted |
-| Phase margin, resistor servo loop, both ranges (`pm_servo`) | 52.93 | 53.9 | 74.43 | deg | at least 45 | every corner | schematic with fres_core extracted |
+| Duty-cycled read, both ranges, worst error against nominal gain (typical) (`function_tt`) | 0.08412 | 0.08412 | 0.08412 | %FS | at most 3 | tt_3v3_27 | schematic with fres_core extracted |
+| Duty-cycled read, both ranges, worst error against nominal gain (`function`) | 0.03432 | 0.08412 | 0.1091 | %FS | at most 3 | every corner | schematic with fres_core extracted |
+| Gain error in the 8 V/V range (`gain8`) | -0.883 | 0.2593 | 1.456 | % | at least -3 and at most 3 | every corner, vcm 1.1 and 1.4 V, 20 samples | schematic with fres_core extracted |
+| Gain error in the 32 V/V range (`gain32`) | -1.157 | 0.1591 | 1.352 | % | at least -3 and at most 3 | every corner, vcm 1.1 and 1.4 V, 20 samples | schematic with fres_core extracted |
+| Nonlinearity over +-100 mV input at gain 8 (`nonlin8`) | 0.01664 | 0.05558 | 0.1627 | %FS | at most 0.5 | every corner, vcm 1.1 and 1.4 V | schematic with fres_core extracted |
+| Nonlinearity over +-25 mV input at gain 32 (`nonlin32`) | 0.001091 | 0.005773 | 0.01278 | %FS | at most 0.5 | every corner, vcm 1.1 and 1.4 V | schematic with fres_core extracted |
+| -3 dB bandwidth at gain 8 (`bw8`) | 1.271 | 1.653 | 2.02 | MHz | at least 1 | every corner | schematic with fres_core extracted |
+| -3 dB bandwidth at gain 32 (`bw32`) | 0.3998 | 0.5168 | 0.6183 | MHz | at least 0.25 | every corner | schematic with fres_core extracted |
+| Wake-up to 1% of final output, gain 8 (`wake8`) | 1.916 | 2.345 | 3.352 | us | at most 5 | every corner, vcm 1.1 and 1.4 V | schematic with fres_core extracted |
+| Wake-up to 1% of final output, gain 32 (`wake32`) | 2.055 | 2.669 | 3.774 | us | at most 5 | every corner, vcm 1.1 and 1.4 V | schematic with fres_core extracted |
+| Input-referred offset sigma at gain 32, before trim (`offset32`) | 1.163 | 1.163 | 1.163 | mV | at most 1.5 | tt_3v3_27, sigma of 30 samples | schematic with fres_core extracted |
+| Active supply current (`idd_active`) | 0.8817 | 0.8817 | 0.8817 | mA | at most 1.7 | tt_3v3_27 | schematic with fres_core extracted |
+| Powered-down supply current at 105 C (`idd_powerdown`) | 0.007812 | 0.01279 | 0.03278 | uA | at most 2 | every corner, temp 105 C | schematic with fres_core extracted |
+| Phase margin, first-stage amplifier A1, both ranges (`pm_a1`) | 65.95 | 93.73 | 114.5 | deg | at least 45 | every corner | schematic with fres_core extracted |
+| Phase margin, first-stage amplifier A2, both ranges (`pm_a2`) | 66.09 | 93.53 | 114.5 | deg | at least 45 | every corner | schematic with fres_core extracted |
+| Phase margin, difference stage A3 (`pm_a3`) | 51.86 | 57.32 | 63.78 | deg | at least 45 | every corner | schematic with fres_core extracted |
+| Phase margin, resistor servo loop, both ranges (`pm_servo`) | 61.76 | 64.28 | 73.99 | deg | at least 45 | every corner | schematic with fres_core extracted |
 | Bias start-up to 90% of its current, from enable and from a slow supply ramp (`bias_startup`) | 0.0729 | 0.08054 | 0.1051 | us | at most 1 | every corner | schematic with fres_core extracted |
-| Model gain against transistor gain, 32 V/V range (`model_gain32`) | -0.1825 | -0.1621 | -0.1568 | % | at least -1 and at most 1 | every corner | model |
+| Model gain against transistor gain, 32 V/V range (`model_gain32`) | -0.1734 | -0.1622 | -0.1565 | % | at least -1 and at most 1 | every corner | model |
 
 Minimum and maximum are taken over every corner, common mode and sample of a row, and typical is the mean of its values at tt_3v3_27. The corners are tt_3v3_27 (tt, 3.3 V, 27 C), ss_3v0_m40 (ss, 3 V, -40 C), ss_3v0_105 (ss, 3 V, 105 C), ff_3v6_105 (ff, 3.6 V, 105 C). Only the specification's binding rows that were met are listed here.
 
-Run: CI run of commit 480f488. That run ended in SIGNOFF OPEN.
+Run: CI run of commit 7068b37. That run ended in SIGNOFF OPEN.
 
 Notes of the run's spec check:
 
 - function_tt: the whole amplifier is first held at the typical corner alone
 - opamp, fres_nullator, fres_ctrl, servo_amp, rnet and 1 more: simulated from the SPICE netlist, with no layout extracted
-- stretch row nonlin8_stretch, met on the schematic: 0.143243 %FS (at most 0.2) at ss_3v0_105 vcm=1.1; 8 values from 0.027847 to 0.14324
+- stretch row nonlin8_stretch, met on the schematic: 0.162663 %FS (at most 0.2) at ss_3v0_m40 vcm=1.1; 8 values from 0.016644 to 0.16266
 - idd_active: the specification states the active current at the typical corner
-- stretch row noise32, missed on the schematic: 30.4495 nV/rtHz (at most 25) at ss_3v0_105; 4 values from 21.939 to 30.45, 2 outside
+- stretch row noise32, missed on the schematic: 30.4467 nV/rtHz (at most 25) at ss_3v0_105; 4 values from 21.94 to 30.447, 2 outside
 - opamp, servo_amp, fres_nullator, fres_ctrl, rnet and 1 more: simulated from the SPICE netlist, with no layout extracted
 - bias: simulated from the SPICE netlist, with no layout extracted
 - review_wake_from_rails: a power-down pull check; the wake rows cover the corners
-- bench gain: an operating point converged only by ngspice's transient fallback, so a node may float or be unsettled
-- bench offset: an operating point converged only by ngspice's transient fallback, so a node may float or be unsettled
+- bench noise: an operating point converged only by ngspice's transient fallback, so a node may float or be unsettled
 - the project's own commands, whose figures are taken as printed: loops, model, loops_null, loops_rt, loops_nw
 
 ## Rejection
@@ -52,18 +51,18 @@ Common-mode and supply rejection are input-referred: the output's response to a 
 
 | Parameter | Min | Typ | Max | Unit | Limit | Conditions | State |
 |---|---|---|---|---|---|---|---|
-| DC common-mode rejection over 1.1 to 1.4 V, gain 8 (`cmrr8`) | 76.65 | 92.5 | 141.6 | dB | at least 80 | every corner, vcm 1.1 and 1.4 V, 20 samples | missed |
-| DC common-mode rejection over 1.1 to 1.4 V, gain 32 (`cmrr32`) | 77.87 | 99.48 | 132.3 | dB | at least 90 | every corner, vcm 1.1 and 1.4 V, 20 samples | missed |
-| Common-mode rejection at 1 MHz, gain 8 (`cmrr_hf8`) | 35.72 | 60.14 | 79.9 | dB | at least 60 | every corner, vcm 1.1 and 1.4 V, 20 samples | missed |
-| Common-mode rejection at 1 MHz, gain 32 (`cmrr_hf32`) | 32.69 | 57.67 | 81.38 | dB | at least 60 | every corner, vcm 1.1 and 1.4 V, 20 samples | missed |
-| Supply rejection at 1 MHz, gain 8 (`psrr_hf8`) | 38.64 | 42.52 | 45.02 | dB | at least 40 | every corner, vcm 1.1 and 1.4 V, 20 samples | missed |
-| Supply rejection at 1 MHz, gain 32 (`psrr_hf32`) | 44.06 | 49.4 | 54.37 | dB | at least 50 | every corner, vcm 1.1 and 1.4 V, 20 samples | missed |
+| DC common-mode rejection over 1.1 to 1.4 V, gain 8 (`cmrr8`) | 81.27 | 90.24 | 119.1 | dB | at least 80 | every corner, vcm 1.1 and 1.4 V, 20 samples | met |
+| DC common-mode rejection over 1.1 to 1.4 V, gain 32 (`cmrr32`) | 84.58 | 100.1 | 123.5 | dB | at least 90 | every corner, vcm 1.1 and 1.4 V, 20 samples | missed |
+| Common-mode rejection at 1 MHz, gain 8 (`cmrr_hf8`) | 39.35 | 58.47 | 78.36 | dB | at least 60 | every corner, vcm 1.1 and 1.4 V, 20 samples | missed |
+| Common-mode rejection at 1 MHz, gain 32 (`cmrr_hf32`) | 36.5 | 54.3 | 78.72 | dB | at least 60 | every corner, vcm 1.1 and 1.4 V, 20 samples | missed |
+| Supply rejection at 1 MHz, gain 8 (`psrr_hf8`) | 38.76 | 42.52 | 45.33 | dB | at least 40 | every corner, vcm 1.1 and 1.4 V, 20 samples | missed |
+| Supply rejection at 1 MHz, gain 32 (`psrr_hf32`) | 44.08 | 49.34 | 54.3 | dB | at least 50 | every corner, vcm 1.1 and 1.4 V, 20 samples | missed |
 
 The VREF pin carries the reference leg of the difference stage, (V1 - VREF) / 80 kOhm, where V1 is the input common mode plus half the output swing. With VREF at 1.2 V that is -6.25 to +7.50 uA (out of the pin when positive) over 1.1 to 1.4 V and full scale, plus the current of any load that returns to VREF, such as the testbenches' 100 kOhm from OUT.
 
 Read OUT against the VREF pin, as the rows do. Read against the reference at its source, the source impedance moves the pin with the common mode and counts as common-mode error. The testbenches' 100 Ohm alone then reads 76.12 dB at gain 8 and 88.16 dB at gain 32. A reference that must not cost rejection needs at most 6 Ohm up to 1 MHz, whose own error reads 100.6 and 112.6 dB.
 
-Run: CI run of commit 480f488.
+Run: CI run of commit 7068b37.
 
 ## Pins
 
@@ -90,7 +89,7 @@ On supply ramps of 10 us or faster with EN tied to VDD the sequence keeps every 
 
 RANGE high switches section B of the gain resistor in beside section A by releasing its gates onto the same control voltages, so both ranges run at the same overdrive. RANGE low parks section B's gates and loads the control voltages with a matched dummy array instead, so the servo loop has the same crossover in both ranges.
 
-RANGE should be set while EN is low. A change while enabled moves the n-well node NW by 678.81 mV in this run (`review_nw_range`, limit at most 200 mV), which is an open row.
+RANGE should be set while EN is low. A change while enabled moves the n-well node NW by 446.7 mV in this run (`review_nw_range`, limit at most 200 mV), which is an open row.
 
 ### Wake-up
 
@@ -100,29 +99,29 @@ The wake-up time runs from the EN edge until OUT stays within 1 % of its final v
 
 Flovra is meant to be enabled for each read and powered down in between. A read sets RANGE, raises EN, waits for the wake-up time, lets the ADC sample OUT against VREF and then drops EN.
 
-Start the ADC conversion no sooner than 4.361 us after EN rises. That is the longest wake-up over every corner and common-mode end in this run (4.075 us at gain 8 and 4.361 us at gain 32). At tt_3v3_27 the model gives 2.085 us at gain 8 and 2.086 us at gain 32. EN must stay high until the ADC has finished sampling.
+Start the ADC conversion no sooner than 3.774 us after EN rises. That is the longest wake-up over every corner and common-mode end in this run (3.352 us at gain 8 and 3.774 us at gain 32). At tt_3v3_27 the model gives 2.434 us at gain 8 and 2.435 us at gain 32. EN must stay high until the ADC has finished sampling.
 
-The average supply current follows from the read rate. The model builds it from the active current (0.8608 mA), the power-down current (0.006439 uA), the charge drawn at enable above the active current (-0.0294 nC; negative where the blocks draw less than their active current while they start) and the charge drawn after EN falls above the power-down current (-0.0008892 nC). Each read keeps EN high for the model's wake-up at gain 32 and a 1 us sampling window. At tt_3v3_27 it gives:
+The average supply current follows from the read rate. The model builds it from the active current (0.8812 mA), the power-down current (0.007229 uA), the charge drawn at enable above the active current (-0.05041 nC; negative where the blocks draw less than their active current while they start) and the charge drawn after EN falls above the power-down current (-0.001472 nC). Each read keeps EN high for the model's wake-up at gain 32 and a 1 us sampling window. At tt_3v3_27 it gives:
 
 | Reads per second | Average current (uA) |
 |---|---|
-| 1 | 0.009065 |
-| 10 | 0.03271 |
-| 100 | 0.2691 |
-| 1000 | 2.633 |
-| 10000 | 26.27 |
-| 100000 | 262.6 |
-| 324044 (continuous) | 860.8 |
+| 1 | 0.0102 |
+| 10 | 0.03698 |
+| 100 | 0.3047 |
+| 1000 | 2.982 |
+| 10000 | 29.76 |
+| 100000 | 297.5 |
+| 291106 (continuous) | 881.2 |
 
-Source: model at tt_3v3_27. Run: CI run of commit 480f488.
+Source: model at tt_3v3_27. Run: CI run of commit 7068b37.
 
 ![Wake-up waveform](datasheet/wake.png)
 
-*Figure 1. OUT after EN rises at tt_3v3_27 and ss_3v0_m40, from the wake testbench at each common-mode end. Dots mark the wake-up time of the row, within 1 % of the final output. Run: CI run of commit 480f488.*
+*Figure 1. OUT after EN rises at tt_3v3_27 and ss_3v0_m40, from the wake testbench at each common-mode end. Dots mark the wake-up time of the row, within 1 % of the final output. Run: CI run of commit 7068b37.*
 
 ![Average current against read rate](datasheet/current_vs_rate.png)
 
-*Figure 2. Average supply current against read rate from the model at each corner, from 1 read/s to continuous operation. Run: CI run of commit 480f488.*
+*Figure 2. Average supply current against read rate from the model at each corner, from 1 read/s to continuous operation. Run: CI run of commit 7068b37.*
 
 ## Open rows
 
@@ -130,34 +129,33 @@ These rows were missed or not measured in the run, stretch rows included. Stretc
 
 | Row | About | Figure | Where | Limit | State |
 |---|---|---|---|---|---|
-| `noise32` | Input noise density at 100 kHz, gain 32 | 30.45 nV/rtHz | ss_3v0_105 | at most 25 nV/rtHz | missed (stretch) |
-| `review_nw_range` | Largest NW move at a range change, gain 32 to 8 and back | 678.81 mV | ff_3v6_105 | at most 200 mV | missed |
-| `cmrr8` | DC common-mode rejection over 1.1 to 1.4 V, gain 8 | 76.654 dB | ff_3v6_105 vcm=1.1 sample 4 | at least 80 dB | missed |
-| `cmrr32` | DC common-mode rejection over 1.1 to 1.4 V, gain 32 | 77.874 dB | ff_3v6_105 vcm=1.1 sample 4 | at least 90 dB | missed |
-| `cmrr_hf8` | Common-mode rejection at 1 MHz, gain 8 | 35.721 dB | ss_3v0_m40 vcm=1.4 sample 4 | at least 60 dB | missed |
-| `cmrr_hf32` | Common-mode rejection at 1 MHz, gain 32 | 32.689 dB | ss_3v0_m40 vcm=1.4 sample 4 | at least 60 dB | missed |
-| `psrr_hf8` | Supply rejection at 1 MHz, gain 8 | 38.642 dB | ss_3v0_105 vcm=1.4 sample 4 | at least 40 dB | missed |
-| `psrr_hf32` | Supply rejection at 1 MHz, gain 32 | 44.056 dB | ss_3v0_105 vcm=1.4 sample 14 | at least 50 dB | missed |
+| `noise32` | Input noise density at 100 kHz, gain 32 | 30.447 nV/rtHz | ss_3v0_105 | at most 25 nV/rtHz | missed (stretch) |
+| `review_nw_range` | Largest NW move at a range change, gain 32 to 8 and back | 446.7 mV | ss_3v0_m40 | at most 200 mV | missed |
+| `cmrr32` | DC common-mode rejection over 1.1 to 1.4 V, gain 32 | 84.577 dB | ss_3v0_m40 vcm=1.1 sample 17 | at least 90 dB | missed |
+| `cmrr_hf8` | Common-mode rejection at 1 MHz, gain 8 | 39.353 dB | ss_3v0_m40 vcm=1.4 sample 4 | at least 60 dB | missed |
+| `cmrr_hf32` | Common-mode rejection at 1 MHz, gain 32 | 36.504 dB | ss_3v0_m40 vcm=1.4 sample 4 | at least 60 dB | missed |
+| `psrr_hf8` | Supply rejection at 1 MHz, gain 8 | 38.761 dB | ss_3v0_105 vcm=1.1 sample 4 | at least 40 dB | missed |
+| `psrr_hf32` | Supply rejection at 1 MHz, gain 32 | 44.08 dB | ss_3v0_105 vcm=1.4 sample 5 | at least 50 dB | missed |
 
-Run: CI run of commit 480f488.
+Run: CI run of commit 7068b37.
 
 ## Typical characteristics
 
 ![Gain error against common mode](datasheet/gain_vs_vcm.png)
 
-*Figure 3. Gain error against input common mode at each corner. Lines are the model. Points are the transistor gain rows at vcm 1.1 and 1.4 V, the mean of the mismatch samples with bars to their least and greatest. Run: CI run of commit 480f488.*
+*Figure 3. Gain error against input common mode at each corner. Lines are the model. Points are the transistor gain rows at vcm 1.1 and 1.4 V, the mean of the mismatch samples with bars to their least and greatest. Run: CI run of commit 7068b37.*
 
 ![Nonlinearity against input](datasheet/nonlinearity.png)
 
-*Figure 4. Deviation from the best straight line against differential input, as a share of the 0.8 V full-scale output, from the model at each corner, at the common-mode end (1.1 or 1.4 V) where the model's nonlinearity is larger. The table's model figure is the mean of both ends, as the rows are read at both. Run: CI run of commit 480f488.*
+*Figure 4. Deviation from the best straight line against differential input, as a share of the 0.8 V full-scale output, from the model at each corner, at the common-mode end (1.1 or 1.4 V) where the model's nonlinearity is larger. The table's model figure is the mean of both ends, as the rows are read at both. Run: CI run of commit 7068b37.*
 
 ![Input noise density](datasheet/noise.png)
 
-*Figure 5. Input-referred noise density from the model at each corner. Dots are the noise32 row (.noise at 100 kHz, gain 32) from the transistors. Run: CI run of commit 480f488.*
+*Figure 5. Input-referred noise density from the model at each corner. Dots are the noise32 row (.noise at 100 kHz, gain 32) from the transistors. Run: CI run of commit 7068b37.*
 
 ![Loop gains](datasheet/loops.png)
 
-*Figure 6. Loop gain of the first-stage amplifiers A1 and A2 (differential mode), the difference stage A3 and the resistor servo at tt_3v3_27, from the Tian probes of the loops testbench. Phase margins are in the legend. Run: CI run of commit 480f488.*
+*Figure 6. Loop gain of the first-stage amplifiers A1 and A2 (differential mode), the difference stage A3 and the resistor servo at tt_3v3_27, from the Tian probes of the loops testbench. Phase margins are in the legend. Run: CI run of commit 7068b37.*
 
 ## Model against transistors
 
@@ -165,32 +163,29 @@ The behavioural model (flovra/model.py) takes its parameters from block runs at 
 
 | Figure | tt_3v3_27 | ss_3v0_m40 | ss_3v0_105 | ff_3v6_105 |
 |---|---|---|---|---|
-| gain8 | 8.005 | 8.014 | 7.993 | 7.976 |
-| gain32 | 32 | 32.02 | 31.94 | 31.84 |
-| gain8_err_pct | 0.05932 | 0.1772 | -0.08773 | -0.2975 |
-| gain32_err_pct | -0.001835 | 0.0548 | -0.1983 | -0.5095 |
-| nonlin8_pct_fs | 0.06626 | 0.04958 | 0.08967 | 0.07075 |
-| nonlin32_pct_fs | 0.006511 | 0.004848 | 0.006783 | 0.01139 |
-| offset_sigma_mv | 1.222 | 1.146 | 1.273 | 1.322 |
-| noise_100k_nv | 25.02 | 22.16 | 30.75 | 27.46 |
-| wake8_us | 2.085 | 3.198 | 3.426 | 2.338 |
-| wake32_us | 2.086 | 3.199 | 3.437 | 2.346 |
-| idd_active_ma | 0.8608 | 0.6332 | 0.9186 | 1.242 |
-| idd_powerdown_ua | 0.006439 | 0.005418 | 0.01063 | 0.03255 |
-| q_enable_nc | -0.0294 | -0.1722 | -0.1824 | -0.1409 |
-| q_powerdown_nc | -0.0008892 | -0.004506 | 0.004348 | 0.006352 |
-| gain 32 on the whole amplifier | 32.05 | 32.07 | 31.99 | 31.9 |
-| model against it, % (`model_gain32`) | -0.1621 | -0.1568 | -0.1574 | -0.1825 |
+| gain8 | 8.007 | 8.009 | 8.001 | 8.001 |
+| gain32 | 32.01 | 32.01 | 31.99 | 31.98 |
+| gain8_err_pct | 0.08934 | 0.1176 | 0.01372 | 0.0181 |
+| gain32_err_pct | 0.03857 | 0.02843 | -0.03784 | -0.0662 |
+| nonlin8_pct_fs | 0.05862 | 0.132 | 0.03214 | 0.0231 |
+| nonlin32_pct_fs | 0.0061 | 0.01047 | 0.002826 | 0.0009541 |
+| offset_sigma_mv | 1.22 | 1.143 | 1.272 | 1.322 |
+| noise_100k_nv | 25.01 | 22.16 | 30.74 | 27.45 |
+| wake8_us | 2.434 | 2.92 | 3.293 | 2.285 |
+| wake32_us | 2.435 | 2.919 | 3.298 | 2.288 |
+| idd_active_ma | 0.8812 | 0.6526 | 0.9383 | 1.269 |
+| idd_powerdown_ua | 0.007229 | 0.006037 | 0.01144 | 0.03409 |
+| q_enable_nc | -0.05041 | -0.1961 | -0.2037 | -0.1661 |
+| q_powerdown_nc | -0.001472 | -0.002094 | 0.001526 | 0.0008474 |
+| gain 32 on the whole amplifier | 32.06 | 32.06 | 32.04 | 32.03 |
+| model against it, % (`model_gain32`) | -0.1622 | -0.1565 | -0.1577 | -0.1734 |
 
 It is then held against the transistor rows at each corner, taking the mean of a row's values there over common mode and samples. The gain row's error is turned into a gain for this. Rows run at another temperature or supply than the corner's own are not compared.
 
 These figures differ by more than a fifth:
 
-- ss_3v0_m40, wake-up at gain 32: model 3.199 us, `wake32` 4.062 us (-21 %)
-- ss_3v0_105, nonlinearity at gain 32: model 0.006783 %FS, `nonlin32` 0.009948 %FS (-32 %)
-- ss_3v0_105, wake-up at gain 8: model 3.426 us, `wake8` 2.714 us (+26 %)
-- ss_3v0_105, power-down current: model 0.01063 uA, `idd_powerdown` 0.00731 uA (+45 %)
-- ff_3v6_105, nonlinearity at gain 32: model 0.01139 %FS, `nonlin32` 0.004512 %FS (+152 %)
+- ss_3v0_m40, wake-up at gain 32: model 2.919 us, `wake32` 3.703 us (-21 %)
+- ss_3v0_105, power-down current: model 0.01144 uA, `idd_powerdown` 0.007812 uA (+46 %)
 
 These were not compared, having no transistor figure at the model's conditions:
 
@@ -198,10 +193,10 @@ These were not compared, having no transistor figure at the model's conditions:
 - offset sigma at gain 32 at ss_3v0_m40, ss_3v0_105, ff_3v6_105
 - active current at ss_3v0_m40, ss_3v0_105, ff_3v6_105
 
-Run: CI run of commit 480f488.
+Run: CI run of commit 7068b37.
 
 ## Drawn core
 
 ![Drawn floating-resistor core](datasheet/fres_core_layout.png)
 
-*Figure 7. The drawn floating-resistor core (fres_core) as pictured by make layout, copied from the checkout that made this datasheet. Run: CI run of commit 480f488.*
+*Figure 7. The drawn floating-resistor core (fres_core) as pictured by make layout, copied from the checkout that made this datasheet. Run: CI run of commit 7068b37.*

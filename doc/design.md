@@ -130,14 +130,14 @@ EN high starts the bias reference. The servo must not move until the plant it co
 
 Until RUN, Q is held at RT and servo_amp is a follower of a preset level, so VC waits near its final level and the Miller capacitor already holds its running charge. Q is held at RT rather than at P so that the replica's p+ stays 100 mV lower while the replica is still on its way.
 
-The preset must follow the corner, because the settled VC does (1.84 V at ss_3v0_m40, vcm 1.4, up to 2.36 V at ff_3v6_105, vcm 1.1, in the operating points above). It is 5 uA copied from the bias reference into an rppd. The reference is a beta multiplier on rppd, so its current goes as 1/(beta R^2) and the preset as 1/(beta R), which is how the overdrive goes that gives a unit pair a conductance fixed against rppd. Set to 0.83 V at tt_3v3_27, it brings VC close to its settled level at every sign-off corner. The model bench reads both at vcm 1.25 V, gain 8 (CI run of commit 480f488):
+The preset must follow the corner, because the settled VC does (1.84 V at ss_3v0_m40, vcm 1.4, up to 2.36 V at ff_3v6_105, vcm 1.1, in the operating points above). It is 5 uA copied from the bias reference into an rppd. The reference is a beta multiplier on rppd, so its current goes as 1/(beta R^2) and the preset as 1/(beta R), which is how the overdrive goes that gives a unit pair a conductance fixed against rppd. Set to 0.83 V at tt_3v3_27, it brings VC close to its settled level at every sign-off corner. The model bench reads both at vcm 1.25 V, gain 8 (CI run of commit 7068b37):
 
 | Corner | VC held until RUN | VC at the servo's balance | Difference |
 |---|---|---|---|
-| tt_3v3_27 | 2.110 V | 2.124 V | -14 mV |
-| ss_3v0_m40 | 1.956 V | 1.924 V | +32 mV |
-| ss_3v0_105 | 2.333 V | 2.453 V | -120 mV |
-| ff_3v6_105 | 2.408 V | 2.494 V | -86 mV |
+| tt_3v3_27 | 2.013 V | 2.025 V | -12 mV |
+| ss_3v0_m40 | 1.876 V | 1.871 V | +5 mV |
+| ss_3v0_105 | 2.219 V | 2.321 V | -102 mV |
+| ff_3v6_105 | 2.283 V | 2.348 V | -64 mV |
 
  An earlier preset, the second stage as a diode, sat near 2.1 V at every corner. At ff_3v6_105 it left the replica's PMOS off at RUN, and Q charged to 0.5 V over NW before the servo caught up (Design failures, "Well bias at wake-up").
 
@@ -153,7 +153,7 @@ The sequence was run at tt_3v3_27 at gain 8 with +18.75 mV across the inputs, vc
 | OUT settled | 2.124 us | | | |
 | Settled, before the RANGE edge | | 2.025 V | 2.435 V | 0.236 V |
 
-At RUN the preset leaves VC 55 mV below its final level, and the servo closes that gap while the first stage settles. The wake rows judge the same event at every corner with the wake testbench, which keeps its own definition of the settled output. The CI run of commit 480f488 gave at most 4.08 us at gain 8 and 4.36 us at gain 32 (both at ss_3v0_m40, vcm 1.4) against the 5 us limit, and a forward bias of a unit p+ node over NW of at most 136 mV (review_well_bias8, ss_3v0_m40, vcm 1.1) against 200 mV. On the supply ramps the same run gave at most 4.07 us (review_wake_ramp32) and 176 mV (review_ramp_well_bias32, ss_3v0_105, vcm 1.4).
+At RUN the preset leaves VC 55 mV below its final level, and the servo closes that gap while the first stage settles. The wake rows judge the same event at every corner with the wake testbench, which keeps its own definition of the settled output. The CI run of commit 7068b37 gave at most 3.35 us at gain 8 and 3.77 us at gain 32 (both at ss_3v0_m40, vcm 1.4) against the 5 us limit, and a forward bias of a unit p+ node over NW of at most 121 mV (review_well_bias8, ss_3v0_m40, vcm 1.1) against 200 mV. On the supply ramps the same run gave at most 3.60 us (review_wake_ramp32, ss_3v0_m40, vcm 1.4) and 181 mV (review_ramp_well_bias32, ss_3v0_105, vcm 1.1). Before the levels were referred to rppd, the CI run of commit 480f488 gave 4.08 and 4.36 us, 136 mV, 4.07 us and 176 mV.
 
 ### Supply ramp
 
@@ -163,7 +163,7 @@ A fixed delay alone releases RUN far too early on the slow ramp (1.53 V at ss_3v
 
 fres_ctrl therefore holds the RUN ramp at zero while VCN is out of reach. A small copy of the VCN follower runs from the same kind of source, its gate at reach_level (4.4 uA of bias current in an rppd, 1.3 V at ss_3v0_m40 and 2.0 V at ff_3v6_105), and when its current falls below a quarter of its nominal 0.2 uA the ramp is reset. A second hold does the same while a copy of an RT pair input, its gate at VREF, has no room under VDD, because until then the PM sink cannot hold the bridge. The holds act only while RUN is low. Once the servo runs, its own overshoot often takes VCN to the rail for a moment, and that must not stop the servo again. Note that reach_level does not follow the level that VCN will settle at, so at ss_3v0_m40 the copy comes into reach before VCN could (design review case L-1). The ramp rows below judge the result.
 
-The figures below are from the wake_ramp testbench in the CI run of commit c515a27, without mismatch. Each time is the worse of the two ramps, and the last column is the supply at which RUN rose on the 10 us ramp (gain 8).
+The figures below are from the wake_ramp testbench in the CI run of commit 7068b37, without mismatch (the CI run of commit c515a27, with ngspice's default solver, gave the same to the digits shown). Each time is the worse of the two ramps, and the last column is the supply at which RUN rose on the 10 us ramp (gain 8).
 
 | Corner | vcm | Gain 8 | Gain 32 | RUN at |
 |---|---|---|---|---|
@@ -225,6 +225,8 @@ The other corners and common-mode ends were run after the change only:
 | psrr_hf32 | 45.72 (17) dB | 44.52 (3) dB | 44.23 (3) dB | 51.23 (5) dB | 50.53 (17) dB |
 
 The CI run of commit 480f488, on the final cells, gave 76.65 dB for cmrr8 and 77.87 dB for cmrr32 (ff_3v6_105, vcm 1.1, sample 4), 35.72 and 32.69 dB for the 1 MHz common-mode rows (ss_3v0_m40, vcm 1.4, sample 4) and 38.64 and 44.06 dB for the 1 MHz supply rows (ss_3v0_105, vcm 1.4). All six rows are still missed after the change, psrr_hf8 only at the slow corners. The worst samples are 77.54 dB for cmrr8 and 78.96 dB for cmrr32 (ff_3v6_105, vcm 1.1), 35.89 and 33.10 dB for the 1 MHz common-mode rows (ss_3v0_m40, vcm 1.4), and 38.71 and 44.23 dB for the 1 MHz supply rows (ss_3v0_105, vcm 1.4). The runs were `signoff sim signoff/flovra.toml gain --corner tt_3v3_27 --at vcm=1.1 --samples 20 -j 2` and the same with the other corners and common modes. Without mismatch (the same runs, after the change) the DC rows read 114 to 146 dB, cmrr_hf8 64.7 to 70.9 dB, cmrr_hf32 71.6 to 106 dB, psrr_hf8 39.5 to 44.5 dB and psrr_hf32 45.2 to 52.0 dB. psrr_hf8 therefore misses at ss_3v0_105 and psrr_hf32 at both slow corners even without mismatch.
+
+The CI run of commit 7068b37, with the servo levels referred to rppd and ngspice's KLU solver, gave cmrr8 at least 81.27 dB (ss_3v0_m40, vcm 1.1, sample 12), which meets its row, cmrr32 84.58 dB (ss_3v0_m40, vcm 1.1, sample 17), 39.35 and 36.50 dB for the 1 MHz common-mode rows (ss_3v0_m40, vcm 1.4, sample 4) and 38.76 and 44.08 dB for the 1 MHz supply rows (ss_3v0_105). The DC figures above, from ngspice's default solver, came from two operating points that Newton left anywhere within its tolerance of about 0.1 mV on OUT, against a step of 0.24 mV at 80 dB and gain 8, so part of their difference from the present ones is the solver's and not the circuit's (doc/failures.md, "DC operating points took most of CI's time").
 
 Unless stated otherwise the block and split figures below are at tt_3v3_27, vcm 1.1.
 
