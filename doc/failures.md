@@ -274,7 +274,7 @@ The fix is a table of starts. benches/start.sp finds the operating point in both
 
 The new level reference of commit 1300d5b brought the fallback back. With a fresh table, the gain testbench at ss_3v0_105 with 20 samples needed the transient operating point in 11 of 42 runs and took 4.7 minutes on 8 cores. There every fallback was in the common-mode sweep (`dc VCMS`), at its first point, although an `op` at the very same point just before it converged directly (a copy of the deck, samples 1 and 2 at vcm 1.1). The common-mode rejection only needs the two ends, so the testbench now takes the second end as an operating point of its own after `alterparam vcm` and a reset, which picks up that end's start. At ss_3v0_105 the 42 runs then converged directly in 1.3 minutes, and cmrr8 and cmrr32 moved by at most 0.3 dB.
 
-At tt_3v3_27 the operating points from the table still failed in mismatch samples, at any of the four starts of a run. In sample 2 at vcm 1.1 (plain ngspice on a copy of the deck) Newton converged in 5 s from the sample's own operating point as nodesets, and failed from the table, whose nodes were at most 59 mV off. Putting any one of several groups back at the sample's values (the level reference, the levels, the servo amplifier, the first stage, NW) was enough, and so was leaving the reference's drain node ref_y or VC without a nodeset. With both left free, 7 of 21 runs at tt_3v3_27, vcm 1.1, still fell back, each taking about 100 s against 22 s, and at ss_3v0_m40 a free VC made the first operating point at gain 32 after the sweep fail in every sample that was run (8 of 8), so no node is left free. What the starts lacked was iterations. With itl1 and itl2 at 500 instead of 100 and 50, samples 1 to 8 at tt_3v3_27, vcm 1.1, all converged directly, against 3 of 8 falling back with the defaults, and the gain figures agreed to 0.01 % (signoff sim of copies of gain on the cells of commit e9abccf). Every testbench that starts from the table now sets both. With the full table and 500 iterations, gain at the four sign-off corners (signoff sim, 158 of the 164 runs finished before it was stopped) fell back in 4 runs, all at tt_3v3_27 (samples 17 and 18 at both common-mode ends).
+At tt_3v3_27 the operating points from the table still failed in mismatch samples, at any of the four starts of a run. In sample 2 at vcm 1.1 (plain ngspice on a copy of the deck) Newton converged in 5 s from the sample's own operating point as nodesets, and failed from the table, whose nodes were at most 59 mV off. Putting any one of several groups back at the sample's values (the level reference, the levels, the servo amplifier, the first stage, NW) was enough, and so was leaving the reference's drain node ref_y or VC without a nodeset. With both left free, 7 of 21 runs at tt_3v3_27, vcm 1.1, still fell back, each taking about 100 s against 22 s, and at ss_3v0_m40 a free VC made the first operating point at gain 32 after the sweep fail in every sample that was run (8 of 8), so no node is left free. What the starts lacked was iterations. With itl1 and itl2 at 500 instead of 100 and 50, samples 1 to 8 at tt_3v3_27, vcm 1.1, all converged directly, against 3 of 8 falling back with the defaults, and the gain figures agreed to 0.01 % (signoff sim of copies of gain on the cells of commit e9abccf). Every testbench that started from the table then set both (taken out again with the solver change below, except in the loop benches). With the full table and 500 iterations, gain at the four sign-off corners (signoff sim, 158 of the 164 runs finished before it was stopped) fell back in 4 runs, all at tt_3v3_27 (samples 17 and 18 at both common-mode ends).
 
 The common-mode rejection from two separate operating points is only as good as the Newton tolerance on OUT (reltol 1e-4, about 0.1 mV), while 80 dB at gain 8 is a 0.24 mV step. In sample 11 at tt_3v3_27 two runs that started from slightly different tables read cmrr8 at 82.3 and 89.9 dB. In sample 19, where the row misses (78.69 dB), the runs from the two common-mode ends agree to 0.02 dB.
 
